@@ -1,0 +1,79 @@
+# soarcode: sar5, a 5-bit 2.4 MS/s charge-redistribution SAR ADC hard macro on SKY130.
+#   make typ            the whole converter on transistors at tt, staircase figures
+#   make corners        the staircase at every corner
+#   make tmode CODE=N   test-mode trip point of code N against the normal-mode transition (NORMAL=1: normal only)
+#   make test           the measurement code's tests, then signoff run on each configuration
+#   make netlists cosim gates    the build steps, from source
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS    := sar5_array sar5_slice sar5_topsw sar5_comp
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists cosim gates build typ corners tmode first power comp-offset test pytest signoff clean
+all: build
+
+include mk/logic.mk
+
+# ---- leaf netlists from the xschem schematics
+netlists: $(NETLISTS)
+cells/sar5_array.sch: scripts/gen_array_sch.py
+	$(PYTHON) $< > $@
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# ---- the two top levels
+cosim: netlists ctrl-vvp
+gates: netlists src/sar5_adc_gates.spice
+# generated, committed with its generator; remade from the synthesised controller
+src/sar5_adc_gates.spice: scripts/gen_adc_gates.py src/sar5_adc_cosim.spice build/ctrl/sar5_ctrl_gates.spice
+	$(PYTHON) scripts/gen_adc_gates.py src/sar5_adc_cosim.spice build/ctrl/sar5_ctrl_gates.spice > $@.tmp
+	mv $@.tmp $@
+
+build: cosim gates
+
+# ---- benches (signoff sim prints every figure a bench prints; kit models loaded fast)
+CORNER ?= tt
+typ: build
+	signoff sim signoff/soarcode.toml staircase --corner tt
+corners: build
+	for c in tt ss_cold ff_hot; do signoff sim signoff/soarcode.toml staircase --corner $$c || exit 1; done
+CODE ?= 16
+tmode: build
+	SAR5_CODE=$(CODE) SAR5_NORMAL_ONLY=$(if $(NORMAL),1,0) signoff sim signoff/soarcode.toml tmode --corner tt
+first: build
+	signoff sim signoff/soarcode.toml first --corner $(CORNER)
+power: build
+	signoff sim signoff/soarcode.toml power --corner tt
+
+# ---- tests: measurement code, then sign-off on each configuration
+pytest:
+	$(PYTHON) -m pytest -q tests
+test: build pytest rtl-test
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; s=$$(date +%s); \
+	  signoff run $$c; rc=$$?; \
+	  echo "== signoff run $$c: wall time $$(( $$(date +%s) - s )) s, exit $$rc"; \
+	  [ $$rc -eq 0 ] || exit $$rc; done
+
+clean:
+	rm -rf build
+
+# ---- the comparator on its real floating loads: systematic offset and kick at tt (R1),
+#      recorded in runs/comp_offset_tt.txt
+comp-offset: netlists
+	@mkdir -p runs
+	echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt" > build/kit.spice
+	ngspice -b benches/comp_offset.cir > build/comp_offset.log 2>&1 || { tail -20 build/comp_offset.log; exit 1; }
+	@grep -E '^(vtrip_v|offset_lsb|kick_diff_mv|kick_cm_mv) = ' build/comp_offset.log > build/comp_offset.fig
+	@test $$(wc -l < build/comp_offset.fig) -eq 4 || { echo "comp-offset: a figure is missing"; exit 1; }
+	{ echo "# make comp-offset: benches/comp_offset.cir, schematic, tt 1.8 V 27 C"; \
+	  echo "# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none), $$(date -u +%Y-%m-%d)"; \
+	  cat build/comp_offset.fig; } > runs/comp_offset_tt.txt
+	cat runs/comp_offset_tt.txt

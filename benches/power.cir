@@ -1,0 +1,73 @@
+sar5 power: mean supply and reference power at 2.4 MS/s on the 581.25 kHz sine, -0.5 dBFS
+* Whole converter on transistors with the controller as its synthesised sky130_fd_sc_hd
+* netlist (src/sar5_adc_gates.spice, made by `make gates`). Power = the sum of |mean power|
+* of vdda, vddd, vrefp and vrefn over eight conversions after one warm-up conversion; a
+* reference that sinks current counts as drawn power.
+* Sources: Vin, a sine about 0.9 V of amplitude 0.3 V at -0.5 dBFS, through 1 kOhm; vrefp,
+* vrefn through 50 Ohm; clk and the digital inputs as {vdd} pulses, 0.5 ns edges, 50 Ohm.
+.include src/sar5_core.spice
+.include src/sar5_adc_gates.spice
+.param T=52.083333n tconv={8*T} tstart={4*T}
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vss vss 0 0
+vrp vrp0 0 1.2
+rrp vrp0 vrefp 50
+vrn vrn0 0 0.6
+rrn vrn0 vrefn 50
+* 581.25 kHz = 31/128 of 2.4 MS/s; 0.3 V * 10^(-0.5/20) = 0.28321 V
+vsrc vsrc 0 sin(0.9 0.28321 581.25k 0 0 0)
+rsrc vsrc vin 1k
+
+vclk clk0 0 pulse(0 {vdd} 0 0.5n 0.5n {T/2 - 0.5n} {T})
+rclk clk0 clk 50
+vrst rst0 0 pwl(0 0 {1.25*T} 0 {1.25*T + 0.5n} {vdd})
+rrst rst0 rst_n 50
+vslp slp0 0 0
+rslp slp0 sleep 50
+vtm tm0 0 0
+rtm tm0 tmode 50
+vtc tc0 0 0
+rtc4 tc0 tcode4 50
+rtc3 tc0 tcode3 50
+rtc2 tc0 tcode2 50
+rtc1 tc0 tcode1 50
+rtc0 tc0 tcode0 50
+
+xdut vin vrefp vrefn clk rst_n sleep tmode tcode4 tcode3 tcode2 tcode1 tcode0
++ d4 d3 d2 d1 d0 eoc tcmp vdda vddd vss sar5_adc
+cld4 d4 0 5f
+cld3 d3 0 5f
+cld2 d2 0 5f
+cld1 d1 0 5f
+cld0 d0 0 5f
+cleoc eoc 0 5f
+cltc tcmp 0 5f
+
+.control
+set num_threads=1
+save i(vdda) i(vddd) i(vrp) i(vrn) v(vdda) v(eoc) v(d4) v(d0)
+let tt = 52.083333e-9
+let t1 = 4*tt + 8*tt
+let t2 = t1 + 8*8*tt
+let tstop = t2 + tt
+tran 0.5n $&tstop
+meas tran vddv find v(vdda) at=1n
+meas tran ia avg i(vdda) from=$&t1 to=$&t2
+meas tran id avg i(vddd) from=$&t1 to=$&t2
+meas tran irp avg i(vrp) from=$&t1 to=$&t2
+meas tran irn avg i(vrn) from=$&t1 to=$&t2
+let vdda_uw = abs(vddv*ia)*1e6
+let vddd_uw = abs(vddv*id)*1e6
+let vrefp_uw = abs(1.2*irp)*1e6
+let vrefn_uw = abs(0.6*irn)*1e6
+let total_uw = vdda_uw + vddd_uw + vrefp_uw + vrefn_uw
+echo "# simulated: sar5_adc gate-level variant on transistors, eight conversions of the sine"
+echo "vdda_uw = $&vdda_uw"
+echo "vddd_uw = $&vddd_uw"
+echo "vrefp_uw = $&vrefp_uw"
+echo "vrefn_uw = $&vrefn_uw"
+echo "total_uw = $&total_uw"
+.endc
+.end

@@ -1,0 +1,128 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sar5_slice: one bit's bottom-plate switch. While trk is high the input TG puts vin on the
+bottom plate bp and both drivers are off; while trk is low the split-gate driver takes bp
+to vrefp (s = 1) or vrefn (s = 0). Parameter wt is the bit's weight in unit capacitors:
+the input TG and the drivers scale with it, so R*C_k is alike for every bit.
+Junction areas: ad=as=W*0.29, pd=ps=2*(W+0.29).} -200 -760 0 0 0.3 0.3 {}
+C {code_shown.sym} -200 -560 0 0 {name=PARAMS only_toplevel=false value=".param wt=1"}
+C {iopin.sym} -160 -460 0 0 {name=p1 lab=vin}
+C {ipin.sym} -160 -430 0 0 {name=p2 lab=trk}
+C {ipin.sym} -160 -400 0 0 {name=p3 lab=s}
+C {iopin.sym} -160 -370 0 0 {name=p4 lab=bp}
+C {iopin.sym} -160 -340 0 0 {name=p5 lab=vrefp}
+C {iopin.sym} -160 -310 0 0 {name=p6 lab=vrefn}
+C {iopin.sym} -160 -280 0 0 {name=p7 lab=vdda}
+C {iopin.sym} -160 -250 0 0 {name=p8 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -430 0 0 {name=l1 lab=vdda}
+C {lab_pin.sym} 80 -400 0 0 {name=l2 lab=trk}
+C {lab_pin.sym} 120 -370 0 0 {name=l3 lab=trkb}
+C {lab_pin.sym} 120 -400 0 0 {name=l4 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -280 0 0 {name=MIN W=0.5 L=0.15 nf=1 mult=1
+ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -310 0 0 {name=l5 lab=trkb}
+C {lab_pin.sym} 80 -280 0 0 {name=l6 lab=trk}
+C {lab_pin.sym} 120 -250 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 120 -280 0 0 {name=l8 lab=vss}
+T {local trkb: the input PMOS of the widest slice is 8 um, about 12 fF of gate} 160 -340 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MSN W="'max(0.42, 0.25*wt)'" L=0.15 nf=1 mult=1
+ad="'max(0.42, 0.25*wt)*0.29'" as="'max(0.42, 0.25*wt)*0.29'"
+pd="'2*(max(0.42, 0.25*wt)+0.29)'" ps="'2*(max(0.42, 0.25*wt)+0.29)'"
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=l9 lab=vin}
+C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=trk}
+C {lab_pin.sym} 420 -370 0 0 {name=l11 lab=bp}
+C {lab_pin.sym} 420 -400 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MSP W="'max(0.42, 0.5*wt)'" L=0.15 nf=1 mult=1
+ad="'max(0.42, 0.5*wt)*0.29'" as="'max(0.42, 0.5*wt)*0.29'"
+pd="'2*(max(0.42, 0.5*wt)+0.29)'" ps="'2*(max(0.42, 0.5*wt)+0.29)'"
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -310 0 0 {name=l13 lab=vin}
+C {lab_pin.sym} 380 -280 0 0 {name=l14 lab=trkb}
+C {lab_pin.sym} 420 -250 0 0 {name=l15 lab=bp}
+C {lab_pin.sym} 420 -280 0 0 {name=l16 lab=vdda}
+T {input TG: NMOS 0.25 um and PMOS 0.5 um per unit capacitor (4 and 8 um for the MSB's 16 units):
+about 300 Ohm on 0.85 pF at mid-scale, 0.3 ns against 1.6 ns of the 1 kOhm source;
+the PMOS twice as wide evens out the dead zone near 0.9 V; minimum 0.42 um for the small bits} 460 -420 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 700 -620 0 0 {name=MAP1 W=0.84 L=0.15 nf=1 mult=1
+ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -650 0 0 {name=l17 lab=vdda}
+C {lab_pin.sym} 680 -620 0 0 {name=l18 lab=s}
+C {lab_pin.sym} 720 -590 0 0 {name=l19 lab=pg}
+C {lab_pin.sym} 720 -620 0 0 {name=l20 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -620 0 0 {name=MAP2 W=0.84 L=0.15 nf=1 mult=1
+ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 -650 0 0 {name=l21 lab=vdda}
+C {lab_pin.sym} 830 -620 0 0 {name=l22 lab=trkb}
+C {lab_pin.sym} 870 -590 0 0 {name=l23 lab=pg}
+C {lab_pin.sym} 870 -620 0 0 {name=l24 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -500 0 0 {name=MAN1 W=0.84 L=0.15 nf=1 mult=1
+ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -530 0 0 {name=l25 lab=pg}
+C {lab_pin.sym} 680 -500 0 0 {name=l26 lab=s}
+C {lab_pin.sym} 720 -470 0 0 {name=l27 lab=na}
+C {lab_pin.sym} 720 -500 0 0 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -500 0 0 {name=MAN2 W=0.84 L=0.15 nf=1 mult=1
+ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 -530 0 0 {name=l29 lab=na}
+C {lab_pin.sym} 830 -500 0 0 {name=l30 lab=trkb}
+C {lab_pin.sym} 870 -470 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 870 -500 0 0 {name=l32 lab=vss}
+T {pg = NAND(s, trkb): the PMOS driver's gate, high (off) while trk is high;
+stacked NMOS 0.84 um so that pg falls in about 0.2 ns on the driver's gate} 700 -700 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -620 0 0 {name=MOP1 W=0.84 L=0.15 nf=1 mult=1
+ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -650 0 0 {name=l33 lab=vdda}
+C {lab_pin.sym} 1080 -620 0 0 {name=l34 lab=s}
+C {lab_pin.sym} 1120 -590 0 0 {name=l35 lab=no}
+C {lab_pin.sym} 1120 -620 0 0 {name=l36 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -520 0 0 {name=MOP2 W=0.84 L=0.15 nf=1 mult=1
+ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -550 0 0 {name=l37 lab=no}
+C {lab_pin.sym} 1080 -520 0 0 {name=l38 lab=trk}
+C {lab_pin.sym} 1120 -490 0 0 {name=l39 lab=ng}
+C {lab_pin.sym} 1120 -520 0 0 {name=l40 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=MON1 W=0.42 L=0.15 nf=1 mult=1
+ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -430 0 0 {name=l41 lab=ng}
+C {lab_pin.sym} 1080 -400 0 0 {name=l42 lab=s}
+C {lab_pin.sym} 1120 -370 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1120 -400 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -400 0 0 {name=MON2 W=0.42 L=0.15 nf=1 mult=1
+ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1270 -430 0 0 {name=l45 lab=ng}
+C {lab_pin.sym} 1230 -400 0 0 {name=l46 lab=trk}
+C {lab_pin.sym} 1270 -370 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1270 -400 0 0 {name=l48 lab=vss}
+T {ng = NOR(s, trk): the NMOS driver's gate, low (off) while trk is high;
+series PMOS 0.84 um, parallel NMOS at minimum} 1100 -700 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -520 0 0 {name=MDP W="'max(0.42, 0.25*wt)'" L=0.15 nf=1 mult=1
+ad="'max(0.42, 0.25*wt)*0.29'" as="'max(0.42, 0.25*wt)*0.29'"
+pd="'2*(max(0.42, 0.25*wt)+0.29)'" ps="'2*(max(0.42, 0.25*wt)+0.29)'"
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -550 0 0 {name=l49 lab=vrefp}
+C {lab_pin.sym} 1480 -520 0 0 {name=l50 lab=pg}
+C {lab_pin.sym} 1520 -490 0 0 {name=l51 lab=bp}
+C {lab_pin.sym} 1520 -520 0 0 {name=l52 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=MDN W="'max(0.42, 0.125*wt)'" L=0.15 nf=1 mult=1
+ad="'max(0.42, 0.125*wt)*0.29'" as="'max(0.42, 0.125*wt)*0.29'"
+pd="'2*(max(0.42, 0.125*wt)+0.29)'" ps="'2*(max(0.42, 0.125*wt)+0.29)'"
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -430 0 0 {name=l53 lab=bp}
+C {lab_pin.sym} 1480 -400 0 0 {name=l54 lab=ng}
+C {lab_pin.sym} 1520 -370 0 0 {name=l55 lab=vrefn}
+C {lab_pin.sym} 1520 -400 0 0 {name=l56 lab=vss}
+T {drivers: PMOS 0.25 um per unit from vrefp (Vsg = 1.2 V), NMOS 0.125 um per unit to vrefn
+(Vgs = 1.2 V, twice the mobility): about 1 kOhm on the MSB's 0.85 pF, so bp settles to
+0.02 LSB (7.4 tau) in about 8 ns, inside the 20 ns budget} 1500 -340 0 0 0.2 0.2 {}

@@ -1,0 +1,38 @@
+# Design failures met, with cause and fix
+
+Each entry names the run that showed it. Figures are from the schematic (leaf netlists from
+xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
+
+## F1: replica with its bottom plates on vss read 0.31 LSB of systematic offset
+- Seen in: `make comp-offset` (benches/comp_offset.cir), first comparison (S = 10000),
+  Vin bisected to 0.004 LSB: trip point 0.90582 V, +0.31 LSB, with the replica's bottom
+  plates tied to vss as first planned.
+- Cause: the comparator's evaluation kick is equal in charge on top and ref, but not in
+  time. The array's bottom plates sit behind the bit drivers (about 1 kOhm on the MSB's
+  0.85 pF, so about 1 ns), while the replica's sat on vss directly. For the first
+  nanosecond of evaluation, when the StrongARM decides, the kick moved top by 5.6 mV and ref
+  by 2.5 mV: 3 mV of differential input, of the sign that favours "top high".
+- Fix: the replica's 32 units have their bottom plates on their own net rb, held at vrefn by
+  a seventh sar5_slice of weight 32 (input on vrefn, s low), so ref sees the same per-unit
+  driver impedance as top. Same run after the fix: trip 0.90070 V, +0.037 LSB; the
+  differential kick left after one evaluation is -0.20 mV.
+
+## F2: default time-step control decided near-threshold comparisons wrongly
+- Seen in: the same bench with a 0.2 ns maximum step and ngspice's default trtol (7) and
+  chgtol (1e-14 C): the decision was inverted at both 0.8990 V and 0.9025 V, 1.5 mV and
+  2.5 mV from the threshold, and the bisection returned +0.51 LSB.
+- Cause: chgtol of 10 fC is larger than the comparator's whole kick (a few fC), and trtol 7
+  lets the latch's regeneration be integrated in steps too coarse for it: the charge error
+  on the floating top plate decided the comparison.
+- Fix: `.option trtol=1 chgtol=1e-16` in every bench ([spice] options of the sign-off
+  configuration) with a 0.5 ns maximum step: the trip point agrees with a 0.02 ns run with
+  reltol 1e-4 to the last bisection step (0.90062 V both).
+
+## F3: the controller skipped a phase now and then (cosim variant)
+- Seen in: the first staircase at tt (`signoff sim signoff/soarcode.toml staircase`): codes
+  3, 8, 7 and 28 where 5, 9, 11 and 27 were due, and in a fixed-Vin run of five
+  conversions, conversions of seven clocks instead of eight.
+- Cause: the adc_bridge models had a band (0.45 vdd to 0.55 vdd). While the clock crossed it
+  the bridge passed 'x', and Verilog counts both 0->x and x->1 as rising edges, so one clock
+  edge advanced the phase counter twice.
+- Fix: one threshold at vdd/2 (in_low = in_high) on every adc_bridge.
