@@ -46,7 +46,7 @@ corners: build
 	for c in tt ss_cold ff_hot; do signoff sim signoff/soarcode.toml staircase --corner $$c || exit 1; done
 CODE ?= 16
 tmode: build
-	SAR5_CODE=$(CODE) SAR5_NORMAL_ONLY=$(if $(NORMAL),1,0) signoff sim signoff/soarcode.toml tmode --corner tt
+	SAR5_NORMAL_ONLY=$(if $(NORMAL),1,0) signoff sim signoff/soarcode.toml tmode --corner tt --at code=$(CODE)
 first: build
 	signoff sim signoff/soarcode.toml first --corner $(CORNER)
 power: build

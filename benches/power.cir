@@ -8,6 +8,10 @@ sar5 power: mean supply and reference power at 2.4 MS/s on the 581.25 kHz sine, 
 .include src/sar5_core.spice
 .include src/sar5_adc_gates.spice
 .param T=52.083333n tconv={8*T} tstart={4*T}
+* This bench measures mean currents, not near-threshold decisions: it returns to ngspice's
+* default step control (trtol 7, chgtol 10 fC) over the sign-off's tight one, and takes KLU
+* for the controller's 123 cells; with the tight control 0.5 us took 114 s, with these 32 s.
+.option klu trtol=7 chgtol=1e-14
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

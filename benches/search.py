@@ -18,6 +18,8 @@ above it. Vin for each conversion is set during c3 of the one before, through 1 
                                      point of tcmp at tcode = CODE and the normal-mode
                                      CODE-1 -> CODE transition, searched at once in two
                                      processes: prints test_lsb, normal_lsb, diff_lsb
+                                     (with SAR5_NORMAL_ONLY=1, as `make tmode NORMAL=1` sets it,
+                                     only the normal-mode search: prints normal_lsb)
 Figures are in LSB of the ideal transfer: (V - (Vrefn + k LSB)) / LSB.
 """
 import os
@@ -134,7 +136,7 @@ def parse(text, n, mode, name):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     result = []
     for i, f in enumerate(body):
-        if len(f) != 8 or f[0] != "conv" or f[1] != str(i + 1):
+        if len(f) != 9 or f[0] != "conv" or f[1] != str(i + 1):
             raise SearchError(f"{name}: bad line {' '.join(f)}")
         vals = [float(x) for x in f[2:]]
         for x in vals:
@@ -198,13 +200,16 @@ def main():
             if not 1 <= code <= 31:
                 raise SearchError(f"SIGNOFF_CODE {code} outside 1..31")
             errors = []
+            modes = [("normal", "normal")]
+            if os.environ.get("SAR5_NORMAL_ONLY", "0") != "1":
+                modes.append(("test", "test"))
 
             def worker(mode, tag):
                 try:
                     search(code, mode, code, tag, res)
                 except Exception as exc:   # reported below; the bench then fails
                     errors.append(exc)
-            th = [threading.Thread(target=worker, args=a) for a in (("normal", "normal"), ("test", "test"))]
+            th = [threading.Thread(target=worker, args=a) for a in modes]
             for t in th:
                 t.start()
             for t in th:
@@ -212,6 +217,12 @@ def main():
             if errors:
                 raise errors[0]
             vn, en, nn = res["normal"]
+            if "test" not in res:
+                print(f"# simulated: sar5_adc (cosim) on transistors at {corner}, seed '{seed}', code {code}: "
+                      f"{nn} normal-mode conversions in two ngspice runs")
+                print(f"# normal-mode transition {vn:.6f} V")
+                print(f"normal_lsb = {en:.4f}")
+                return
             vtst, et, nt = res["test"]
             print(f"# simulated: sar5_adc (cosim) on transistors at {corner}, seed '{seed}', code {code}: "
                   f"{nn} normal-mode and {nt} test-mode conversions in four ngspice runs")

@@ -24,20 +24,22 @@ C {lab_pin.sym} 220 -530 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 220 -560 0 0 {name=l4 lab=vdda}
 T {tail: W=4 gives about 0.3 mA at evaluation, regeneration well inside 10 ns} 250 -570 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 100 -420 0 0 {name=M1 W=6 L=0.5 nf=2 mult=1
-ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -420 0 0 {name=M1 W=6 L=0.5 nf=2 mult=1
+ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -450 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 80 -420 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 120 -390 0 0 {name=l7 lab=x1}
 C {lab_pin.sym} 120 -420 0 0 {name=l8 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -420 0 0 {name=M2 W=6 L=0.5 nf=2 mult=1
-ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -420 0 0 {name=M2 W=6 L=0.5 nf=2 mult=1
+ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -450 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 380 -420 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 -390 0 0 {name=l11 lab=x2}
 C {lab_pin.sym} 420 -420 0 0 {name=l12 lab=vdda}
-T {input pair: W*L = 3 um2 a side for mismatch near 2 mV sigma at Vx;
-L=0.5 for matching; gate about 25 fF, under 2% of the top plate} 450 -440 0 0 0.2 0.2 {}
+T {input pair, low-Vt: W*L = 3 um2 a side for mismatch near 2 mV sigma at Vx;
+L=0.5 for matching; gate about 25 fF, under 2% of the top plate. Standard-Vt devices
+had too little overdrive at ss, -40 C, 1.62 V (Vsg 1.0 V at 0.6 V input) and the
+latch never regenerated in the 26 ns window} 450 -440 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 100 -280 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -33,25 +33,27 @@ C {lab_pin.sym} 120 -250 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 120 -280 0 0 {name=l8 lab=vss}
 T {local trkb: the input PMOS of the widest slice is 8 um, about 12 fF of gate} 160 -340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MSN W="'max(0.42, 0.25*wt)'" L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=MSN W="'max(0.42, 0.25*wt)'" L=0.15 nf=1 mult=1
 ad="'max(0.42, 0.25*wt)*0.29'" as="'max(0.42, 0.25*wt)*0.29'"
 pd="'2*(max(0.42, 0.25*wt)+0.29)'" ps="'2*(max(0.42, 0.25*wt)+0.29)'"
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l9 lab=vin}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=trk}
 C {lab_pin.sym} 420 -370 0 0 {name=l11 lab=bp}
 C {lab_pin.sym} 420 -400 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MSP W="'max(0.42, 0.5*wt)'" L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=MSP W="'max(0.42, 0.5*wt)'" L=0.35 nf=1 mult=1
 ad="'max(0.42, 0.5*wt)*0.29'" as="'max(0.42, 0.5*wt)*0.29'"
 pd="'2*(max(0.42, 0.5*wt)+0.29)'" ps="'2*(max(0.42, 0.5*wt)+0.29)'"
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -310 0 0 {name=l13 lab=vin}
 C {lab_pin.sym} 380 -280 0 0 {name=l14 lab=trkb}
 C {lab_pin.sym} 420 -250 0 0 {name=l15 lab=bp}
 C {lab_pin.sym} 420 -280 0 0 {name=l16 lab=vdda}
-T {input TG: NMOS 0.25 um and PMOS 0.5 um per unit capacitor (4 and 8 um for the MSB's 16 units):
-about 300 Ohm on 0.85 pF at mid-scale, 0.3 ns against 1.6 ns of the 1 kOhm source;
-the PMOS twice as wide evens out the dead zone near 0.9 V; minimum 0.42 um for the small bits} 460 -420 0 0 0.2 0.2 {}
+T {input TG, low-Vt devices: NMOS 0.25 um and PMOS 0.5 um per unit capacitor (4 and 8 um for the
+MSB's 16 units). With standard-Vt devices the TG's dead zone at ss, -40 C, 1.62 V reached 250 kOhm
+at 0.9 V and the bottom plates no longer tracked; the low-Vt pair peaks near 3.4 kOhm there
+(2.9 ns on 0.85 pF) and is 0.5 .. 1 kOhm at tt. The PMOS twice as wide evens out the dead zone;
+its L = 0.35 um is the kit's least for pfet_01v8_lvt; minimum 0.42 um width for the small bits} 460 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 700 -620 0 0 {name=MAP1 W=0.84 L=0.15 nf=1 mult=1
 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

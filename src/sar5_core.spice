@@ -15,7 +15,11 @@
 * Wire loads (estimates until the core is drawn; removed once it is):
 *   top, ref   50 fF each: a met4 plate net over the array, about 120 um of wire to the comparator
 *   b4         30 fF: the widest bottom-plate net; b3 20 fF; b2, b1, b0, bd 10 fF each;
-*              rb 30 fF, the replica's bottom plates
+*   rb         90 fF, the sum of the six above: the evaluation kick lifts the bottom plates with
+*              the top plate (the drivers are 1 kOhm, the kick lasts 0.3 ns), so for the first
+*              nanosecond each node's kick is set by the capacitance behind its plates; with rb
+*              at 30 fF the first comparison's trip moved by -0.16 LSB, at 90 fF by +0.002 LSB.
+*              The drawn replica must keep rb's wiring equal to the bit nets' sum.
 *   trk_in     25 fF: runs to six slices; trk_top 10 fF; s4..s0 and cmp_clk 10 fF each; cmp 5 fF
 
 .subckt sar5_core vin vrefp vrefn trk_top trk_in s4 s3 s2 s1 s0 cmp_clk cmp vdda vss
@@ -43,7 +47,7 @@ cw_b2 b2 vss 10f
 cw_b1 b1 vss 10f
 cw_b0 b0 vss 10f
 cw_bd bd vss 10f
-cw_rb rb vss 30f
+cw_rb rb vss 90f
 cw_trkin trk_in vss 25f
 cw_trktop trk_top vss 10f
 cw_s4 s4 vss 10f

@@ -36,3 +36,33 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   the bridge passed 'x', and Verilog counts both 0->x and x->1 as rising edges, so one clock
   edge advanced the phase counter twice.
 - Fix: one threshold at vdd/2 (in_low = in_high) on every adc_bridge.
+
+## F4: at ss_cold the converter read only codes 0 and 31
+- Seen in: the staircase at ss_cold (ss, 1.62 V, -40 C), `signoff sim signoff/soarcode.toml
+  staircase --corner ss_cold`: code_error_max 29, 30 codes missing.
+- Causes, two, found one after the other:
+  1. The input TG of standard-Vt devices had a dead zone: at ss, -40 C, 1.62 V its
+     resistance (the MSB's 4 um / 8 um pair) rose from 0.9 kOhm at 0.6 V to 250 kOhm at
+     0.9 V (operating-point sweep), so the bottom plates kept the last conversion's levels.
+  2. With tracking mended, the comparator still never regenerated: the standard-Vt PMOS
+     input pair had Vsg of 1.0 V at a 0.6 V input, too little overdrive at -40 C, and outp
+     and outn stayed at 0 V through the 26 ns window.
+- Fix: low-Vt devices for the input TG (nfet_01v8_lvt 0.25 um and pfet_01v8_lvt 0.5 um per
+  unit, L 0.15 and 0.35 um; at most 3.4 kOhm at ss_cold) and for the comparator's input
+  pair (pfet_01v8_lvt, W 6 um, L 0.5 um). After the fix the ss_cold staircase reads all 32
+  codes with code_error_max 1. The input switch's lag spread at ss_cold (R2) is not yet
+  within its 1 ns budget by the same sweep (0.5 to 3.4 kOhm on 0.85 pF is 2.5 ns); it is
+  the bootstrapped switch's to close.
+
+## F5: the low-Vt input pair's kick moved the trip point by -0.34 LSB
+- Seen in: `make comp-offset` after F4's fix: trip 0.89359 V, -0.34 LSB; the staircase at tt
+  read one code high on every step 0.25 LSB below a transition.
+- Cause: the low-Vt pair draws about 25 mV of kick on top and ref (against about 4 mV
+  before). The kick lifts the bottom plates with the top plate, since the drivers are
+  1 kOhm and the kick lasts 0.3 ns, so for the first nanosecond each node's kick is set by
+  the capacitance behind its plates: 90 fF of estimated wire on the six bit nets against
+  30 fF on the replica's rb. ref rose 3.9 mV more than top at the instant the latch
+  decided.
+- Fix: rb's estimated wire load is the sum of the bit nets' (90 fF), as the drawn replica
+  must keep it; trip 0.90004 V, +0.002 LSB. The same run with 60 fF and 120 fF gave -0.16
+  and +0.12 LSB: the layout must hold this match to about 10 fF.

@@ -1,0 +1,37 @@
+# Design review: findings and the tests or runs that close them
+
+The findings are those of the design review of the plan (soarcode design review, one round,
+before any circuit). Status: closed (the test or run exists and meets its bound), measured so
+far (a first measure exists; the closing run is later), or open (the later part where it
+closes is named). Figures name the run that made them; all are from the schematic.
+
+| id | finding | test or run that closes it | where it runs | status |
+|---|---|---|---|---|
+| R1 | evaluation kickback on the floating top plate against a stiff vrefn | `make comp-offset` (benches/comp_offset.cir): the comparator on its real floating loads, first comparison; then the first_transition row | make target, recorded in runs/comp_offset_tt.txt; first bench in `signoff run` | measured so far: see below |
+| R2 | the input switch's Vin-dependent lag is invisible to ENOB | slice lag run at ss_cold; the model's input lag; `make sine` | later, with the model | open: the model and `make sine` are not built |
+| R3 | tcmp taken from the wrong comparison for code 16 | tmode rows at codes 1, 16, 31; the controller's Icarus test of the tcmp slot (codes 0, 1, 2, 4, 8, 16, 31) | `make rtl-test` and `make gates-test` in `make test`; tmode bench in `signoff run` | see below |
+| R4 | first-transition stack near 1 LSB | first_transition row, 10 samples, 3 sigma, three corners; stack table from block runs | first bench in `signoff run` | see below |
+| R5 | DNL arithmetic does not reach the goal | weight run of the array; the model's dnl row | later, with the model | open: the model is not built |
+| R6 | CI time far over 30 minutes with 9-step bisections | one conversion timed (below); searches of two ngspice runs each (benches/search.py); CI prints each signoff run's wall time | .ci/run | measured so far: see below |
+| R7 | 4096-sample sine holds only 128 distinct phases | known-SNDR test of the SNDR reader on the same phase set | later, with the model's fft measurement | open |
+| R8 | doubled-width DNL case reads 0.935 under terminal DNL | test built with code k doubled and k+1 missing | later, with the lin measurement | open |
+| R9 | a 4x4 um MIM is 34.4 fF, not 32 fF | the model reads C from the kit or extraction; the array uses 5 x 5 um units whose value comes from the kit's model in every simulation | later, with the model | open for the model; the transistor benches use the kit's MIM model throughout |
+
+## R1
+`make comp-offset`, schematic, tt: the comparator inside sar5_core (inn on the top plate with
+the array and slices behind it, inp on the replica), first comparison at S = 10000, Vin
+bisected to 0.004 LSB. With the replica's bottom plates on vss as first planned the trip
+point sat +0.31 LSB high; with them held at vrefn by a slice of weight 32 it is +0.037 LSB,
+and the differential kick left on top - ref after one evaluation is -0.20 mV
+(doc/failures.md F1). The current figures are in runs/comp_offset_tt.txt.
+
+## R6: one conversion timed
+Timed before the searches were written, on this machine (one ngspice thread, schematic, tt):
+the staircase bench, 65 conversions of the whole converter with the controller through
+d_cosim, took 3 min 43 s in `signoff sim signoff/soarcode.toml staircase --corner tt`, about
+3.3 s a conversion (8 clocks, 417 ns). A 9-step bisection of fresh transients would cost
+9 x 2 conversions; the searches in benches/search.py instead take two ngspice runs each, a
+coarse staircase of 13 levels (0.25 LSB apart) then a fine one of 24 levels (0.01 LSB apart),
+39 conversions in all: 2 min 15 s for `first` at tt, one sample. tmode runs its normal-mode
+and test-mode searches side by side, 2 min 14 s for three codes. Each signoff run's wall
+time is printed by .ci/run.
