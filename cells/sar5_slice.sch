@@ -109,22 +109,23 @@ C {lab_pin.sym} 1270 -400 0 0 {name=l48 lab=vss}
 T {ng = NOR(s, trk): the NMOS driver's gate, low (off) while trk is high;
 series PMOS 0.84 um, parallel NMOS at minimum} 1100 -700 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -520 0 0 {name=MDP W="'max(0.42, 0.25*wt)'" L=0.15 nf=1 mult=1
-ad="'max(0.42, 0.25*wt)*0.29'" as="'max(0.42, 0.25*wt)*0.29'"
-pd="'2*(max(0.42, 0.25*wt)+0.29)'" ps="'2*(max(0.42, 0.25*wt)+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -520 0 0 {name=MDP W="'max(0.42, 0.5*wt)'" L=0.15 nf=1 mult=1
+ad="'max(0.42, 0.5*wt)*0.29'" as="'max(0.42, 0.5*wt)*0.29'"
+pd="'2*(max(0.42, 0.5*wt)+0.29)'" ps="'2*(max(0.42, 0.5*wt)+0.29)'"
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -550 0 0 {name=l49 lab=vrefp}
 C {lab_pin.sym} 1480 -520 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 1520 -490 0 0 {name=l51 lab=bp}
 C {lab_pin.sym} 1520 -520 0 0 {name=l52 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=MDN W="'max(0.42, 0.125*wt)'" L=0.15 nf=1 mult=1
-ad="'max(0.42, 0.125*wt)*0.29'" as="'max(0.42, 0.125*wt)*0.29'"
-pd="'2*(max(0.42, 0.125*wt)+0.29)'" ps="'2*(max(0.42, 0.125*wt)+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=MDN W="'max(0.42, 0.25*wt)'" L=0.15 nf=1 mult=1
+ad="'max(0.42, 0.25*wt)*0.29'" as="'max(0.42, 0.25*wt)*0.29'"
+pd="'2*(max(0.42, 0.25*wt)+0.29)'" ps="'2*(max(0.42, 0.25*wt)+0.29)'"
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 0 {name=l53 lab=bp}
 C {lab_pin.sym} 1480 -400 0 0 {name=l54 lab=ng}
 C {lab_pin.sym} 1520 -370 0 0 {name=l55 lab=vrefn}
 C {lab_pin.sym} 1520 -400 0 0 {name=l56 lab=vss}
-T {drivers: PMOS 0.25 um per unit from vrefp (Vsg = 1.2 V), NMOS 0.125 um per unit to vrefn
-(Vgs = 1.2 V, twice the mobility): about 1 kOhm on the MSB's 0.85 pF, so bp settles to
-0.02 LSB (7.4 tau) in about 8 ns, inside the 20 ns budget} 1500 -340 0 0 0.2 0.2 {}
+T {drivers: PMOS 0.5 um per unit from vrefp (Vsg = 1.2 V), NMOS 0.25 um per unit to vrefn
+(Vgs = 1.2 V, twice the mobility): bp must settle to 0.02 LSB (7.4 tau) in 20 ns at ss, -40 C,
+1.62 V, so tau under 2.7 ns on the MSB's 0.85 pF. Half these widths gave tau = 4.1 ns there
+(the MSB 9.9 mV short after 20 ns); these give about half that} 1500 -340 0 0 0.2 0.2 {}

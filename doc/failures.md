@@ -66,3 +66,13 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 - Fix: rb's estimated wire load is the sum of the bit nets' (90 fF), as the drawn replica
   must keep it; trip 0.90004 V, +0.002 LSB. The same run with 60 fF and 120 fF gave -0.16
   and +0.12 LSB: the layout must hold this match to about 10 fF.
+
+## F6: the MSB's driver did not settle in 20 ns at ss_cold
+- Seen in: the ss_cold staircase after F4 and F5's fixes read one code low on eight steps
+  0.25 LSB above a transition (code_error_max 1, within the row). The core alone at ss,
+  -40 C, 1.62 V with the first comparison's drive (S = 10000): b4 was 9.9 mV short of vrefp
+  20 ns after s4 rose, 2.9 mV at 25 ns, a time constant of 4.1 ns; that is 0.26 LSB at Vin
+  after 20 ns, against a budget of 0.02 LSB on the bottom plate.
+- Cause: the drivers were sized for tt (0.25 um PMOS and 0.125 um NMOS per unit).
+- Fix: twice the width (0.5 um PMOS, 0.25 um NMOS per unit). The same run then leaves b4
+  0.2 mV and b3 0.04 mV short after 20 ns; `make comp-offset` at tt reads -0.029 LSB.
