@@ -55,7 +55,7 @@ power: build
 # ---- tests: measurement code, then sign-off on each configuration
 pytest:
 	$(PYTHON) -m pytest -q tests
-test: build pytest rtl-test
+test: build pytest rtl-test gates-test
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; s=$$(date +%s); \
 	  signoff run $$c; rc=$$?; \
