@@ -19,8 +19,10 @@ all: build
 
 include mk/logic.mk
 
-# ---- leaf netlists from the xschem schematics
+# ---- leaf netlists from the xschem schematics, one xschem at a time (xschem runs started
+#      together contend for its TCP port and can exit with no netlist)
 netlists: $(NETLISTS)
+.NOTPARALLEL: netlists
 cells/sar5_array.sch: scripts/gen_array_sch.py
 	$(PYTHON) $< > $@
 build/netlist/%.spice: cells/%.sch

@@ -16,30 +16,33 @@ C {opin.sym} -160 -470 0 0 {name=p4 lab=out}
 C {iopin.sym} -160 -440 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -160 -410 0 0 {name=p6 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=MT W=4 L=0.15 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=MT W=1 L=0.5 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -590 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 180 -560 0 0 {name=l2 lab=clkb}
 C {lab_pin.sym} 220 -530 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 220 -560 0 0 {name=l4 lab=vdda}
-T {tail: W=4 gives about 0.3 mA at evaluation, regeneration well inside 10 ns} 250 -570 0 0 0.2 0.2 {}
+T {tail: W=1 L=0.5, a slow switch on purpose: the pair's kick then rises over a few ns, slower
+than the bit drivers' time constants, so top and ref follow it alike. With W=4 L=0.15 the
+first comparison's trip moved -0.40 LSB at ff_hot; with this tail -0.06 LSB. Decision in
+3.6 ns at 0.05 LSB overdrive at ss, -40 C, 1.62 V (budget 10 ns)} 250 -600 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -420 0 0 {name=M1 W=6 L=0.5 nf=2 mult=1
-ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -420 0 0 {name=M1 W=12 L=1 nf=2 mult=1
+ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -450 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 80 -420 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 120 -390 0 0 {name=l7 lab=x1}
 C {lab_pin.sym} 120 -420 0 0 {name=l8 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -420 0 0 {name=M2 W=6 L=0.5 nf=2 mult=1
-ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -420 0 0 {name=M2 W=12 L=1 nf=2 mult=1
+ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -450 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 380 -420 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 -390 0 0 {name=l11 lab=x2}
 C {lab_pin.sym} 420 -420 0 0 {name=l12 lab=vdda}
-T {input pair, low-Vt: W*L = 3 um2 a side for mismatch near 2 mV sigma at Vx;
-L=0.5 for matching; gate about 25 fF, under 2% of the top plate. Standard-Vt devices
-had too little overdrive at ss, -40 C, 1.62 V (Vsg 1.0 V at 0.6 V input) and the
-latch never regenerated in the 26 ns window} 450 -440 0 0 0.2 0.2 {}
+T {input pair, low-Vt, two fingers of 6 um, L=1: W*L = 12 um2 a side. It sets the offset: the
+comparator alone read 7.2 mV sigma at Vx with 3 um2 (12 seeds) and 2.9 mV with this pair and
+tail. Gate about 100 fF a side, matched on ref. Standard-Vt devices had too little overdrive
+at ss, -40 C, 1.62 V (Vsg 1.0 V at a 0.6 V input) and the latch never regenerated} 450 -440 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 100 -280 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

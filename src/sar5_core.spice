@@ -1,6 +1,6 @@
 * sar5_core: the analog core of sar5, hand-written.
-* Array (16, 8, 4, 2, 1 and the terminating dummy, plus the replica on ref), six bit slices,
-* the top-plate switch pair and the comparator, with estimated wire loads.
+* Array (16, 8, 4, 2, 1 and the terminating dummy, plus the replica on ref), six bit slices and
+* the replica's slice, the top-plate switch pair and the comparator, with estimated wire loads.
 * The leaf cells are xschem schematics (cells/*.sch), netlisted by `make netlists`.
 *
 * Ports: vin vrefp vrefn trk_top trk_in s4 s3 s2 s1 s0 cmp_clk cmp vdda vss
@@ -9,17 +9,19 @@
 *   cmp      1 = top below ref after the last evaluation: Vin - Vrefn above the DAC, keep the bit
 *
 * Top and ref see the same loads device for device: 32 MIM units each, one TG of sar5_topsw
-* each, one input gate of sar5_comp each, and the same estimated wire, so the comparator's
-* evaluation kick and the switches' injection are common mode.
+* each, one input gate of sar5_comp each, the same estimated wire, and behind their plates
+* drivers of the same per-unit width and the same wire capacitance, so the comparator's
+* evaluation kick and the switches' injection are common mode (doc/failures.md F1, F5).
 *
 * Wire loads (estimates until the core is drawn; removed once it is):
 *   top, ref   50 fF each: a met4 plate net over the array, about 120 um of wire to the comparator
 *   b4         30 fF: the widest bottom-plate net; b3 20 fF; b2, b1, b0, bd 10 fF each;
 *   rb         90 fF, the sum of the six above: the evaluation kick lifts the bottom plates with
-*              the top plate (the drivers are 1 kOhm, the kick lasts 0.3 ns), so for the first
-*              nanosecond each node's kick is set by the capacitance behind its plates; with rb
-*              at 30 fF the first comparison's trip moved by -0.16 LSB, at 90 fF by +0.002 LSB.
-*              The drawn replica must keep rb's wiring equal to the bit nets' sum.
+*              the top plate (the drivers are about 1 kOhm), so for the first nanosecond each
+*              node's kick is set by the capacitance behind its plates; with rb at 30 fF the
+*              first comparison's trip moved by -0.16 LSB, at 90 fF by +0.002 LSB (with the
+*              comparator's earlier, faster tail). The drawn replica must keep rb's wiring
+*              equal to the bit nets' sum.
 *   trk_in     25 fF: runs to six slices; trk_top 10 fF; s4..s0 and cmp_clk 10 fF each; cmp 5 fF
 
 .subckt sar5_core vin vrefp vrefn trk_top trk_in s4 s3 s2 s1 s0 cmp_clk cmp vdda vss

@@ -76,3 +76,17 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 - Cause: the drivers were sized for tt (0.25 um PMOS and 0.125 um NMOS per unit).
 - Fix: twice the width (0.5 um PMOS, 0.25 um NMOS per unit). The same run then leaves b4
   0.2 mV and b3 0.04 mV short after 20 ns; `make comp-offset` at tt reads -0.029 LSB.
+
+## F7: the first transition's spread missed +-1 LSB at 3 sigma
+- Seen in: `signoff sim signoff/soarcode.toml first`, ten mismatch samples at each corner
+  (runs/first_transition.txt): sigma 0.35 to 0.38 LSB, mean less 3 sigma -1.32 LSB at ff_hot.
+- Cause: the comparator's mismatch, 7.2 mV sigma at Vx (comparator alone, stiff inputs, 12
+  seeds at tt) against the 2 mV budget, from the low-Vt input pair of 3 um2 a side. Four
+  times the area (W 12 um, L 1 um) halved it (3.6 mV) but also quadrupled the kick, and the
+  first comparison's trip moved -0.40 LSB at ff_hot (`make comp-offset`'s deck at ff_hot).
+- Fix: the larger pair with a slow tail switch (W 1 um, L 0.5 um instead of W 4 um, L 0.15 um):
+  the kick then rises over a few nanoseconds, slower than the bit drivers settle, and top and
+  ref follow it alike. Systematic trip at the first comparison: -0.002 / +0.018 / -0.064 LSB
+  at tt / ss_cold / ff_hot; comparator alone 2.9 mV sigma at Vx (12 seeds); decision 3.6 ns
+  at 0.05 LSB overdrive at ss_cold. A replica split into six nets like the array's bits was
+  tried too and read +0.12 LSB at tt and ff_hot with the small pair: not taken.
