@@ -21,25 +21,25 @@ edge, so the comparator's evaluation kick and the switches' charge injection are
 
 ## Results
 
-From `signoff run signoff/soarcode.toml` on the circuits of commit 34293cb (leaf cells, core,
-tops and benches unchanged since), 2026-12-25, 15 min wall on 8 cores. Every figure is from
-the schematic: the leaf cells' xschem netlists with junction areas and estimated wire loads,
-the kit's models, no layout extracted yet. Verdict: SIGNOFF OPEN.
+From `signoff run signoff/soarcode.toml` on the circuits of commit 896b472 (leaf cells, core,
+tops and benches), 2026-12-25, 14 min 47 s wall on 8 cores. Every figure is from the
+schematic: the leaf cells' xschem netlists with junction areas and estimated wire loads, the
+kit's models, no layout extracted yet. CI repeats the run on every landing and prints it.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
 | function_typ: staircase, worst code error | at most 1 code | 0 | tt | met, schematic |
 | function_corners: staircase, worst code error | at most 1 code | 0, 0, 0 | tt, ss_cold, ff_hot | met, schematic |
 | missing_codes: codes never produced on the staircase | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met on the schematic; the row asks for the extracted core, not drawn yet |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -1.15 .. +0.95, -1.02 .. +1.18, -1.32 .. +0.98 | tt, ss_cold, ff_hot | missed, schematic (signoff/pending) |
-| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / -0.02 / -0.01 | tt | met, schematic |
-| power: vdda + vddd + vrefp + vrefn at 2.4 MS/s on the 581.25 kHz sine | at most 150 uW | 27.6 (5.5 + 19.0 + 2.0 + 1.1) | tt | met, schematic, gate-level controller |
-| power_stretch | at most 100 uW | 27.6 | tt | met (stretch) |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.56 .. +0.50, -0.56 .. +0.69, -0.62 .. +0.39 | tt, ss_cold, ff_hot | met, schematic |
+| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | tt | met, schematic |
+| power: vdda + vddd + vrefp + vrefn at 2.4 MS/s on the 581.25 kHz sine | at most 150 uW | 29.3 (7.1 + 19.1 + 2.0 + 1.0) | tt | met, schematic, gate-level controller |
+| power_stretch | at most 100 uW | 29.3 | tt | met (stretch) |
 | dnl, inl, enob, enob_stretch, model_agreement | | not measured | | the model is not built (signoff/pending) |
 | logic_bench, logic_reset, flow_* | | not measured | | the logic and flow benches are not built (signoff/pending) |
 
-The normal-mode transitions that the tmode rows compare against sat at -0.125 LSB (code 1),
--0.025 LSB (code 16) and +0.115 LSB (code 31) from ideal, same run.
+The normal-mode transitions that the tmode rows compare against sat at -0.055 LSB (code 1),
++0.005 LSB (code 16) and +0.105 LSB (code 31) from ideal, same run.
 
 Only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending, `signoff run` ends
 `SIGNOFF OPEN`: the converter is not signed off.
