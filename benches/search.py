@@ -196,9 +196,11 @@ def main():
             print(f"vt_v = {vt:.6f}")
             print(f"error_lsb = {err:.4f}")
         else:
-            code = int(os.environ["SIGNOFF_CODE"])
-            if not 1 <= code <= 31:
-                raise SearchError(f"SIGNOFF_CODE {code} outside 1..31")
+            # the row's `at` gives "16"; `signoff sim --at code=17` gives "17.0"
+            code_f = float(os.environ["SIGNOFF_CODE"])
+            code = int(code_f)
+            if code != code_f or not 1 <= code <= 31:
+                raise SearchError(f"SIGNOFF_CODE {os.environ['SIGNOFF_CODE']} is not a code of 1..31")
             errors = []
             modes = [("normal", "normal")]
             if os.environ.get("SAR5_NORMAL_ONLY", "0") != "1":
