@@ -52,7 +52,8 @@ Only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending, `signoff
                  # on each configuration in signoff/
 
 Other targets: `make corners` (the staircase at tt, ss_cold and ff_hot), `make tmode CODE=N`
-(test-mode trip point of code N against the normal-mode transition), `make first`,
+(test-mode trip point of code N against the normal-mode transition; with NORMAL=1 the
+normal-mode transition alone), `make first` (CORNER=tt, ss_cold or ff_hot, ten samples),
 `make power`, `make comp-offset` (the comparator on its real floating loads, recorded in
 runs/), and the build steps `make netlists` (xschem netlists of the leaf cells), `make cosim`
 (the controller compiled for d_cosim), `make gates` (Yosys synthesis onto sky130_fd_sc_hd and
