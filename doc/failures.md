@@ -90,3 +90,11 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   at tt / ss_cold / ff_hot; comparator alone 2.9 mV sigma at Vx (12 seeds); decision 3.6 ns
   at 0.05 LSB overdrive at ss_cold. A replica split into six nets like the array's bits was
   tried too and read +0.12 LSB at tt and ff_hot with the small pair: not taken.
+
+## F8: bench slips, met and mended before any figure was taken from them
+- The staircase deck's eoc check read its measure into a vector named e, and 50 of 64
+  readings were flagged misaligned although eoc was high at each (checked in a waveform dump);
+  renamed veoc, the next run flagged none. The cause was not pinned down further.
+- benches/search.py first expected eight fields in a conversion line that has nine, and every
+  sample failed to parse; and it read `signoff sim --at code=17`'s "17.0" as a bad integer.
+  Both mended; a code that is not a whole number of 1..31 still fails the run.
