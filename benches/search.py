@@ -34,6 +34,9 @@ TCONV = 8 * T
 T0 = 4 * T              # c0 of conversion 0 (rst_n rises at 1.25 T)
 COARSE = [-1.5 + 0.25 * i for i in range(13)]          # in LSB from the ideal point
 FINE_STEP = 0.01
+VVP = "build/ctrl/sar5_ctrl_cosim.vvp"
+# ngspice's words when d_cosim could not load the controller: the run is void, not a reading
+COSIM_FAILED = ("Unable to open input file", "mismatched XSPICE/co-simulator")
 
 
 class SearchError(RuntimeError):
@@ -52,10 +55,24 @@ def deck(levels, mode, code, tag):
         pwl.append(f"{tc:.6e} {vins[m - 1]:.9f} {tc + 1e-9:.6e} {vins[m]:.9f}")
     tstop = T0 + len(vins) * TCONV
     bits = [(code >> k) & 1 for k in range(5)]
-    cosim = open(os.path.join(root, "src/sar5_adc_cosim.spice")).read().replace("$ROOT", root)
-    cosim_copy = os.path.join(os.environ["SIGNOFF_DIR"], "sar5_adc_cosim.spice")
+    # ngspice lower-cases the netlist, the d_cosim path too, so the compiled controller is
+    # linked into the run folder (where ngspice runs) under a lower-case name and named
+    # relatively; a project root with capitals in its path would otherwise not be found
+    run_dir = os.environ["SIGNOFF_DIR"]
+    vvp = os.path.join(root, VVP)
+    if not os.path.isfile(vvp):
+        raise SearchError(f"{vvp} is missing: run `make cosim` first")
+    link = os.path.join(run_dir, "sar5_ctrl_cosim.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(vvp, link)
+    src = open(os.path.join(root, "src/sar5_adc_cosim.spice")).read()
+    if "$ROOT/" + VVP not in src:
+        raise SearchError(f"src/sar5_adc_cosim.spice does not name $ROOT/{VVP}")
+    cosim = src.replace("$ROOT/" + VVP, "sar5_ctrl_cosim.vvp")
+    cosim_copy = os.path.join(run_dir, "sar5_adc_cosim.spice")
     with open(cosim_copy, "w") as f:
-        f.write("* run-time copy of src/sar5_adc_cosim.spice with $ROOT filled in\n" + cosim)
+        f.write("* run-time copy of src/sar5_adc_cosim.spice, the controller named in the run folder\n" + cosim)
     reads = "\n".join(
         f"meas tran e{m} find v(eoc) at={T0 + m * TCONV + 7.5 * T:.6e}\n"
         + "\n".join(f"meas tran b{m}_{k} find v(d{k}) at={T0 + m * TCONV + 7.5 * T:.6e}" for k in range(5))
@@ -120,6 +137,10 @@ def run(levels, mode, code, tag):
         rc = subprocess.run(["ngspice", "-b", path], cwd=d, stdout=log, stderr=subprocess.STDOUT).returncode
     if rc != 0:
         raise SearchError(f"ngspice exited {rc} on {path}")
+    log_text = open(os.path.join(d, tag + ".log"), errors="replace").read()
+    for words in COSIM_FAILED:
+        if words in log_text:
+            raise SearchError(f"{tag}.log: the controller did not load ({words})")
     return parse(open(out).read(), len(levels), mode, out)
 
 

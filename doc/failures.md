@@ -98,3 +98,16 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 - benches/search.py first expected eight fields in a conversion line that has nine, and every
   sample failed to parse; and it read `signoff sim --at code=17`'s "17.0" as a bad integer.
   Both mended; a code that is not a whole number of 1..31 still fails the run.
+
+## F9: the searches lost the controller in a clone whose path had capitals
+- Seen in: .ci/run on a fresh clone in a `mktemp -d` folder (/tmp/tmp.82Uvxzbsu2/p): every
+  first and tmode run void (eoc low at conversion 1, or no end after 10 minutes), while the
+  same commit had passed in /tmp/ci4/p. The ngspice log read "/tmp/tmp.82uvxzbsu2/p/build/
+  ctrl/sar5_ctrl_cosim.vvp: Unable to open input file".
+- Cause: ngspice lower-cases the netlist, the d_cosim model's path too; benches/search.py had
+  written the controller's absolute path into its decks. (The deck benches were unharmed:
+  signoff names the controller in their run folder.)
+- Fix: search.py links the controller into the run folder under a lower-case name and names
+  it relatively, checks that it exists first, and voids a run whose log shows that d_cosim did
+  not load it. `signoff sim signoff/soarcode.toml tmode --corner tt --at code=16` in
+  /tmp/CapTest/p then gave diff_lsb 0 and normal_lsb 0.005, as in the earlier runs.
