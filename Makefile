@@ -1,6 +1,10 @@
 # soarcode: sar5, a 5-bit 2.4 MS/s charge-redistribution SAR ADC hard macro on SKY130.
 #   make typ            the whole converter on transistors at tt, staircase figures
-#   make corners        the staircase at every corner
+#   make corners        the staircase at every corner, nominal and three fixed mismatch seeds (runs/corners.txt)
+#   make blocks CORNER=C  the block benches at a corner (runs/blocks_C.txt)
+#   make crossings      each block bench once at the six crossings (runs/crossings.txt)
+#   make steps CORNER=C the step sequence of design review R10 (runs/steps_C.txt)
+#   make sine CORNER=C  one period of the sine on transistors, 128 codes (runs/sine_C.txt)
 #   make tmode CODE=N   test-mode trip point of code N against the normal-mode transition (NORMAL=1: normal only)
 #   make test           the measurement code's tests, then signoff run on each configuration
 #   make netlists cosim gates    the build steps, from source
@@ -15,6 +19,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists cosim gates build typ corners tmode first power comp-offset test pytest signoff clean
+.PHONY: blocks crossings steps sine decks
 all: build
 
 include mk/logic.mk
@@ -44,8 +49,18 @@ build: cosim gates
 CORNER ?= tt
 typ: build
 	signoff sim signoff/soarcode.toml staircase --corner tt
+# nominal and three fixed mismatch seeds at each corner; the table keeps misses too
 corners: build
-	for c in tt ss_cold ff_hot; do signoff sim signoff/soarcode.toml staircase --corner $$c || exit 1; done
+	@mkdir -p runs
+	{ echo "# make corners: staircase (benches/staircase.cir, converted 0, 63, 1, 62, ...), schematic"; \
+	  echo "# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d)"; \
+	  echo "# corner run code_error_max missing_codes nonmonotonic"; } > build/corners.txt
+	rc=0; for c in tt ss_cold ff_hot; do for n in 0 3; do \
+	  signoff sim signoff/soarcode.toml staircase --corner $$c --samples $$n > build/corners_$$c_$$n.log 2>&1 || rc=1; \
+	  for d in build/signoff/soarcode.sim.staircase/spec/staircase/$$c*; do \
+	    f=$$(grep -E '^(code_error_max|missing_codes|nonmonotonic) = ' $$d/run.log | awk '{printf "%s ", $$3}'); \
+	    echo "$$c $$(basename $$d) $${f:-FAILED: see the run log}" >> build/corners.txt; done; done; done; \
+	cp build/corners.txt runs/corners.txt; cat runs/corners.txt; exit $$rc
 CODE ?= 16
 ifdef NORMAL
 # the normal-mode CODE-1 -> CODE transition alone: the tmode rows then have no diff_lsb and
@@ -62,6 +77,41 @@ first: build
 	signoff sim signoff/soarcode.toml first --corner $(CORNER)
 power: build
 	signoff sim signoff/soarcode.toml power --corner tt
+
+# ---- block benches and converter runs outside CI (benches/targets.toml; records in runs/)
+RUNHDR = echo "\# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d), schematic"
+BLOCKS  := blk_slice blk_settle blk_topsw blk_noise
+MBLOCKS := blk_comp blk_array
+CROSSINGS := x_ss_1v62_m40,x_ff_1v62_85,x_ss_1v62_85,x_ff_1v98_m40,x_ss_rc_low,x_ff_rc_high
+blocks: build
+	@mkdir -p runs
+	{ echo "# make blocks CORNER=$(CORNER): block benches (benches/blk_*.cir) through signoff sim"; $(RUNHDR); \
+	  echo "# bench corner run figure value; blk_comp and blk_array with three fixed mismatch seeds"; } > build/blocks.txt
+	rc=0; $(PYTHON) scripts/blocks.py $(CORNER) $(BLOCKS) >> build/blocks.txt || rc=1; \
+	$(PYTHON) scripts/blocks.py $(CORNER) --samples 3 $(MBLOCKS) >> build/blocks.txt || rc=1; \
+	cp build/blocks.txt runs/blocks_$(CORNER).txt; grep -E 'OVER|^#' runs/blocks_$(CORNER).txt; exit $$rc
+crossings: build
+	@mkdir -p runs
+	{ echo "# make crossings: each block bench once at the crossings of benches/targets.toml"; $(RUNHDR); \
+	  echo "# bench corner run figure value"; } > build/crossings.txt
+	rc=0; $(PYTHON) scripts/blocks.py $(CROSSINGS) $(BLOCKS) $(MBLOCKS) >> build/crossings.txt || rc=1; \
+	cp build/crossings.txt runs/crossings.txt; grep -E 'OVER|^#' runs/crossings.txt; exit $$rc
+steps: build
+	@mkdir -p runs
+	rc=0; signoff sim benches/targets.toml steps --corner $(CORNER) > build/steps.log 2>&1 || rc=1; \
+	{ echo "# make steps CORNER=$(CORNER): benches/steps.cir, the step sequence of design review R10"; $(RUNHDR); \
+	  grep -hE '^(conversion|code_error_max|eoc_misaligned)' build/signoff/targets.sim.steps/spec/steps/$(CORNER)/run.log \
+	  || echo "FAILED: no figures; see build/steps.log"; } > runs/steps_$(CORNER).txt; cat runs/steps_$(CORNER).txt; exit $$rc
+sine: build
+	@mkdir -p runs
+	rc=0; signoff sim benches/targets.toml sine --corner $(CORNER) > build/sine.log 2>&1 || rc=1; \
+	{ echo "# make sine CORNER=$(CORNER): benches/sine.cir, 128 conversions of the 581.25 kHz -0.5 dBFS sine"; $(RUNHDR); \
+	  grep -hE '^(conversion|code_error_max|code_errors|eoc_misaligned)' build/signoff/targets.sim.sine/spec/sine/$(CORNER)/run.log \
+	  || echo "FAILED: no figures; see build/sine.log"; } > runs/sine_$(CORNER).txt; tail -4 runs/sine_$(CORNER).txt; exit $$rc
+# the generated converter decks, from their generator
+decks: benches/staircase.cir benches/steps.cir benches/sine.cir
+benches/staircase.cir benches/steps.cir benches/sine.cir: scripts/gen_conv_decks.py
+	$(PYTHON) $< $(basename $(notdir $@)) > $@
 
 # ---- tests: measurement code, then sign-off on each configuration
 pytest:

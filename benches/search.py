@@ -79,11 +79,15 @@ def deck(levels, mode, code, tag):
         + f"\nmeas tran t{m} find v(tcmp) at={T0 + m * TCONV + 7.5 * T:.6e}\n"
         + f'echo "conv {m} $&e{m} $&b{m}_4 $&b{m}_3 $&b{m}_2 $&b{m}_1 $&b{m}_0 $&t{m}" >> {tag}.txt'
         for m in range(1, len(vins)))
+    # sar5_core: the extracted core where the configuration lists it with its layout (signoff
+    # then puts it in SIGNOFF_NETLIST), else the hand-written core over the leaf cells
+    with open(os.environ["SIGNOFF_NETLIST"]) as f:
+        has_core = any(l.lower().startswith(".subckt sar5_core ") for l in f)
+    core = "" if has_core else f".include {root}/src/sar5_core.spice\n"
     return f"""sar5 {mode}-mode search ({tag}), {len(levels)} levels, code {code}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-.include {root}/src/sar5_core.spice
-.include {cosim_copy}
+{core}.include {cosim_copy}
 .param T={T:.9e}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}

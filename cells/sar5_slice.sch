@@ -19,41 +19,46 @@ C {iopin.sym} -160 -310 0 0 {name=p6 lab=vrefn}
 C {iopin.sym} -160 -280 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -160 -250 0 0 {name=p8 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MIP W="'max(1, wt/8)'" L=0.15 nf=1 mult=1
+ad="'max(1, wt/8)*0.29'" as="'max(1, wt/8)*0.29'" pd="'2*(max(1, wt/8)+0.29)'" ps="'2*(max(1, wt/8)+0.29)'"
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 80 -400 0 0 {name=l2 lab=trk}
 C {lab_pin.sym} 120 -370 0 0 {name=l3 lab=trkb}
 C {lab_pin.sym} 120 -400 0 0 {name=l4 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -280 0 0 {name=MIN W=0.5 L=0.15 nf=1 mult=1
-ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -280 0 0 {name=MIN W="'max(0.5, wt/16)'" L=0.15 nf=1 mult=1
+ad="'max(0.5, wt/16)*0.29'" as="'max(0.5, wt/16)*0.29'" pd="'2*(max(0.5, wt/16)+0.29)'" ps="'2*(max(0.5, wt/16)+0.29)'"
+nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -310 0 0 {name=l5 lab=trkb}
 C {lab_pin.sym} 80 -280 0 0 {name=l6 lab=trk}
 C {lab_pin.sym} 120 -250 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 120 -280 0 0 {name=l8 lab=vss}
-T {local trkb: the input PMOS of the widest slice is 8 um, about 12 fF of gate} 160 -340 0 0 0.2 0.2 {}
+T {local trkb: scaled with wt, since it drives the input PMOS (2 um per unit, 64 um or about
+200 fF of gate in the replica's slice) and enables the drivers when trk falls} 160 -340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=MSN W="'max(0.42, 0.25*wt)'" L=0.15 nf=1 mult=1
-ad="'max(0.42, 0.25*wt)*0.29'" as="'max(0.42, 0.25*wt)*0.29'"
-pd="'2*(max(0.42, 0.25*wt)+0.29)'" ps="'2*(max(0.42, 0.25*wt)+0.29)'"
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=MSN W="'1.0*wt'" L=0.15 nf=1 mult=1
+ad="'1.0*wt*0.29'" as="'1.0*wt*0.29'"
+pd="'2*(1.0*wt+0.29)'" ps="'2*(1.0*wt+0.29)'"
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l9 lab=vin}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=trk}
 C {lab_pin.sym} 420 -370 0 0 {name=l11 lab=bp}
 C {lab_pin.sym} 420 -400 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=MSP W="'max(0.42, 0.5*wt)'" L=0.35 nf=1 mult=1
-ad="'max(0.42, 0.5*wt)*0.29'" as="'max(0.42, 0.5*wt)*0.29'"
-pd="'2*(max(0.42, 0.5*wt)+0.29)'" ps="'2*(max(0.42, 0.5*wt)+0.29)'"
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=MSP W="'2.0*wt'" L=0.35 nf=1 mult=1
+ad="'2.0*wt*0.29'" as="'2.0*wt*0.29'"
+pd="'2*(2.0*wt+0.29)'" ps="'2*(2.0*wt+0.29)'"
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -310 0 0 {name=l13 lab=vin}
 C {lab_pin.sym} 380 -280 0 0 {name=l14 lab=trkb}
 C {lab_pin.sym} 420 -250 0 0 {name=l15 lab=bp}
 C {lab_pin.sym} 420 -280 0 0 {name=l16 lab=vdda}
-T {input TG, low-Vt devices: NMOS 0.25 um and PMOS 0.5 um per unit capacitor (4 and 8 um for the
+T {input TG, low-Vt devices: NMOS 1 um and PMOS 2 um per unit capacitor (16 and 32 um for the
 MSB's 16 units). With standard-Vt devices the TG's dead zone at ss, -40 C, 1.62 V reached 250 kOhm
-at 0.9 V and the bottom plates no longer tracked; the low-Vt pair peaks near 3.4 kOhm there
-(2.9 ns on 0.85 pF) and is 0.5 .. 1 kOhm at tt. The PMOS twice as wide evens out the dead zone;
-its L = 0.35 um is the kit's least for pfet_01v8_lvt; minimum 0.42 um width for the small bits} 460 -420 0 0 0.2 0.2 {}
+at 0.9 V and the bottom plates no longer tracked (doc/failures.md F4). At a quarter of these
+widths the low-Vt TG peaked near 3.7 kOhm at 0.85 V and the array's input lag tau_eff spread
+2.8 ns over 0.6 .. 1.2 V against the 1 ns budget (blk_slice at ss_cold, F11); at these widths
+0.76 ns. The PMOS twice as wide evens out the dead zone; its L = 0.35 um is the kit's least for
+pfet_01v8_lvt. The same width per unit for every bit keeps R*C_k alike} 460 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 700 -620 0 0 {name=MAP1 W=0.84 L=0.15 nf=1 mult=1
 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -109,23 +114,24 @@ C {lab_pin.sym} 1270 -400 0 0 {name=l48 lab=vss}
 T {ng = NOR(s, trk): the NMOS driver's gate, low (off) while trk is high;
 series PMOS 0.84 um, parallel NMOS at minimum} 1100 -700 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -520 0 0 {name=MDP W="'max(0.42, 0.5*wt)'" L=0.15 nf=1 mult=1
-ad="'max(0.42, 0.5*wt)*0.29'" as="'max(0.42, 0.5*wt)*0.29'"
-pd="'2*(max(0.42, 0.5*wt)+0.29)'" ps="'2*(max(0.42, 0.5*wt)+0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -520 0 0 {name=MDP W="'1.0*wt'" L=0.15 nf=1 mult=1
+ad="'1.0*wt*0.29'" as="'1.0*wt*0.29'"
+pd="'2*(1.0*wt+0.29)'" ps="'2*(1.0*wt+0.29)'"
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -550 0 0 {name=l49 lab=vrefp}
 C {lab_pin.sym} 1480 -520 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 1520 -490 0 0 {name=l51 lab=bp}
 C {lab_pin.sym} 1520 -520 0 0 {name=l52 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=MDN W="'max(0.42, 0.25*wt)'" L=0.15 nf=1 mult=1
-ad="'max(0.42, 0.25*wt)*0.29'" as="'max(0.42, 0.25*wt)*0.29'"
-pd="'2*(max(0.42, 0.25*wt)+0.29)'" ps="'2*(max(0.42, 0.25*wt)+0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=MDN W="'0.5*wt'" L=0.15 nf=1 mult=1
+ad="'0.5*wt*0.29'" as="'0.5*wt*0.29'"
+pd="'2*(0.5*wt+0.29)'" ps="'2*(0.5*wt+0.29)'"
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 0 {name=l53 lab=bp}
 C {lab_pin.sym} 1480 -400 0 0 {name=l54 lab=ng}
 C {lab_pin.sym} 1520 -370 0 0 {name=l55 lab=vrefn}
 C {lab_pin.sym} 1520 -400 0 0 {name=l56 lab=vss}
-T {drivers: PMOS 0.5 um per unit from vrefp (Vsg = 1.2 V), NMOS 0.25 um per unit to vrefn
-(Vgs = 1.2 V, twice the mobility): bp must settle to 0.02 LSB (7.4 tau) in 20 ns at ss, -40 C,
-1.62 V, so tau under 2.7 ns on the MSB's 0.85 pF. Half these widths gave tau = 4.1 ns there
-(the MSB 9.9 mV short after 20 ns); these give about half that} 1500 -340 0 0 0.2 0.2 {}
+T {drivers: PMOS 1 um per unit from vrefp (Vsg = 1.2 V, body 0.4 V reverse), NMOS 0.5 um per
+unit to vrefn (Vgs = vdd - 0.6 V with 0.6 V of back bias): bp must settle to 0.02 LSB (7.4 tau)
+in 20 ns at ss, -40 C, 1.62 V. A quarter of these widths left the MSB 9.9 mV short after 20 ns
+(F6); half of them, with the input TG's junctions four times as wide, left a plate rising
+0.6 V 1.2 mV short (blk_settle, F11); these leave 0.012 mV} 1500 -340 0 0 0.2 0.2 {}

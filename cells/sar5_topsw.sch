@@ -29,32 +29,37 @@ C {lab_pin.sym} 120 -250 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 120 -280 0 0 {name=l8 lab=vss}
 T {local inverter for the PMOS gates: both TGs take the same trkb, so they open together} 160 -340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MTN W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=MTN W=4 L=0.15 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l9 lab=top}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=trk}
 C {lab_pin.sym} 420 -370 0 0 {name=l11 lab=vrefn}
 C {lab_pin.sym} 420 -400 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MTP W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=MTP W=2 L=0.35 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -310 0 0 {name=l13 lab=vrefn}
 C {lab_pin.sym} 380 -280 0 0 {name=l14 lab=trkb}
 C {lab_pin.sym} 420 -250 0 0 {name=l15 lab=top}
 C {lab_pin.sym} 420 -280 0 0 {name=l16 lab=vdda}
-T {top TG: NMOS W=1 (Vgs = 1.2 V at vrefn) gives about 1 kOhm, 1.7 ns on the
-1.7 pF top plate; the PMOS W=1 halves the injection's net charge by opposite sign;
-minimum L keeps the channel charge near 1 fC} 460 -420 0 0 0.2 0.2 {}
+T {top TG: it carries the whole sampling charge C dVin (up to 1 pC). Pushed above vrefn the
+NMOS's source is vrefn: Vgs = vdd - 0.6 V with 0.6 V of back bias, which left a standard-Vt
+W=1 NMOS near threshold at ss 1.62 V -40 C (top slewed at about 10 uA and an upward
+full-scale step read 27 for 31: doc/failures.md F10). Low-Vt NMOS W=4 L=0.15: several
+hundred uA at that corner, about 0.5 kOhm near vrefn. Low-Vt PMOS W=2 L=0.35 (its minimum L):
+strong while top is well above vrefn (its source is then top), off at ss_cold near vrefn.
+Both are off in hold with both terminals 0.3 V or more inside their gate levels.} 460 -420 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MRN W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=MRN W=4 L=0.15 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 0 {name=l17 lab=ref}
 C {lab_pin.sym} 780 -400 0 0 {name=l18 lab=trk}
 C {lab_pin.sym} 820 -370 0 0 {name=l19 lab=vrefn}
 C {lab_pin.sym} 820 -400 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -280 0 0 {name=MRP W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -280 0 0 {name=MRP W=2 L=0.35 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -310 0 0 {name=l21 lab=vrefn}
 C {lab_pin.sym} 780 -280 0 0 {name=l22 lab=trkb}
 C {lab_pin.sym} 820 -250 0 0 {name=l23 lab=ref}
 C {lab_pin.sym} 820 -280 0 0 {name=l24 lab=vdda}
-T {ref TG: a copy of the top TG, device for device, so that its injection matches} 860 -420 0 0 0.2 0.2 {}
+T {ref TG: a copy of the top TG, device for device, so that its injection and its
+load on ref match top} 860 -420 0 0 0.2 0.2 {}

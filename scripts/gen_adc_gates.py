@@ -11,7 +11,7 @@ Usage: python3 scripts/gen_adc_gates.py src/sar5_adc_cosim.spice build/ctrl/sar5
 """
 import sys
 
-CTRL_CALL = ("xctrl clk rst_n sleep tmode tcode4 tcode3 tcode2 tcode1 tcode0 l_cmp\n"
+CTRL_CALL = ("xctrl l_clk rst_n sleep tmode tcode4 tcode3 tcode2 tcode1 tcode0 l_cmp\n"
              "+ l_trk_top l_trk_in l_s4 l_s3 l_s2 l_s1 l_s0 l_cmp_clk l_d4 l_d3 l_d2 l_d1 l_d0 l_eoc l_tcmp\n"
              "+ vddd vss sar5_ctrl\n")
 

@@ -33,6 +33,9 @@ xbs2  l_s2      vss vss vdda vdda s2      sky130_fd_sc_hd__buf_2
 xbs1  l_s1      vss vss vdda vdda s1      sky130_fd_sc_hd__buf_2
 xbs0  l_s0      vss vss vdda vdda s0      sky130_fd_sc_hd__buf_2
 xbck  l_cmp_clk vss vss vdda vdda cmp_clk sky130_fd_sc_hd__buf_2
+* the macro's clock enters through a kit clock buffer on vddd, so its own switching counts in
+* vddd's power (about 3 uW estimated before this buffer was added)
+xbclk clk       vss vss vddd vddd l_clk   sky130_fd_sc_hd__clkbuf_2
 * core to controller: the comparator drives one kit gate input
 xbcmp cmp       vss vss vdda vdda l_cmp   sky130_fd_sc_hd__buf_1
 * controller to the macro's output pins: kit buffers on vddd
@@ -46,7 +49,7 @@ xbtc  l_tcmp vss vss vddd vddd tcmp sky130_fd_sc_hd__buf_2
 
 * the controller: one input vector and one output vector (rtl/sar5_ctrl_cosim.sv);
 * d_cosim's arrays take a vector port MSB first
-aadc [l_cmp tcode4 tcode3 tcode2 tcode1 tcode0 tmode sleep rst_n clk]
+aadc [l_cmp tcode4 tcode3 tcode2 tcode1 tcode0 tmode sleep rst_n l_clk]
 + [g_cmp g_tc4 g_tc3 g_tc2 g_tc1 g_tc0 g_tmode g_sleep g_rst_n g_clk] sar5_a2d
 actl [g_cmp g_tc4 g_tc3 g_tc2 g_tc1 g_tc0 g_tmode g_sleep g_rst_n g_clk]
 + [g_tcmp g_eoc g_d4 g_d3 g_d2 g_d1 g_d0 g_cmp_clk g_s4 g_s3 g_s2 g_s1 g_s0 g_trk_in g_trk_top]

@@ -242,7 +242,7 @@ def test_write_parse_round_trip():
 
 
 def test_hand_written_record_parses():
-    lines = ["sar5-staircase 1", "steps 64", "vrefp 1.2", "vrefn 0.6",
+    lines = ["sar5-staircase 2", "steps 64", "vrefp 1.2", "vrefn 0.6",
              "# j vin_v d4 d3 d2 d1 d0"]
     for j in range(64):
         vin = "%.7f" % (0.6 + (j + 0.5) * 0.009375)
@@ -339,10 +339,10 @@ GOOD = text_of(IDEAL)
     ("steps 64", "steps 63", sc.CountError),                # 64th is extra
     ("step 63 1.1953125 1 1 1 1 1", "step 63 1.1953125 1 1 1", sc.FieldError),
     # header
-    ("sar5-staircase 1", None, sc.HeaderError),
-    ("sar5-staircase 1", "sar5-staircase 2", sc.VersionError),
-    ("sar5-staircase 1", "sar5-staircase 1.0", sc.VersionError),
-    ("sar5-staircase 1", "sar4-staircase 1", sc.HeaderError),
+    ("sar5-staircase 2", None, sc.HeaderError),
+    ("sar5-staircase 2", "sar5-staircase 1", sc.VersionError),  # ascending-only
+    ("sar5-staircase 2", "sar5-staircase 2.0", sc.VersionError),
+    ("sar5-staircase 2", "sar4-staircase 2", sc.HeaderError),
     ("steps 64", None, sc.HeaderError),
     ("vrefn 0.6", None, sc.HeaderError),
     ("vrefp 1.2", None, sc.HeaderError),
@@ -352,13 +352,15 @@ GOOD = text_of(IDEAL)
     ("steps 64", "steps 64.0", sc.FieldError),
     ("vrefn 0.6", "vrefn 0.6 V", sc.FieldError),
     # step index
-    ("step 17 0.7640625 0 1 0 0 0", None, sc.StepIndexError),  # missing
+    ("step 17 0.7640625 0 1 0 0 0", None, sc.CountError),      # missing
     ("step 17 0.7640625 0 1 0 0 0",
      "step 17 0.7640625 0 1 0 0 0\nstep 17 0.7640625 0 1 0 0 0",
      sc.StepIndexError),                                        # repeated
     ("step 17 0.7640625 0 1 0 0 0",
-     "step 18 0.7734375 0 1 0 0 1\nstep 17 0.7640625 0 1 0 0 0",
-     sc.StepIndexError),                                        # out of order
+     "step 18 0.7734375 0 1 0 0 1",
+     sc.StepIndexError),                    # 18 twice, 17 missing: same count
+    ("step 17 0.7640625 0 1 0 0 0", "step 64 1.2046875 1 1 1 1 1",
+     sc.CountError),                                            # beyond steps
     ("step 17 0.7640625 0 1 0 0 0", "step 17.0 0.7640625 0 1 0 0 0",
      sc.FieldError),
     ("step 17 0.7640625 0 1 0 0 0", "step -17 0.7640625 0 1 0 0 0",
@@ -479,7 +481,7 @@ def test_cli_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("old, new", [
     ("end 64", None),
     ("step 17 0.7640625 0 1 0 0 0", "step 17 0.7640625 0 1 x 0 0"),
-    ("sar5-staircase 1", "sar5-staircase 2"),
+    ("sar5-staircase 2", "sar5-staircase 1"),
 ])
 def test_cli_malformed_fails(tmp_path, old, new):
     p = tmp_path / "rec.txt"
@@ -513,3 +515,46 @@ def test_cli_signoff_dir_without_record_fails(tmp_path):
 def test_cli_no_record_no_signoff_dir_fails():
     r = run_cli()
     assert r.returncode == 2 and r.stdout == ""
+
+
+# ------------------------------------------------------- conversion order
+
+def test_interleaved_order():
+    assert sc.interleaved(64)[:6] == [0, 63, 1, 62, 2, 61]
+    assert sc.interleaved(64)[-2:] == [31, 32]
+    assert sorted(sc.interleaved(64)) == list(range(64))
+    assert sc.interleaved(5) == [0, 4, 1, 3, 2]
+    assert sc.interleaved(1) == [0]
+
+
+def test_ideal_file_is_in_the_bench_order():
+    rec = sc.parse(IDEAL_FILE.read_text(encoding="ascii"))
+    assert rec.order == sc.interleaved(64)
+    f = sc.figures(rec)
+    assert (f["code_error_max"], f["missing_codes"], f["nonmonotonic"]) == (0, 0, 0)
+
+
+def test_out_of_order_lines_read_by_j():
+    """Two steps swapped in the file: the same codes by j, the order kept."""
+    lines = GOOD.splitlines()
+    i17 = lines.index("step 17 0.7640625 0 1 0 0 0")
+    assert lines[i17 + 1] == "step 18 0.7734375 0 1 0 0 1"
+    lines[i17], lines[i17 + 1] = lines[i17 + 1], lines[i17]
+    text = "\n".join(lines) + "\n"
+    rec = sc.parse(text)
+    assert sc.codes_of(rec) == IDEAL
+    assert rec.order[16:19] == [16, 18, 17]
+
+
+def test_fault_in_interleaved_record_lands_on_its_step():
+    """Code 21 read for step 40 in a record written 0, 63, 1, 62, ...:
+    the figures see it at j = 40, not at its place in the file."""
+    codes = list(IDEAL)
+    codes[40] = 21                     # ideal 20; step 41 then falls to 20
+    rec = record_of(codes)._replace(order=sc.interleaved(64))
+    back = sc.parse(sc.write(rec))
+    assert back.order == sc.interleaved(64)
+    assert sc.codes_of(back) == codes
+    f = sc.figures(back)
+    assert f["code_error_max"] == 1 and f["nonmonotonic"] == 1
+    assert f["missing_codes"] == 0     # step 41 still reads 20

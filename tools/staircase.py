@@ -6,26 +6,29 @@ The staircase bench drives 64 input steps, two per code,
     Vin_j = Vrefn + (j + 0.5) * LSB / 2,    j = 0 .. 63,
     LSB   = (Vrefp - Vrefn) / 32            (18.75 mV at 0.6 V .. 1.2 V),
 
-runs one conversion at each and writes a record file.  The ideal code of
-step j is floor((Vin_j - Vrefn) / LSB) = floor(j / 2).
+runs one conversion at each, in the order j = 0, 63, 1, 62, 2, 61, ... (so
+that every conversion follows a step of up to full scale, up or down), and
+writes a record file.  The ideal code of step j is
+floor((Vin_j - Vrefn) / LSB) = floor(j / 2).
 
-Record format, version 1
+Record format, version 2
 ------------------------
 Plain text, one item a line, fields separated by blanks.  Lines that are
 empty or start with '#' are comments and may appear anywhere.  The first
 other line names the format and its version; header lines follow in any
 order, each at most once (steps, vrefn and vrefp required); then one line
-per step; then the end line:
+per step, in the order the steps were converted; then the end line:
 
-    sar5-staircase 1
+    sar5-staircase 2
     steps 64
     vrefn 0.6
     vrefp 1.2
     vdd 1.8                     (optional: bits are logic levels in volts)
     # j vin_v d4 d3 d2 d1 d0
     step 0 0.6046875 0 0 0 0 0
-    ...
     step 63 1.1953125 1 1 1 1 1
+    step 1 0.6140625 0 0 0 0 0
+    ...
     end 64
 
 steps N   number of step lines, N >= 1 (the bench writes 64).
@@ -37,8 +40,10 @@ vdd V     optional, above 0.  Without it each bit field must be exactly
           80 % reads 1 (threshold vdd / 2), strictly between is undecided
           and fails; below -20 % or above 120 % of vdd is not a logic
           level and fails.
-step      j (decimal integer, 0, 1, 2 ... in order), vin in volts, then
-          the five bits in pin order d4 (MSB) first.  vin must equal the
+step      j (decimal integer, each of 0 .. N-1 exactly once, in any
+          order: the conversion order), vin in volts, then
+          the five bits in pin order d4 (MSB) first.  Version 1 had the
+          steps in ascending j; it is no longer read.  vin must equal the
           nominal Vin_j from the stated references within 1 uV, so the
           deck must print it with at least 7 significant digits (ngspice's
           `$&vec` gives 6, up to 5 uV off above 1 V: echo the step
@@ -58,7 +63,7 @@ RECORD defaults to $SIGNOFF_DIR/staircase.txt.  On success prints
 
     code_error_max = N      worst |code - ideal code| over all steps
     missing_codes = N       codes 0..31 never produced
-    nonmonotonic = N        steps whose code is below the previous step's
+    nonmonotonic = N        steps whose code is below that of step j - 1
     steps = N               step count, for information
     codes_seen = N          distinct codes produced, for information
 
@@ -77,7 +82,7 @@ import sys
 from typing import NamedTuple, Optional, Sequence
 
 FORMAT_NAME = "sar5-staircase"
-FORMAT_VERSION = 1
+FORMAT_VERSION = 2
 BITS = 5
 NCODES = 1 << BITS
 STEPS = 64                # two steps per code
@@ -96,7 +101,7 @@ _NUM = re.compile(r"[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?\Z")
 
 
 class RecordError(ValueError):
-    """A staircase record that cannot be read as version 1."""
+    """A staircase record that cannot be read as version 2."""
 
 
 class RecordMissingError(RecordError):
@@ -120,7 +125,7 @@ class TruncatedError(CountError):
 
 
 class StepIndexError(RecordError):
-    """A step index missing, repeated or out of order."""
+    """A step index repeated."""
 
 
 class FieldError(RecordError):
@@ -144,11 +149,24 @@ class Step(NamedTuple):
 class Record(NamedTuple):
     vrefn: float
     vrefp: float
-    steps: list           # of Step
+    steps: list           # of Step, in ascending j
     vdd: Optional[float] = None   # logic level the bits were printed at
+    order: Optional[list] = None  # j in conversion order (None: ascending)
 
 
 # ---------------------------------------------------------------- model
+
+def interleaved(n: int) -> list:
+    """The bench's conversion order 0, n-1, 1, n-2, ...: each step after a
+    jump of up to full scale, up or down."""
+    out, lo, hi = [], 0, n - 1
+    while lo <= hi:
+        out.append(lo)
+        if hi != lo:
+            out.append(hi)
+        lo, hi = lo + 1, hi - 1
+    return out
+
 
 def lsb(vrefn: float, vrefp: float) -> float:
     return (vrefp - vrefn) / NCODES
@@ -209,8 +227,8 @@ def missing_codes(codes: Sequence[int]) -> int:
 
 
 def nonmonotonic(codes: Sequence[int]) -> int:
-    """Number of steps whose code is below the previous step's (Vin rises
-    with j, so the code must never fall)."""
+    """Number of steps whose code is below that of the step before in j
+    (Vin rises with j, so the code must never fall); codes in ascending j."""
     _check_codes(codes)
     return sum(1 for a, b in zip(codes, codes[1:]) if b < a)
 
@@ -285,8 +303,9 @@ def _bit(tok: str, vdd: Optional[float], lineno: int) -> int:
 
 
 def parse(text: str) -> Record:
-    """Read a version-1 staircase record; raise a RecordError on any
-    departure from the format."""
+    """Read a version-2 staircase record; raise a RecordError on any
+    departure from the format.  The steps come back sorted by j, with
+    their conversion order in Record.order."""
     lines = [(n, ln.split()) for n, ln in enumerate(text.splitlines(), 1)
              if ln.strip() and not ln.lstrip().startswith("#")]
     if not lines:
@@ -305,6 +324,7 @@ def parse(text: str) -> Record:
 
     header = {}
     steps = []
+    seen = set()
     end = None
     for n, f in it:
         key = f[0]
@@ -339,13 +359,9 @@ def parse(text: str) -> Record:
                 raise FieldError(f"line {n}: a step has {2 + BITS} fields "
                                  f"(j vin d4..d0), found {len(f) - 1}")
             j = _integer(f[1], "step index", n)
-            want = len(steps)
-            if j < want:
-                raise StepIndexError(f"line {n}: step {j} repeated or out "
-                                     f"of order (expected {want})")
-            if j > want:
-                raise StepIndexError(f"line {n}: step {j} where {want} "
-                                     f"was expected (step missing)")
+            if j in seen:
+                raise StepIndexError(f"line {n}: step {j} repeated")
+            seen.add(j)
             if j >= header["steps"]:
                 raise CountError(f"line {n}: step {j} beyond the "
                                  f"{header['steps']} stated")
@@ -373,7 +389,9 @@ def parse(text: str) -> Record:
 
     if end is None:
         raise TruncatedError(f"no end line ({len(steps)} step lines read)")
-    return Record(vrefn, vrefp, steps, vdd)
+    # N distinct indices, each below N: every step 0 .. N-1 is there once
+    order = [s.j for s in steps]
+    return Record(vrefn, vrefp, sorted(steps, key=lambda s: s.j), vdd, order)
 
 
 def load(path: str) -> Record:
@@ -394,19 +412,21 @@ def load(path: str) -> Record:
 
 def ideal_record(vrefn: float = 0.6, vrefp: float = 1.2,
                  steps: int = STEPS) -> Record:
-    """The record an ideal converter gives on the staircase bench."""
+    """The record an ideal converter gives on the staircase bench, in the
+    bench's conversion order."""
     out = []
     for j in range(steps):
         vin = nominal_vin(j, vrefn, vrefp)
         c = ideal_code(vin, vrefn, vrefp)
         out.append(Step(j, vin, tuple((c >> k) & 1
                                       for k in range(BITS - 1, -1, -1))))
-    return Record(vrefn, vrefp, out)
+    return Record(vrefn, vrefp, out, None, interleaved(steps))
 
 
 def write(record: Record, comment: str = "",
           vdd: Optional[float] = None) -> str:
-    """Text of a version-1 record.  Bits are written 0/1, or as 0 V / vdd
+    """Text of a version-2 record, steps in the record's conversion order
+    (ascending j when it has none).  Bits are written 0/1, or as 0 V / vdd
     levels with a vdd line when vdd is given."""
     out = ["# generated by tools/staircase.py write()"]
     out += [f"# {c}" for c in comment.splitlines()]
@@ -417,7 +437,9 @@ def write(record: Record, comment: str = "",
     if vdd is not None:
         out.append(f"vdd {vdd:.10g}")
     out.append("# j vin_v d4 d3 d2 d1 d0")
-    for s in record.steps:
+    by_j = {s.j: s for s in record.steps}
+    order = record.order if record.order is not None else sorted(by_j)
+    for s in (by_j[j] for j in order):
         if vdd is None:
             levels = [str(b) for b in s.bits]
         else:

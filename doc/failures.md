@@ -111,3 +111,45 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   it relatively, checks that it exists first, and voids a run whose log shows that d_cosim did
   not load it. `signoff sim signoff/soarcode.toml tmode --corner tt --at code=16` in
   /tmp/CapTest/p then gave diff_lsb 0 and normal_lsb 0.005, as in the earlier runs.
+
+## F10: an upward full-scale input step did not settle on the top plate at ss_cold (R10)
+- Seen in: the design review of the first landing, ss_cold: the step sequence 1.19,
+  0.616875, 0.901875, 0.6046875, 1.183125 V read 31, 0, 15, 0, 27 (ideal 31, 0, 16, 0, 31).
+  Repeated here with benches/steps.cir (`signoff sim benches/targets.toml steps --corner
+  ss_cold`, the switches of the first landing): codes 31, 0, 15, 0, 27. The staircase could
+  not see it: it rose in half-LSB steps, so no charge through the top switch exceeded 1 LSB.
+- Cause: the whole C dVin (up to 1 pC) drains through sar5_topsw during tracking. Pushed
+  above vrefn, the standard-Vt NMOS (W 1 um) has its source on vrefn, Vgs = 1.02 V with 0.6 V
+  of back bias at -40 C, and the PMOS is near threshold near vrefn: blk_topsw's current law
+  read 7 to 16 uA for top 0.05 to 0.4 V above vrefn, and a full-scale step up left the top
+  plate 61.2 mV above vrefn at the sampling instant (-0.87 mV for the step down).
+- Fix: low-Vt NMOS W 4 um L 0.15 um and low-Vt PMOS W 2 um L 0.35 um in both TGs alike.
+  blk_topsw at ss_cold: 87 to 300 uA over the same range, top within 0.0001 mV of vrefn
+  after either step; steps.cir at ss_cold reads 31, 0, 16, 0, 31 (runs/steps_ss_cold.txt).
+  The staircase now converts its levels in the order 0, 63, 1, 62, ... (R11).
+
+## F11: the block runs found the input lag spread and the plate settling over budget at ss_cold
+- Seen in: benches/blk_slice.cir at ss_cold (`signoff sim benches/targets.toml blk_slice
+  --corner ss_cold`): the input TG (low-Vt, NMOS 0.25 um and PMOS 0.5 um a unit) peaked at
+  3.7 kOhm near 0.85 V on the MSB and 65 kOhm on the 0.42 um b0 switch, and the array's
+  tau_eff spread 2.81 ns over 0.6 .. 1.2 V against the 1 ns budget (R2). Three and four times
+  the widths read 0.95 and 0.76 ns.
+- With the TG four times as wide, benches/blk_settle.cir at ss_cold read a plate rising
+  0.6 V still 1.1 to 1.2 mV short 20 ns after its edge (budget 0.375 mV, 0.02 LSB): the
+  standard-Vt driver PMOS from vrefp has only Vsg = 1.2 V with 0.4 V of reverse body bias at
+  -40 C, and the wider TG adds its junctions to the plate.
+- Fix: input TG NMOS 1 um and PMOS 2 um a unit (the max(0.42, ...) floor gone, so b0 and bd
+  scale like the rest), drivers PMOS 1 um and NMOS 0.5 um a unit, the local trkb inverter
+  scaled with the weight. blk_slice at ss_cold: spread 0.76 ns; blk_settle: worst plate
+  0.012 mV at 20 ns, top plate 0.002 mV.
+
+## F12: clkb down the comparator's centre line coupled 1.5 fF into each input
+- Seen in: `signoff extract` (Magic, C only) of the first drawn sar5_comp: 1.50 fF from
+  clkb to inp and to inn, of 6.4 fF of wiring on each input; and 0.72 fF from clkb to outp
+  against 0.31 fF to outn.
+- Cause: clkb went up to the tail switch on met3 along the centre line, 0.41 um from both
+  inputs' crossing verticals for 15 um; and its met1 track to the four reset gates ran beside
+  outp's cross track, not outn's.
+- Fix: clkb goes up to the tail switch on met3 round both sides of the input quad, and across
+  the middle reset gates on met2. Same extraction: 0.49 / 0.48 fF from clkb to inp / inn
+  (6.08 / 6.07 fF of wiring in all) and 0.45 / 0.33 fF to outp / outn.
