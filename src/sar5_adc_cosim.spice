@@ -23,8 +23,8 @@
 + d4 d3 d2 d1 d0 eoc tcmp vdda vddd vss
 xcore vin vrefp vrefn trk_top trk_in s4 s3 s2 s1 s0 cmp_clk cmp vdda vss sar5_core
 
-* controller to core: kit buffers on vdda, buf_2 for the switch and driver nets (trk_in
-* drives seven slices' TG gates, about 60 fF), buf_1 for the comparator clock
+* controller to core: kit buffers on vdda, buf_2 for every switch, driver and clock net
+* (trk_in drives twelve slices' TG and gate inputs, about 170 fF)
 xbtt  l_trk_top vss vss vdda vdda trk_top sky130_fd_sc_hd__buf_2
 xbti  l_trk_in  vss vss vdda vdda trk_in  sky130_fd_sc_hd__buf_2
 xbs4  l_s4      vss vss vdda vdda s4      sky130_fd_sc_hd__buf_2

@@ -10,7 +10,7 @@
 *
 * Top and ref see the same loads device for device: 32 MIM units each, one TG of sar5_topsw
 * each, one input gate of sar5_comp each, the same estimated wire, and behind their plates
-* drivers of the same per-unit width and the same wire capacitance, so the comparator's
+* the same six slices and the same wire capacitance, so the comparator's
 * evaluation kick and the switches' injection are common mode (doc/failures.md F1, F5).
 *
 * Wire loads (estimates until the core is drawn; removed once it is):
@@ -34,10 +34,16 @@ xs1 vin trk_in s1  b1 vrefp vrefn vdda vss sar5_slice wt=2
 xs0 vin trk_in s0  b0 vrefp vrefn vdda vss sar5_slice wt=1
 * terminating dummy: sampled like the others, then always to vrefn (its s is tied low)
 xsd vin trk_in vss bd vrefp vrefn vdda vss sar5_slice wt=1
-* replica's bottom plates: a slice of weight 32 with its input on vrefn and s low holds rb at
-* vrefn through the same per-unit driver impedance as the array's bits, so the comparator's
-* evaluation kick settles on ref with the same time constant as on top
-xsr vrefn trk_in vss rb vrefp vrefn vdda vss sar5_slice wt=32
+* replica's bottom plates: six slices of the bits' weights, inputs on vrefn and s low, all on
+* rb, hold rb at vrefn through the same driver impedance, slice for slice, as the array's bits
+* have, so the comparator's evaluation kick settles on ref with the same time constant as on
+* top; drawn as the mirror image of the bits' slices, so rb's wiring mirrors theirs (F1, F5)
+xsr4 vrefn trk_in vss rb vrefp vrefn vdda vss sar5_slice wt=16
+xsr3 vrefn trk_in vss rb vrefp vrefn vdda vss sar5_slice wt=8
+xsr2 vrefn trk_in vss rb vrefp vrefn vdda vss sar5_slice wt=4
+xsr1 vrefn trk_in vss rb vrefp vrefn vdda vss sar5_slice wt=2
+xsr0 vrefn trk_in vss rb vrefp vrefn vdda vss sar5_slice wt=1
+xsrd vrefn trk_in vss rb vrefp vrefn vdda vss sar5_slice wt=1
 xtsw top ref vrefn trk_top vdda vss sar5_topsw
 xcmp ref top cmp_clk cmp vdda vss sar5_comp
 * estimated wire loads to vss
