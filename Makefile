@@ -7,7 +7,8 @@
 #   make sine CORNER=C  one period of the sine on transistors, 128 codes (runs/sine_C.txt)
 #   make tmode CODE=N   test-mode trip point of code N against the normal-mode transition (NORMAL=1: normal only)
 #   make test           the measurement code's tests, then signoff run on each configuration
-#   make netlists cosim gates    the build steps, from source
+#   make layout         draw the core, DRC, LVS, extraction, staircase on it at tt, layout PNG
+#   make netlists cosim gates layout-gds    the build steps, from source
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 export PDK_ROOT PDK
@@ -18,8 +19,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim gates build typ corners tmode first power comp-offset test pytest signoff clean
-.PHONY: blocks crossings steps sine decks
+.PHONY: all netlists cosim gates build typ corners tmode first power test pytest signoff clean
+.PHONY: blocks crossings steps sine decks layout layout-gds
 all: build
 
 include mk/logic.mk
@@ -43,7 +44,20 @@ src/sar5_adc_gates.spice: scripts/gen_adc_gates.py src/sar5_adc_cosim.spice buil
 	$(PYTHON) scripts/gen_adc_gates.py src/sar5_adc_cosim.spice build/ctrl/sar5_ctrl_gates.spice > $@.tmp
 	mv $@.tmp $@
 
-build: cosim gates
+# ---- the drawn core: Magic draws it (layout/sar5_core.tcl with the block procs beside it);
+#      its schematic for LVS is the hand-written core over the leaf netlists, in one file
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout-gds: build/layout/sar5_core.gds build/netlist/sar5_core.spice
+build/layout/sar5_core.gds: $(wildcard layout/*.tcl)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sar5_core.tcl > magic.log 2>&1 < /dev/null; \
+	  if grep -E '^Error|Error parsing' magic.log; then tail -20 magic.log; exit 1; fi
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+build/netlist/sar5_core.spice: $(NETLISTS) src/sar5_core.spice
+	{ echo "* sar5_core with its leaf cells, for LVS: made by make from build/netlist/*.spice and src/sar5_core.spice"; \
+	  cat $(NETLISTS) src/sar5_core.spice; } > $@
+
+build: cosim gates layout-gds
 
 # ---- benches (signoff sim prints every figure a bench prints; kit models loaded fast)
 CORNER ?= tt
@@ -113,6 +127,14 @@ decks: benches/staircase.cir benches/steps.cir benches/sine.cir
 benches/staircase.cir benches/steps.cir benches/sine.cir: scripts/gen_conv_decks.py
 	$(PYTHON) $< $(basename $(notdir $@)) > $@
 
+# ---- layout: DRC (Magic full rules, KLayout deck), LVS, C-only extraction through signoff;
+#      the staircase on the extracted core at tt; the layout's PNG for the datasheet
+layout: build
+	signoff run signoff/sar5_core.toml --only drawn
+	signoff extract signoff/sar5_core.toml sar5_core
+	signoff sim signoff/soarcode.toml staircase --corner tt
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/sar5_core.gds doc/sar5_core.png 700
+
 # ---- tests: measurement code, then sign-off on each configuration
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -125,16 +147,3 @@ test: build pytest rtl-test gates-test
 
 clean:
 	rm -rf build
-
-# ---- the comparator on its real floating loads: systematic offset and kick at tt (R1),
-#      recorded in runs/comp_offset_tt.txt
-comp-offset: netlists
-	@mkdir -p runs
-	echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt" > build/kit.spice
-	ngspice -b benches/comp_offset.cir > build/comp_offset.log 2>&1 || { tail -20 build/comp_offset.log; exit 1; }
-	@grep -E '^(vtrip_v|offset_lsb|kick_diff_mv|kick_cm_mv) = ' build/comp_offset.log > build/comp_offset.fig
-	@test $$(wc -l < build/comp_offset.fig) -eq 4 || { echo "comp-offset: a figure is missing"; exit 1; }
-	{ echo "# make comp-offset: benches/comp_offset.cir, schematic, tt 1.8 V 27 C"; \
-	  echo "# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none), $$(date -u +%Y-%m-%d)"; \
-	  cat build/comp_offset.fig; } > runs/comp_offset_tt.txt
-	cat runs/comp_offset_tt.txt

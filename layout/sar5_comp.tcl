@@ -11,7 +11,8 @@
 #   4 out   met3, bottom edge, x  4.45 ..  4.79, y -19.75
 #   5 vdda  met1 rails, top (y 8.10 .. 8.60) and bottom (y -19.55 .. -19.05), joined
 #           by met1 at both sides (x +-5.25 .. 5.55); n-well taps under them
-#   6 vss   met1 rail across the middle, y -13.45 .. -13.05, substrate tap under it
+#   6 vss   met1 rail across the middle, y -13.45 .. -13.05, substrate tap under it; it
+#           reaches the +x edge (x 5.75), where the side vdda strap is cut for it
 #
 # Rows, top to bottom: vdda rail; tail switch MT (turned 90 degrees, on the centre line);
 # the input pair as a cross quad; M4 | M3; the NMOS row M8 M6 M10 | M9 M5 M7; vss rail;
@@ -90,12 +91,15 @@ proc draw_sar5_comp {} {
         apply $R nsc -5.20 [expr {$y1+0.165}] 5.20 [expr {$y2-0.165}]
         apply $R mcon -5.20 [expr {$y1+0.165}] 5.20 [expr {$y2-0.165}]
     }
-    apply $M m1 5.25 -19.45 5.55 8.60          ;# vdda at both sides, joins the rails
+    apply $R m1 -5.55 -19.45 -5.25 8.60        ;# vdda at both sides, joins the rails; on
+    apply $R m1 5.25 -19.45 5.55 -14.05        ;# the +x side cut where the vss rail leaves
+    apply $R m1 5.25 -12.45 5.55 8.60          ;# the cell for the core's vss
     apply $M nsd 5.28 -10.15 5.52 8.50         ;# and taps the upper n-well along its sides
     apply $M li 5.315 -10.10 5.485 8.50
     apply $M nsc 5.315 -10.00 5.485 8.00
     apply $M mcon 5.315 -10.00 5.485 8.00
-    apply $R m1 -5.00 -13.45 5.00 -13.05       ;# vss rail, substrate tap under it
+    apply $R m1 -5.00 -13.45 5.75 -13.05       ;# vss rail, substrate tap under it; it
+                                               ;# reaches the +x edge for the core's vss
     apply $R psd -4.90 -13.40 4.90 -13.10
     apply $R li -4.80 -13.40 4.80 -13.10
     apply $R psc -4.70 -13.335 4.70 -13.165

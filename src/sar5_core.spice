@@ -13,16 +13,10 @@
 * the same six slices and the same wire capacitance, so the comparator's
 * evaluation kick and the switches' injection are common mode (doc/failures.md F1, F5).
 *
-* Wire loads (estimates until the core is drawn; removed once it is):
-*   top, ref   50 fF each: a met4 plate net over the array, about 120 um of wire to the comparator
-*   b4         30 fF: the widest bottom-plate net; b3 20 fF; b2, b1, b0, bd 10 fF each;
-*   rb         90 fF, the sum of the six above: the evaluation kick lifts the bottom plates with
-*              the top plate (the drivers are about 1 kOhm), so for the first nanosecond each
-*              node's kick is set by the capacitance behind its plates; with rb at 30 fF the
-*              first comparison's trip moved by -0.16 LSB, at 90 fF by +0.002 LSB (with the
-*              comparator's earlier, faster tail). The drawn replica must keep rb's wiring
-*              equal to the bit nets' sum.
-*   trk_in     25 fF: runs to six slices; trk_top 10 fF; s4..s0 and cmp_clk 10 fF each; cmp 5 fF
+* Wiring: the core is drawn (layout/sar5_core.tcl); its extraction carries the wiring, so
+* this netlist has none of the estimated wire loads that it had before the drawing (top and
+* ref 50 fF, b4 30 fF, b3 20 fF, the other bit nets 10 fF, rb 90 fF, the logic nets 5 to 25 fF).
+* The drawing keeps rb's wiring the mirror image of the bit nets' (doc/failures.md F5).
 
 .subckt sar5_core vin vrefp vrefn trk_top trk_in s4 s3 s2 s1 s0 cmp_clk cmp vdda vss
 xarr top ref b4 b3 b2 b1 b0 bd rb vss sar5_array
@@ -46,23 +40,4 @@ xsr0 vrefn trk_in vss rb vrefp vrefn vdda vss sar5_slice wt=1
 xsrd vrefn trk_in vss rb vrefp vrefn vdda vss sar5_slice wt=1
 xtsw top ref vrefn trk_top vdda vss sar5_topsw
 xcmp ref top cmp_clk cmp vdda vss sar5_comp
-* estimated wire loads to vss
-cw_top top vss 50f
-cw_ref ref vss 50f
-cw_b4 b4 vss 30f
-cw_b3 b3 vss 20f
-cw_b2 b2 vss 10f
-cw_b1 b1 vss 10f
-cw_b0 b0 vss 10f
-cw_bd bd vss 10f
-cw_rb rb vss 90f
-cw_trkin trk_in vss 25f
-cw_trktop trk_top vss 10f
-cw_s4 s4 vss 10f
-cw_s3 s3 vss 10f
-cw_s2 s2 vss 10f
-cw_s1 s1 vss 10f
-cw_s0 s0 vss 10f
-cw_cclk cmp_clk vss 10f
-cw_cmp cmp vss 5f
 .ends sar5_core
