@@ -153,3 +153,14 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 - Fix: clkb goes up to the tail switch on met3 round both sides of the input quad, and across
   the middle reset gates on met2. Same extraction: 0.49 / 0.48 fF from clkb to inp / inn
   (6.08 / 6.07 fF of wiring in all) and 0.45 / 0.33 fF to outp / outn.
+
+## F13: slips in the first drawings of the core, caught by LVS before any simulation
+- top and ref shorted: the met3 jog from the top plate's met4 run to sar5_topsw's top pin
+  was drawn to the mirrored pin's x and reached across to ref's jog (LVS: one TG too few,
+  top and ref one net). Fixed in layout/sar5_core.tcl (the jog takes the pin on its own side).
+- vdda and vss shorted: the comparator's vss rail was brought out of the cell through its
+  side vdda strap. The strap is now cut on that side where the vss rail leaves the cell; the
+  other side's strap still joins the two vdda rails.
+- The first core was drawn over slices with the earlier device widths (before F11): LVS
+  reported every TG and driver at a quarter or half of the schematic's width; the slices
+  were redrawn at the new widths (18.70 um tall, wt 16 8.875 um wide).
