@@ -66,8 +66,8 @@ typ: build
 # nominal and three fixed mismatch seeds at each corner; the table keeps misses too
 corners: build
 	@mkdir -p runs
-	{ echo "# make corners: staircase (benches/staircase.cir, converted 0, 63, 1, 62, ...), schematic"; \
-	  echo "# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d)"; \
+	{ echo "# make corners: staircase (benches/staircase.cir, converted 0, 63, 1, 62, ...), sar5_core extracted"; \
+	  echo "# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet -- . ':!runs' 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d)"; \
 	  echo "# corner run code_error_max missing_codes nonmonotonic"; } > build/corners.txt
 	rc=0; for c in tt ss_cold ff_hot; do for n in 0 3; do \
 	  signoff sim signoff/soarcode.toml staircase --corner $$c --samples $$n > build/corners_$$c_$$n.log 2>&1 || rc=1; \
@@ -93,7 +93,7 @@ power: build
 	signoff sim signoff/soarcode.toml power --corner tt
 
 # ---- block benches and converter runs outside CI (benches/targets.toml; records in runs/)
-RUNHDR = echo "\# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d), schematic"
+RUNHDR = echo "\# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet -- . ':!runs' 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d); sar5_core as drawn and extracted (C only), blk_slice and blk_noise on the leaf schematics alone"
 BLOCKS  := blk_slice blk_settle blk_topsw blk_noise
 MBLOCKS := blk_comp blk_array
 CROSSINGS := x_ss_1v62_m40,x_ff_1v62_85,x_ss_1v62_85,x_ff_1v98_m40,x_ss_rc_low,x_ff_rc_high

@@ -21,7 +21,9 @@
 # outn, q and qb cross on met1 tracks at two heights); MB2 and the clock inverter are the
 # only devices without a mirror image. clkb runs from the clock inverter on met2 over the
 # vss rail and up to MT on met3 round both sides of the quad: down the centre line it
-# coupled 1.5 fF into each input.
+# coupled 1.5 fF into each input. Across the reset gates clkb runs on met2 below outp's cross
+# track and on a mirrored strip above outn's: 0.583 / 0.571 fF to outp / outn in the core's
+# extraction (0.452 / 0.329 fF with the lower bar alone, F14).
 #
 # Input pair: M1 = A (inp), M2 = B (inn), each as two fingers of W 6, L 1 (the schematic's
 # nf = 2), in a cross quad; drains (x1, x2) inside, tails outside; both centroids at (0, 0):
@@ -182,6 +184,14 @@ proc draw_sar5_comp {} {
     # so that it runs along neither cross track (on met1 it coupled 0.4 fF more to outp)
     apply $M m1 2.73 -11.59 4.66 -11.36
     apply $R m2 -1.00 -11.635 1.00 -11.315
+    # its mirror across the two cross tracks: a clkb strip as far above outn's track as the
+    # bar is below outp's, joined by two verticals that cross both tracks alike (with the bar
+    # alone clkb coupled 0.45 fF to outp and 0.33 fF to outn: about -0.15 LSB of offset)
+    apply $R m2 -1.00 -10.385 1.00 -10.065
+    apply $R m2 -1.00 -11.635 -0.72 -10.065
+    apply $R m2 0.72 -11.635 1.00 -10.065
+    apply $V1 -0.85 -10.225                    ;# met1 pads mirroring the bar's over outn
+    apply $V1 0.85 -10.225
     apply $V1 -0.85 -11.475
     apply $V1 0.85 -11.475
     apply $V2 0 -11.475

@@ -164,3 +164,17 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 - The first core was drawn over slices with the earlier device widths (before F11): LVS
   reported every TG and driver at a quarter or half of the schematic's width; the slices
   were redrawn at the new widths (18.70 um tall, wt 16 8.875 um wide).
+
+## F14: the extracted core's comparator sat 0.1 to 0.2 LSB low, from clkb's coupling to outp
+- Seen in: `signoff sim signoff/sar5_core.toml core` (the first comparison's trip point on the
+  extracted core): -0.138 / -0.085 / -0.196 LSB at tt / ss_cold / ff_hot, against +0.04 LSB on
+  the schematic; the R10 step sequence read 1 for 0 at 0.616875 V at tt (0.1 LSB below the
+  first transition).
+- Cause: in the drawn comparator clkb's met2 bar to the reset gates ran 0.15 um from outp's
+  cross track and 0.55 um from outn's: the extraction gave 0.452 fF clkb-outp against
+  0.329 fF clkb-outn, and 3.98 against 3.91 fF of wiring on the two nodes. When clkb falls at
+  the start of each evaluation it pulls outp down by about 0.1 fC more than outn, so outn
+  (cmp = 1) won with top up to about 3 mV above ref.
+- Fix: a mirrored clkb strip above outn's cross track, joined by two verticals that cross
+  both tracks alike, and met1 pads mirroring the bar's: 0.583 / 0.571 fF, 4.078 / 4.090 fF.
+  trip16 then read -0.038 / -0.032 / -0.050 LSB at tt / ss_cold / ff_hot.
