@@ -1,32 +1,42 @@
 # Design review: findings and the tests or runs that close them
 
 The findings are those of the design review of the plan (soarcode design review, one round,
-before any circuit). Status: closed (the test or run exists and meets its bound), measured so
-far (a first measure exists; the closing run is later), or open (the later part where it
-closes is named). Figures name the run that made them; all are from the schematic.
+before any circuit: R1 .. R9) and of its review of the first landing (R10 .. R12 and the
+lesser findings L1 .. L5). Status: closed (the test or run exists and meets its bound),
+measured so far (a first measure exists; the closing run is later), or open (the later part
+where it closes is named). Figures name the run that made them and say whether they come
+from the schematic or from the drawn core's C-only extraction.
 
 | id | finding | test or run that closes it | where it runs | status |
 |---|---|---|---|---|
-| R1 | evaluation kickback on the floating top plate against a stiff vrefn | `make comp-offset` (benches/comp_offset.cir): the comparator on its real floating loads, first comparison; then the first_transition row | make target, recorded in runs/comp_offset_tt.txt; first bench in `signoff run` | closed on the schematic: systematic +0.006 LSB at tt, first_transition met (R4); the model's use of it waits for the model |
-| R2 | the input switch's Vin-dependent lag is invisible to ENOB | slice lag run at ss_cold; the model's input lag; `make sine` | later, with the model | open: the model and `make sine` are not built |
+| R1 | evaluation kickback on the floating top plate against a stiff vrefn | blk_comp (benches/blk_comp.cir): the comparator inside the core on its real floating loads, five comparisons of one DAC state; the first_transition row; trip16 on the core alone | `make blocks` (runs/blocks_*.txt); first bench in `signoff run signoff/soarcode.toml`; `signoff run signoff/sar5_core.toml` | closed on the extracted core (below); the model's use of it waits for the model |
+| R2 | the input switch's Vin-dependent lag is invisible to ENOB | blk_slice (each slice's on-resistance over 0.6 .. 1.2 V and the array's tau_eff spread); `make sine` at ss_cold; the model's input lag | `make blocks` (runs/blocks_*.txt); runs/sine_ss_cold.txt | measured: tau_eff spread 0.76 ns at ss_cold against 1 ns after the TG was made four times as wide (F11); the model's lag law waits for the model |
 | R3 | tcmp taken from the wrong comparison for code 16 | tmode rows at codes 1, 16, 31; the controller's Icarus test of the tcmp slot (codes 0, 1, 2, 4, 8, 16, 31) | `make rtl-test` and `make gates-test` in `make test`; tmode bench in `signoff run` | closed on the schematic at tt (below) |
 | R4 | first-transition stack near 1 LSB | first_transition row, 10 samples, 3 sigma, three corners; stack table from block runs | first bench in `signoff run` | closed on the schematic: worst 0.69 LSB against 1 (below); to be repeated on the extracted core |
-| R5 | DNL arithmetic does not reach the goal | weight run of the array; the model's dnl row | later, with the model | open: the model is not built |
-| R6 | CI time far over 30 minutes with 9-step bisections | one conversion timed (below); searches of two ngspice runs each (benches/search.py); CI prints each signoff run's wall time | .ci/run | measured so far: 15 min for the benches built (below); the model, agree, logic and flow benches are still to come |
+| R5 | DNL arithmetic does not reach the goal | blk_array: each bit's weight and Cp inside the extracted core, three mismatch seeds; the model's dnl row | `make blocks` (runs/blocks_*.txt); the model later | measured: worst weight error 0.015 Cu (budget 0.02), Cp 2.3 to 2.6 % of the array (budget 10 %); the dnl row waits for the model |
+| R6 | CI time far over 30 minutes with 9-step bisections | one conversion timed (below); searches of two ngspice runs each (benches/search.py); CI prints each signoff run's wall time | .ci/run | missed on the extracted core: one conversion costs about twice the schematic's CPU (below); the sign-off's spec checks took 70 min on 8 cores with other runs sharing the machine |
 | R7 | 4096-sample sine holds only 128 distinct phases | known-SNDR test of the SNDR reader on the same phase set | later, with the model's fft measurement | open |
 | R8 | doubled-width DNL case reads 0.935 under terminal DNL | test built with code k doubled and k+1 missing | later, with the lin measurement | open |
-| R9 | a 4x4 um MIM is 34.4 fF, not 32 fF | the model reads C from the kit or extraction; the array uses 5 x 5 um units whose value comes from the kit's model in every simulation | later, with the model | open for the model; the transistor benches use the kit's MIM model throughout |
-
+| R9 | a 4x4 um MIM is 34.4 fF, not 32 fF | the model reads C from the kit or extraction; blk_array measures the weights as simulated on the kit's MIM model in the extracted core | `make blocks`; the model later | open for the model; the transistor benches use the kit's MIM model throughout |
+| R10 | an upward full-scale input step does not settle on the top plate at ss_cold | blk_topsw (a full-scale step up and down on the array's load, the switch's current law); benches/steps.cir (the review's failing sequence); the staircase converted 0, 63, 1, 62, ... | `make blocks`, `make steps CORNER=ss_cold` (runs/blocks_*.txt, runs/steps_*.txt); staircase in `signoff run` | closed on the extracted core (below) |
+| R11 | no bench could fail on R10 | the staircase's order 0, 63, 1, 62, ... (every conversion after a step of up to full scale, both ways); `make sine` on transistors at ss_cold; the model's tracking law from blk_topsw | staircase bench in `signoff run`; `make sine` (runs/sine_ss_cold.txt) | closed for the transistor benches (below); the model's tracking law waits for the model |
+| R12 | the kick cancels only by exact top/ref matching | top and ref drawn as mirror images; their extracted capacitance; blk_comp on the extracted core at ff_hot for S = 10000 and S = 00001; trip16 in signoff/sar5_core.toml | runs/r12_extraction.txt, runs/r12_comp_ff_hot.txt; `signoff run signoff/sar5_core.toml` | closed on the extracted core (below) |
+| L1 | the comparator bench read its kick residue 3.5 ns into the reset | blk_comp reads top - ref where each next comparison starts (kick1_mv after one, kick4_mv after four) | `make blocks` | closed: under 0.03 mV after four comparisons at every corner (runs/blocks_*.txt), against 0.94 mV |
+| L2 | tmode_code16 compares the same comparison in both modes | codes 1 and 31 carry the history (as the specification's rows stand); the code-16 row stays a check of the slot | tmode bench in `signoff run` | noted: no change; the row is locked |
+| L3 | the clock's own power was not counted | a kit clock buffer (sky130_fd_sc_hd__clkbuf_2) on vddd takes clk in both tops; power rerun | power bench in `signoff run` | closed (README) |
+| L4 | the top switch's PMOS is off at ss_cold, so its note on injection holds at tt only | sar5_topsw's note rewritten with the low-Vt switches (F10): the PMOS conducts while top is well above vrefn, is off near it at ss_cold | cells/sar5_topsw.sch | closed |
+| L5 | max(0.42, ...) made b0's and bd's input NMOS 1.7 times the per-unit width | the input TG is now 1 um NMOS and 2 um PMOS a unit for every bit, no floor (F11) | cells/sar5_slice.sch; blk_slice | closed |
 ## R1
-`make comp-offset`, schematic, tt: the comparator inside sar5_core (inn on the top plate with
-the array and slices behind it, inp on the replica), first comparison at S = 10000, Vin
-bisected to 0.004 LSB. With the replica's bottom plates on vss as first planned the trip
-point sat +0.31 LSB high; with them held at vrefn by a slice of weight 32 it was +0.037 LSB
-(doc/failures.md F1). The low-Vt input pair that ss_cold needed (F4) kicks about 25 mV, and
-rb's wire load then had to equal the bit nets' sum (F5). With the larger pair and slow tail of F7 the
-current figures, +0.006 LSB and a differential kick residue of -0.55 mV after one
-evaluation, are in runs/comp_offset_tt.txt; the same deck at ss_cold and ff_hot read +0.018
-and -0.064 LSB (runs/first_transition.txt).
+The comparator inside sar5_core (inn on the top plate with the array and slices behind it,
+inp on the replica with its own six slices behind it), first comparison at S = 10000, Vin
+bisected to 0.006 LSB. With the replica's bottom plates on vss as first planned the trip
+point sat +0.31 LSB high; with them held at vrefn by slices it was +0.037 LSB (doc/failures.md
+F1). The low-Vt input pair that ss_cold needed (F4) kicks about 25 mV, and rb's wiring then had
+to equal the bit nets' sum (F5); the drawn core keeps it so by drawing the replica's slices
+and wiring as the mirror image of the bits' (R12). On the extracted core, trip16 in
+`signoff run signoff/sar5_core.toml` reads -0.038 / -0.032 / -0.050 LSB at tt / ss_cold /
+ff_hot after F14 (the comparator's clkb coupling balanced); kick residue after four
+comparisons under 0.03 mV at every corner (runs/blocks_*.txt).
 
 ## R6: one conversion timed
 Timed before the searches were written, on this machine (one ngspice thread, schematic, tt):
@@ -42,14 +52,23 @@ time is printed by .ci/run. The whole `signoff run signoff/soarcode.toml` took 1
 896b472, the ten-sample first bench at three corners the largest part; .ci/run on a clean
 clone, build and tests included, took 871 s on the former.
 
+On the drawn core: the R10 step sequence (benches/steps.cir, six conversions, tt) took 88 s of
+CPU on the extracted core against 52 s on the same circuits as schematics, with the same
+number of time points (16104 against 15425 accepted, rusage in ngspice); the difference is in
+loading the devices and the 743 extracted capacitors (82 s against 41 s), not in the matrix
+solve. Dropping the 327 couplings under 0.1 fF changed neither. KLU saved 15 %. A staircase of
+65 conversions then takes 15 to 25 min of CPU by corner, and the ten-sample first bench at
+three corners about 290 CPU-minutes: the sign-off run's spec checks took 70 min on 8 cores
+(commit 7b591c7) while the runs of runs/ shared the machine. The bench time-outs were raised
+to match (signoff/soarcode.toml); the 30-minute aim is missed.
+
 ## R3
 The controller's Icarus test (tests/rtl/tb_sar5_ctrl.sv, `make rtl-test`, and on the
 synthesised netlist `make gates-test`) checks tcmp's comparison slot for codes 0, 1, 2, 4, 8,
 16 and 31 with a comparator stand-in that answers differently in each comparison: 82 checks,
-0 failed. On transistors, in `signoff run signoff/soarcode.toml` on the circuits of commit 896b472
-(schematic, tt): diff_lsb 0.00 at codes 1, 16 and 31, against +-0.25 (with the earlier
-comparator of commit 34293cb: 0.00, -0.02, -0.01); the normal-mode transitions sat at
--0.055, +0.005 and +0.105 LSB.
+0 failed. On transistors, in `signoff run signoff/soarcode.toml` on commit 7b591c7 (extracted
+core, tt): diff_lsb 0.00 at codes 1, 16 and 31, against +-0.25; the normal-mode transitions
+sat at -0.045, -0.035 and +0.005 LSB.
 
 ## R4
 First measured by `signoff sim signoff/soarcode.toml first` with the first comparator
@@ -61,3 +80,49 @@ seeds), against the 2 mV budget. The pair of 12 um2 a side with a slow tail swit
 circuits of commit 896b472: sigma 0.18 / 0.21 / 0.17 LSB, mean -/+ 3 sigma within -0.56 ..
 +0.50, -0.56 .. +0.69 and -0.62 .. +0.39 LSB at tt / ss_cold / ff_hot: met on the schematic.
 Still above the 2 mV budget; the row has 0.31 LSB of margin at its worst corner.
+On the drawn core (`signoff run signoff/soarcode.toml`, commit 7b591c7, extracted): sigma
+0.236 / 0.237 / 0.238 LSB, mean -0.134 / -0.115 / -0.154 LSB, mean -/+ 3 sigma within -0.84 ..
++0.58, -0.83 .. +0.60 and -0.87 .. +0.56 LSB at tt / ss_cold / ff_hot: met, with 0.13 LSB of
+margin at ff_hot. The first comparison alone sits at -0.04 LSB (trip16); the 0 -> 1 transition,
+decided in the fifth comparison, about 0.1 LSB lower: not pinned down. The comparator's noise,
+estimated from .noise at its balanced point (an upper estimate, benches/blk_noise.cir), reads
+1.6 to 3.5 mV rms against the 0.5 mV budget (runs/blocks_*.txt); it does not enter the
+transistor benches and will enter the model.
+
+## R10
+Repeated first with benches/steps.cir on the switches of the first landing, ss_cold: codes
+31, 0, 15, 0, 27 for 1.19, 0.616875, 0.901875, 0.6046875, 1.183125 V, and blk_topsw read the
+top plate 61.2 mV above vrefn at the sampling instant after a full-scale step up (F10). With
+low-Vt switches (NMOS W 4 um, PMOS W 2 um L 0.35 um, top and ref alike) blk_topsw reads
+within 0.0001 mV both ways at tt, ss_cold and ff_hot (runs/blocks_*.txt), the switch
+carrying 87 to 300 uA for top 0.05 to 0.4 V above vrefn at ss_cold, and `make steps` reads
+31, 0, 16, 0, 31 at ss_cold and at tt on the extracted core (runs/steps_ss_cold.txt,
+runs/steps_tt.txt). The crossings (runs/crossings.txt) repeat blk_topsw at six more
+conditions.
+
+## R11
+The staircase bench (benches/staircase.cir, typed out by scripts/gen_conv_decks.py) converts
+its 64 levels in the order 0, 63, 1, 62, ...; its record keeps each level's j, and
+tools/staircase.py reads the figures by j (record format 2, tests in tests/test_staircase.py).
+function_typ, function_corners and missing_codes hold with it on the extracted core (README).
+`make sine CORNER=ss_cold` converts one period of the 581.25 kHz sine on transistors
+(runs/sine_ss_cold.txt). The model's tracking law from blk_topsw's current law waits for
+the model.
+
+## R12
+layout/sar5_array.tcl draws the replica half as the array half's mirror image about the
+array's centre line; layout/sar5_core.tcl draws the replica's six slices, their rb wiring,
+top's and ref's met4 runs and the top switch pair as mirror images, and places the
+comparator flipped so that inn sits under top. From the C-only extraction (runs/
+r12_extraction.txt): wiring 120.588 fF on top and 120.581 fF on ref (0.006 %; the MIM units
+are the same 32 on each), rb's wiring 201.55 fF against 202.36 fF for the six bit nets'
+wiring less their couplings to each other (-0.4 %), and top's coupling to the bit nets
+93.40 fF against ref's to rb 93.49 fF. blk_comp on the extracted core at ff_hot, nominal:
+-0.050 LSB at S = 10000 and -0.062 LSB at S = 00001 (runs/r12_comp_ff_hot.txt). Before F14
+the extracted core read -0.19 and -0.20 LSB there: not top/ref, but clkb's unequal coupling
+to the comparator's two output nodes.
+
+## L1 .. L5
+L1: blk_comp reads the residue as top - ref at the start of the second and fifth
+comparisons against the first's. L3: the clock buffer's power is in vddd's figure (README).
+L2 is left as the rows stand: the code-16 row compares the first comparison in both modes.
