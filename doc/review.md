@@ -10,7 +10,7 @@ from the schematic or from the drawn core's C-only extraction.
 | id | finding | test or run that closes it | where it runs | status |
 |---|---|---|---|---|
 | R1 | evaluation kickback on the floating top plate against a stiff vrefn | blk_comp (benches/blk_comp.cir): the comparator inside the core on its real floating loads, five comparisons of one DAC state; the first_transition row; trip16 on the core alone | `make blocks` (runs/blocks_*.txt); first bench in `signoff run signoff/soarcode.toml`; `signoff run signoff/sar5_core.toml` | closed on the extracted core (below); the model's use of it waits for the model |
-| R2 | the input switch's Vin-dependent lag is invisible to ENOB | blk_slice (each slice's on-resistance over 0.6 .. 1.2 V and the array's tau_eff spread); `make sine` at ss_cold; the model's input lag | `make blocks` (runs/blocks_*.txt); runs/sine_ss_cold.txt | measured: tau_eff spread 0.76 ns at ss_cold against 1 ns after the TG was made four times as wide (F11); the model's lag law waits for the model |
+| R2 | the input switch's Vin-dependent lag is invisible to ENOB | blk_slice (each slice's on-resistance over 0.6 .. 1.2 V and the array's tau_eff spread); `make sine` at ss_cold; the model's input lag | `make blocks` (runs/blocks_*.txt); runs/sine_ss_cold.txt | measured: tau_eff spread 0.76 ns at ss_cold against 1 ns after the TG was made four times as wide (F11); the sine at ss_cold on transistors reads 17 of 128 codes one off, all within 0.23 LSB of a transition, with the sign of a lag; the model's lag law waits for the model |
 | R3 | tcmp taken from the wrong comparison for code 16 | tmode rows at codes 1, 16, 31; the controller's Icarus test of the tcmp slot (codes 0, 1, 2, 4, 8, 16, 31) | `make rtl-test` and `make gates-test` in `make test`; tmode bench in `signoff run` | closed on the schematic at tt (below) |
 | R4 | first-transition stack near 1 LSB | first_transition row, 10 samples, 3 sigma, three corners; stack table from block runs | first bench in `signoff run` | closed on the schematic: worst 0.69 LSB against 1 (below); to be repeated on the extracted core |
 | R5 | DNL arithmetic does not reach the goal | blk_array: each bit's weight and Cp inside the extracted core, three mismatch seeds; the model's dnl row | `make blocks` (runs/blocks_*.txt); the model later | measured: worst weight error 0.015 Cu (budget 0.02), Cp 2.3 to 2.6 % of the array (budget 10 %); the dnl row waits for the model |
@@ -105,8 +105,12 @@ The staircase bench (benches/staircase.cir, typed out by scripts/gen_conv_decks.
 its 64 levels in the order 0, 63, 1, 62, ...; its record keeps each level's j, and
 tools/staircase.py reads the figures by j (record format 2, tests in tests/test_staircase.py).
 function_typ, function_corners and missing_codes hold with it on the extracted core (README).
-`make sine CORNER=ss_cold` converts one period of the 581.25 kHz sine on transistors
-(runs/sine_ss_cold.txt). The model's tracking law from blk_topsw's current law waits for
+`make sine CORNER=ss_cold` converted one period of the 581.25 kHz sine on the extracted core
+(runs/sine_ss_cold.txt, commit 7b591c7): 111 of 128 codes equal to the ideal code of the sampled
+value, 17 off by one, each within 0.23 LSB of a transition, low where the sine rises and high
+where it falls: the sign of a lag on the slope; its size, up to 4.3 mV (about 4 ns at the peak
+slope against a tau_eff of 1.9 .. 2.7 ns), is not accounted for yet and is for the model to
+reproduce (R2). The model's tracking law from blk_topsw's current law waits for
 the model.
 
 ## R12
