@@ -26,6 +26,7 @@ The levels are long lists, so the decks are typed out by this script rather than
   python3 scripts/gen_conv_decks.py sine > benches/sine.cir
 """
 import math
+import os
 import sys
 
 VREFN, VREFP = 0.6, 1.2
@@ -34,16 +35,10 @@ T = 1 / 19.2e6
 T0 = 4 * T               # c0 of conversion 0: rst_n rises at 1.25 T, c0 at the third edge
 
 
-def interleaved(n):
-    """0, n-1, 1, n-2, ...: each level after a jump of up to full scale, both ways."""
-    out = []
-    lo, hi = 0, n - 1
-    while lo <= hi:
-        out.append(lo)
-        if hi != lo:
-            out.append(hi)
-        lo, hi = lo + 1, hi - 1
-    return out
+# the conversion order is the staircase measurement's own (tools/staircase.py), so that the
+# deck and the reader of its record cannot disagree
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+from staircase import interleaved  # noqa: E402
 
 
 def vin_text(v):

@@ -1,6 +1,6 @@
 * sar5_core: the analog core of sar5, hand-written.
-* Array (16, 8, 4, 2, 1 and the terminating dummy, plus the replica on ref), six bit slices and
-* the replica's slice, the top-plate switch pair and the comparator, with estimated wire loads.
+* Array (16, 8, 4, 2, 1 and the terminating dummy, plus the replica on ref), six bit slices,
+* the replica's six slices, the top-plate switch pair and the comparator; no wire loads (below).
 * The leaf cells are xschem schematics (cells/*.sch), netlisted by `make netlists`.
 *
 * Ports: vin vrefp vrefn trk_top trk_in s4 s3 s2 s1 s0 cmp_clk cmp vdda vss
@@ -9,8 +9,8 @@
 *   cmp      1 = top below ref after the last evaluation: Vin - Vrefn above the DAC, keep the bit
 *
 * Top and ref see the same loads device for device: 32 MIM units each, one TG of sar5_topsw
-* each, one input gate of sar5_comp each, the same estimated wire, and behind their plates
-* the same six slices and the same wire capacitance, so the comparator's
+* each, one input gate of sar5_comp each, mirror-image wiring in the drawn core, and behind
+* their plates the same six slices, so the comparator's
 * evaluation kick and the switches' injection are common mode (doc/failures.md F1, F5).
 *
 * Wiring: the core is drawn (layout/sar5_core.tcl); its extraction carries the wiring, so
