@@ -4,7 +4,11 @@
 #   make blocks CORNER=C  the block benches at a corner (runs/blocks_C.txt)
 #   make crossings      each block bench once at the six crossings (runs/crossings.txt)
 #   make steps CORNER=C the step sequence of design review R10 (runs/steps_C.txt)
-#   make sine CORNER=C  one period of the sine on transistors, 128 codes (runs/sine_C.txt)
+#   make sine CORNER=C  one period of the sine on transistors, 128 codes, against the model's (runs/sine_C.txt)
+#   make model CORNER=C the model bench at a corner (SAMPLES=N: with N mismatch seeds)
+#   make lin / fft      DNL and INL a code / the spectrum, from the last model run at CORNER
+#   make flow           the stock OpenROAD flow on the controller (mk/flow.mk)
+#   make logic          the controller's bench around the model and its reset test
 #   make tmode CODE=N   test-mode trip point of code N against the normal-mode transition (NORMAL=1: normal only)
 #   make test           the measurement code's tests, then signoff run on each configuration
 #   make layout         draw the core, DRC, LVS, extraction, staircase on it at tt, layout PNG
@@ -20,10 +24,12 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists cosim gates build typ corners tmode first power test pytest signoff clean
-.PHONY: blocks crossings steps sine decks layout layout-gds
+.PHONY: blocks crossings steps sine decks layout layout-gds model lin fft
 all: build
 
 include mk/logic.mk
+include mk/logicbench.mk
+include mk/flow.mk
 
 # ---- leaf netlists from the xschem schematics, one xschem at a time (xschem runs started
 #      together contend for its TCP port and can exit with no netlist)
@@ -93,8 +99,8 @@ power: build
 	signoff sim signoff/soarcode.toml power --corner tt
 
 # ---- block benches and converter runs outside CI (benches/targets.toml; records in runs/)
-RUNHDR = echo "\# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet -- . ':!runs' 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d); sar5_core as drawn and extracted (C only), blk_slice and blk_noise on the leaf schematics alone"
-BLOCKS  := blk_slice blk_settle blk_topsw blk_noise
+RUNHDR = echo "\# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet -- . ':!runs' 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d); sar5_core as drawn and extracted (C only), blk_slice on the leaf schematic, blk_itop and blk_noise on the top switch and comparator as drawn alone"
+BLOCKS  := blk_slice blk_lag blk_settle blk_topsw blk_itop blk_noise
 MBLOCKS := blk_comp blk_array
 CROSSINGS := x_ss_1v62_m40,x_ff_1v62_85,x_ss_1v62_85,x_ff_1v98_m40,x_ss_rc_low,x_ff_rc_high
 blocks: build
@@ -116,12 +122,29 @@ steps: build
 	{ echo "# make steps CORNER=$(CORNER): benches/steps.cir, the step sequence of design review R10"; $(RUNHDR); \
 	  grep -hE '^(conversion|code_error_max|eoc_misaligned)' build/signoff/targets.sim.steps/spec/steps/$(CORNER)/run.log \
 	  || echo "FAILED: no figures; see build/steps.log"; } > runs/steps_$(CORNER).txt; cat runs/steps_$(CORNER).txt; exit $$rc
+# one period on transistors (benches/sine.cir) and the model's codes for the same samples
+SINEDIR = build/signoff/targets.sim
 sine: build
 	@mkdir -p runs
 	rc=0; signoff sim benches/targets.toml sine --corner $(CORNER) > build/sine.log 2>&1 || rc=1; \
-	{ echo "# make sine CORNER=$(CORNER): benches/sine.cir, 128 conversions of the 581.25 kHz -0.5 dBFS sine"; $(RUNHDR); \
-	  grep -hE '^(conversion|code_error_max|code_errors|eoc_misaligned)' build/signoff/targets.sim.sine/spec/sine/$(CORNER)/run.log \
-	  || echo "FAILED: no figures; see build/sine.log"; } > runs/sine_$(CORNER).txt; tail -4 runs/sine_$(CORNER).txt; exit $$rc
+	signoff sim benches/targets.toml model_sine --corner $(CORNER) > build/model_sine.log 2>&1 || rc=1; \
+	{ echo "# make sine CORNER=$(CORNER): benches/sine.cir, 128 conversions of the 581.25 kHz -0.5 dBFS sine on transistors,"; \
+	  echo "# and the model (benches/model.py sine128: block runs at $(CORNER), then model/sar5_model.sv) on the same samples"; $(RUNHDR); \
+	  grep -h '^#' $(SINEDIR).model_sine/spec/model_sine/$(CORNER)/command.log 2>/dev/null; \
+	  $(PYTHON) scripts/sine_compare.py $(SINEDIR).sine/spec/sine/$(CORNER)/run.log \
+	    $(SINEDIR).model_sine/spec/model_sine/$(CORNER)/command.log \
+	  || echo "FAILED: no comparison; see build/sine.log and build/model_sine.log"; } > runs/sine_$(CORNER).txt; \
+	tail -4 runs/sine_$(CORNER).txt; exit $$rc
+# the model at a corner, nominal (SAMPLES=N: N mismatch seeds too): the fine ramp and the sine
+SAMPLES ?= 0
+MODELDIR = build/signoff/soarcode.sim.model/spec/model/$(CORNER)
+model: build
+	signoff sim signoff/soarcode.toml model --corner $(CORNER) --samples $(SAMPLES)
+# the nominal model run's records at CORNER, measured again: DNL and INL a code, the spectrum
+lin:
+	$(PYTHON) tools/lin.py $(MODELDIR)/ramp.txt --csv build/lin_$(CORNER).csv && cat build/lin_$(CORNER).csv
+fft:
+	$(PYTHON) tools/fft.py $(MODELDIR)/sine.txt --csv build/fft_$(CORNER).csv
 # the generated converter decks, from their generator
 decks: benches/staircase.cir benches/steps.cir benches/sine.cir
 benches/staircase.cir benches/steps.cir benches/sine.cir: scripts/gen_conv_decks.py

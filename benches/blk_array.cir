@@ -10,7 +10,10 @@ sar5 block run: the array's bit weights and top-plate parasitic, as the converte
 * cp_frac = Cp / C = 1/alpha_all - 1 (budget: under 0.10). Steps are read on the nodes
 * themselves, 45 ns after each edge (settled: see blk_settle). Budget: |w_k - 2^k| within 0.02.
 * A run is one mismatch sample (signoff sim --samples N gives N fixed seeds).
-* Prints w4 .. w0, dw4 .. dw0 (w_k - 2^k), wd, cp_frac, dw_max.
+* The unit's own capacitance (design review R9: from the kit, never from drawn size): a lone
+* 5 x 5 um cap_mim_m3_1, the array's unit device, on a 0.1 V/ns ramp, cu_ff = i / (dV/dt);
+* it is its own mismatch sample, so it stands for the mean unit within the units' spread.
+* Prints w4 .. w0, dw4 .. dw0 (w_k - 2^k), wd, cp_frac, dw_max, cu_ff.
 .include src/sar5_core.spice
 .param T=52.083333n
 vdda vdda 0 {vdd}
@@ -47,12 +50,17 @@ xbs0 s01 vss vss vdda vdda s0      sky130_fd_sc_hd__buf_2
 xbck lo1 vss vss vdda vdda cmp_clk sky130_fd_sc_hd__buf_2
 xc vin vrefp vrefn trk_top trk_in s4 s3 s2 s1 s0 cmp_clk cmp vdda vss sar5_core
 xbcmp cmp vss vss vdda vdda cmpo sky130_fd_sc_hd__buf_1
+* the lone unit
+vcu cu1 0 pwl(0 0 10n 1)
+xcu cu1 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 .control
 set num_threads=1
-save v(xc.b4) v(xc.b3) v(xc.b2) v(xc.b1) v(xc.b0) v(xc.bd) v(xc.top)
+save v(xc.b4) v(xc.b3) v(xc.b2) v(xc.b1) v(xc.b0) v(xc.bd) v(xc.top) i(vcu)
 let tt = 52.083333e-9
 let tstop = 12.5*tt
 tran 0.2n $&tstop
+meas tran icu find i(vcu) at=5n
+let cu_ff = abs(icu)/1e8*1e15
 * all plates to vrefn at 2 T
 let ta = 2*tt - 2n
 let tb = 2*tt + 45n
@@ -88,5 +96,6 @@ let wd = 32 - wsum
 echo "wd = $&wd"
 echo "cp_frac = $&cp_frac"
 echo "dw_max = $&dw_max"
+echo "cu_ff = $&cu_ff"
 .endc
 .end

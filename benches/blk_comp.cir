@@ -4,16 +4,23 @@ sar5 block run: the comparator on its real floating loads, in the converter's cl
 * S = 10000 (the first comparison of a conversion; parameter code = 16, the default) or
 * S = 00001 (code = 1: signoff sim ... --at code=1), cmp_clk high 26 ns from 2.5 T.
 * Control nets from bench sources through kit buffers on vdda (real edges); Vin through 1 kOhm.
+* Each decision is read where the controller takes it: 0.02 T before the rising clock edge
+* that ends its evaluation (3 T for the first comparison, 4 T for the second).
 * Prints, at the corner and mismatch seed of the run:
-*   vtrip_v, offset_lsb   the first comparison's trip point (9 bisection steps, 0.006 LSB) and
-*                         its distance from Vrefn + code LSB, at Vin
+*   vtrip_v, offset_lsb   the first comparison's trip point (9 halvings of 3 LSB, 0.006 LSB)
+*                         and its distance from Vrefn + code LSB, at Vin
+*   vtrip2_v, offset2_lsb the second comparison's trip point (same DAC state; 6 halvings of
+*                         0.5 LSB about the first's, 0.008 LSB): after a short reset and one kick
 *   vos_vx_mv             ref - top just before the first evaluation at the trip point: the
 *                         comparator's offset at Vx, with the switches' injection after release
 *   kick1_mv, kick4_mv    top - ref where the second (fifth) comparison starts, minus where the
 *                         first started: the kick residue of one (four) comparisons at Vx
 *   tdec_ns               decision time at 0.05 LSB overdrive at Vin, both signs, the slower:
 *                         cmp_clk at vdd/2 to |outp - outn| = vdd/2 inside the latch
-* Run: make blocks CORNER=..., through signoff sim (benches/targets.toml).
+*   tdec_big_ns           the same at +0.5 LSB; with tdec_ns, the two points of the delay law
+*                         t = t0 + tau ln(v0/|overdrive|) that the model uses
+* Run: make blocks CORNER=..., through signoff sim (benches/targets.toml), and inside the model
+* bench (benches/model.py).
 .include src/sar5_core.spice
 .param vinv=0.9 T=52.083333n code=16
 
@@ -57,20 +64,27 @@ set num_threads=1
 save v(s40) v(s00) v(cmp) v(cmp_clk) v(vdda) v(xc.top) v(xc.ref) v(xc.xcmp.outp) v(xc.xcmp.outn)
 let tt = 52.083333e-9
 let lsb = 0.6/32
+* the two decisions' reading instants and their transients' ends
+let tread1 = 2.98*tt
+let tstop1 = 3.0*tt
+let tread2 = 3.98*tt
+let tstop2 = 4.0*tt
 let tstop = 7.2*tt
-let tread = 3.4*tt
 let tb1 = 2.5*tt - 1n
 let tb2 = 3.5*tt - 1n
 let tb5 = 6.5*tt - 1n
 * every vector that outlives one transient is made here, before the first one: a vector made
 * after a transient belongs to that transient's plot and is gone after the next
 let tck = 2.5*tt
-let tdd = 3.2*tt
+let tdd = 3.0*tt
 let tdec = 0
+let tdec_big_ns = 0
 let td = 0
 let vod = 0
 let vtrip = 0
+let vtrip2 = 0
 let offset_lsb = 0
+let offset2_lsb = 0
 let vos_vx_mv = 0
 let kick1_mv = 0
 let kick4_mv = 0
@@ -93,8 +107,8 @@ while n < 9
   let mid = (lo + hi)/2
   alterparam vinv = $&mid
   reset
-  tran 0.5n $&tstop
-  meas tran vc find v(cmp) at=$&tread
+  tran 0.5n $&tstop1
+  meas tran vc find v(cmp) at=$&tread1
   meas tran vdd find v(vdda) at=1n
   if vc > vdd/2
     let hi = mid
@@ -105,6 +119,31 @@ while n < 9
 end
 let vtrip = (lo + hi)/2
 let offset_lsb = (vtrip - vid)/lsb
+* the second comparison, same DAC state: 6 halvings of 0.5 LSB about the first's trip point
+let lo = vtrip - 0.25*lsb
+let hi = vtrip + 0.25*lsb
+let n = 0
+while n < 6
+  let mid = (lo + hi)/2
+  alterparam vinv = $&mid
+  reset
+  tran 0.5n $&tstop2
+  meas tran vc find v(cmp) at=$&tread2
+  meas tran vdd find v(vdda) at=1n
+  if vc > vdd/2
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+let vtrip2 = (lo + hi)/2
+let offset2_lsb = (vtrip2 - vid)/lsb
+* a trip point at the window's edge was not bracketed: no figure
+if abs(vtrip2 - vtrip) > 0.24*lsb
+  echo "second comparison's trip point outside its window"
+  quit 1
+end
 alterparam vinv = $&vtrip
 reset
 tran 0.5n $&tstop
@@ -117,8 +156,9 @@ meas tran ref5 find v(xc.ref) at=$&tb5
 let vos_vx_mv = (ref1 - top1)*1000
 let kick1_mv = ((top2 - ref2) - (top1 - ref1))*1000
 let kick4_mv = ((top5 - ref5) - (top1 - ref1))*1000
-* decision time at +/- 0.05 LSB: the first evaluation's latch outputs part by vdd/2
-foreach od 0.05 -0.05
+* decision time at +/- 0.05 LSB (the slower) and at +0.5 LSB: the first evaluation's latch
+* outputs part by vdd/2
+foreach od 0.05 -0.05 0.5
   let vod = vtrip + $od*lsb
   alterparam vinv = $&vod
   reset
@@ -129,17 +169,24 @@ foreach od 0.05 -0.05
   meas tran tclk when v(cmp_clk)=$&vh rise=1
   meas tran tl when dlatch=$&vh rise=1 from=$&tck
   let td = tl - tclk
-  if td > tdec
-    let tdec = td
+  if $od > 0.1
+    let tdec_big_ns = td*1e9
+  else
+    if td > tdec
+      let tdec = td
+    end
   end
 end
 let tdec_ns = tdec*1e9
 echo "trip point sought near $&vid V"
 echo "vtrip_v = $&vtrip"
 echo "offset_lsb = $&offset_lsb"
+echo "vtrip2_v = $&vtrip2"
+echo "offset2_lsb = $&offset2_lsb"
 echo "vos_vx_mv = $&vos_vx_mv"
 echo "kick1_mv = $&kick1_mv"
 echo "kick4_mv = $&kick4_mv"
 echo "tdec_ns = $&tdec_ns"
+echo "tdec_big_ns = $&tdec_big_ns"
 .endc
 .end

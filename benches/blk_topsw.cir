@@ -1,14 +1,12 @@
-sar5 block run: the top-plate switch, a full-scale input step both ways, and its current law
-* 1. Inside sar5_core, the top plate on its real load: a conversion ends with S = 00000 (every
-*    plate at vrefn) and Vin at 1.2 V, so that the next tracking phase (both switches on from
-*    8 T, trk_top falling at 9.5 T: the sampling instant) pushes the whole C x 0.6 V through
-*    sar5_topsw, top above vrefn; then S = 11111 and Vin at 0.6 V for the step down (tracking
-*    from 16 T, sampling at 17.5 T). top_err_up_mv, top_err_dn_mv: top - vrefn 0.2 ns before
-*    each sampling instant, its error from the settled value (0.1 LSB = 1.9 mV is the limit),
-*    and ref_err_mv, the replica's (no step reaches it).
-* 2. sar5_topsw alone, switch on (trk = vdd), vrefn at 0.6 V, top forced from 0.3 to 1.2 V:
-*    the current into top, itop_ua_vNN at Vtop = NN/100 V, the law that the model's tracking
-*    memory uses (architecture section 6).
+sar5 block run: the top-plate switch, a full-scale input step both ways
+* Inside sar5_core, the top plate on its real load: a conversion ends with S = 00000 (every
+*  plate at vrefn) and Vin at 1.2 V, so that the next tracking phase (both switches on from
+*  8 T, trk_top falling at 9.5 T: the sampling instant) pushes the whole C x 0.6 V through
+*  sar5_topsw, top above vrefn; then S = 11111 and Vin at 0.6 V for the step down (tracking
+*  from 16 T, sampling at 17.5 T). top_err_up_mv, top_err_dn_mv: top - vrefn 0.2 ns before
+*  each sampling instant, its error from the settled value (0.1 LSB = 1.9 mV is the limit),
+*  and ref_err_mv, the replica's (no step reaches it).
+* Its current law, for the model, is blk_itop.cir.
 .include src/sar5_core.spice
 .param T=52.083333n
 vdda vdda 0 {vdd}
@@ -41,14 +39,9 @@ xbs0 sx1 vss vss vdda vdda s0      sky130_fd_sc_hd__buf_2
 xbck lo1 vss vss vdda vdda cmp_clk sky130_fd_sc_hd__buf_2
 xc vin vrefp vrefn trk_top trk_in s4 s3 s2 s1 s0 cmp_clk cmp vdda vss sar5_core
 xbcmp cmp vss vss vdda vdda cmpo sky130_fd_sc_hd__buf_1
-* the switch alone for its current law: top forced, ref left on vrefn
-vtop2 top2 0 0.6
-vrn2 vrefn2 0 0.6
-vtrk2 trk2 0 {vdd}
-xsw2 top2 vrefn2 vrefn2 trk2 vdda vss sar5_topsw
 .control
 set num_threads=1
-save v(xc.top) v(xc.ref) v(vrefn) i(vtop2)
+save v(xc.top) v(xc.ref) v(vrefn)
 let tt = 52.083333e-9
 let tstop = 18*tt
 tran 0.2n $&tstop
@@ -68,12 +61,5 @@ let ref_err_mv = (fup - rup)*1000
 echo "top_err_up_mv = $&top_err_up_mv"
 echo "top_err_dn_mv = $&top_err_dn_mv"
 echo "ref_err_mv = $&ref_err_mv"
-dc vtop2 0.3 1.2 0.05
-let itop = -i(vtop2)*1e6
-foreach v 30 40 50 55 60 65 70 80 90 100 120
-  let k = ($v - 30)/5
-  let a = itop[k]
-  echo "itop_ua_v$v = $&a"
-end
 .endc
 .end

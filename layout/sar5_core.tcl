@@ -242,4 +242,10 @@ proc draw_sar5_core {} {
 draw_sar5_core
 load sar5_core
 gds write sar5_core.gds
+# the top switch and the comparator alone as well: the model bench runs them on their own
+# extraction (the top switch's current law, the comparator's noise estimate)
+foreach c {sar5_topsw sar5_comp} {
+    load $c
+    gds write $c.gds
+}
 quit -noprompt

@@ -77,7 +77,6 @@ whose bits read as a staircase only when decoded LSB-first prints
 import argparse
 import math
 import os
-import re
 import sys
 from typing import NamedTuple, Optional, Sequence
 
@@ -96,20 +95,10 @@ EXIT_OK = 0
 EXIT_RECORD = 2
 EXIT_BIT_ORDER = 3
 
-_INT = re.compile(r"[0-9]+\Z")
-_NUM = re.compile(r"[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?\Z")
-
-
-class RecordError(ValueError):
-    """A staircase record that cannot be read as version 2."""
-
-
-class RecordMissingError(RecordError):
-    """No record file where one was expected."""
-
-
-class HeaderError(RecordError):
-    """Format line or a header line missing, repeated or invalid."""
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from records import (CountError, FieldError, HeaderError, INT as _INT,  # noqa: E402,F401
+                     NUM as _NUM, RecordError, RecordMissingError, TruncatedError,
+                     integer as _integer, number as _number, worst_abs)
 
 
 class VersionError(HeaderError):
@@ -120,16 +109,8 @@ class CountError(RecordError):
     """Step count disagrees between `steps`, the step lines and `end`."""
 
 
-class TruncatedError(CountError):
-    """The record stops before its `end` line."""
-
-
 class StepIndexError(RecordError):
     """A step index repeated."""
-
-
-class FieldError(RecordError):
-    """An unparsable, missing or extra field, or an unknown line."""
 
 
 class GarbledVinError(RecordError):
@@ -203,17 +184,6 @@ def code_errors(codes: Sequence[int], ideal: Sequence[int]) -> list:
     return [c - i for c, i in zip(codes, ideal)]
 
 
-def worst_abs(values: Sequence[float]):
-    """Largest |value|; an empty list has no worst and fails."""
-    if not values:
-        raise ValueError("no values to pick the worst of")
-    worst = abs(values[0])
-    for v in values[1:]:
-        if abs(v) > worst:
-            worst = abs(v)
-    return worst
-
-
 def _check_codes(codes: Sequence[int]) -> None:
     for c in codes:
         if not (isinstance(c, int) and 0 <= c < NCODES):
@@ -267,18 +237,6 @@ def figures(record: Record) -> dict:
 
 
 # --------------------------------------------------------------- reader
-
-def _number(tok: str, what: str, lineno: int) -> float:
-    if not _NUM.match(tok):
-        raise FieldError(f"line {lineno}: {what} {tok!r} is not a number")
-    return float(tok)
-
-
-def _integer(tok: str, what: str, lineno: int) -> int:
-    if not _INT.match(tok):
-        raise FieldError(f"line {lineno}: {what} {tok!r} is not an integer")
-    return int(tok)
-
 
 def _bit(tok: str, vdd: Optional[float], lineno: int) -> int:
     v = _number(tok, "bit", lineno)
