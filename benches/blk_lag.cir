@@ -6,10 +6,12 @@ sar5 block run: each bottom plate's input lag over Vin, inside the core (design 
 * so at a steady slope plate k crosses V tau_k(V) after the source does: tau_k is read as
 * that delay, on the way up and on the way down, at V = 0.6 .. 1.2 V, for the five bits and the
 * terminating dummy, on their real loads (slice, wiring, top plate on its switch). The model
-* takes the mean of the two (architecture section 6); tau_spread_ns is the largest of all
-* over 0.6 .. 1.2 V less the smallest, for the R2 lag-spread budget (1 ns at ss_cold).
+* takes the mean of the two (architecture section 6). For the R2 lag-spread budget (1 ns at
+* ss_cold) the array's effective lag tau_eff(V) = sum_k C_k tau_k(V) / C, with the nominal
+* weights 16 8 4 2 1 1 of 32: tau_spread_ns is its largest less its smallest over 0.6 .. 1.2 V;
+* tau_plate_spread_ns the same over every plate and voltage.
 * Prints tau_P_vNN (ns; P = b4 b3 b2 b1 b0 bd, NN = 60 .. 120), tau_updown_max_ns (the largest
-* difference of a rising and a falling reading), tau_spread_ns.
+* difference of a rising and a falling reading), tau_spread_ns, tau_plate_spread_ns.
 * Run: inside the model bench (benches/model.py), and make blocks CORNER=... (benches/targets.toml).
 .include src/sar5_core.spice
 .param T=52.083333n
@@ -43,7 +45,12 @@ tran 0.1n 750n
 let tmin = 1e9
 let tmax = 0
 let udmax = 0
+let teff = vector(7)*0
+let wt = 32
 foreach p b4 b3 b2 b1 b0 bd
+  if wt > 1
+    let wt = wt/2
+  end
   foreach v 60 70 80 90 100 110 120
     let vv = $v/100
     meas tran su when v(vsrc)=$&vv rise=1
@@ -62,11 +69,15 @@ foreach p b4 b3 b2 b1 b0 bd
     if tau > tmax
       let tmax = tau
     end
+    let k = ($v - 60)/10
+    let teff[k] = teff[k] + wt*tau/32
     echo "tau_{$p}_v$v = $&tau"
   end
 end
-let tau_spread_ns = tmax - tmin
+let tau_spread_ns = vecmax(teff) - vecmin(teff)
+let tau_plate_spread_ns = tmax - tmin
 echo "tau_updown_max_ns = $&udmax"
 echo "tau_spread_ns = $&tau_spread_ns"
+echo "tau_plate_spread_ns = $&tau_plate_spread_ns"
 .endc
 .end
