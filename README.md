@@ -21,34 +21,43 @@ edge, so the comparator's evaluation kick and the switches' charge injection are
 
 ## Results
 
-From `signoff run signoff/soarcode.toml` on the circuits, layout and benches of commit
-7b591c7 (those of the landing; later commits change documents, records and time-outs only),
-2026-12-25: its spec checks took 70 min on 8 cores while the runs of runs/ shared the machine.
-Every transistor figure is from the drawn core's C-only extraction (Magic, through signoff)
-with the kit's sky130_fd_sc_hd cells (interface buffers, the gate-level controller) as their
-SPICE netlists and the controller through d_cosim where the bench says so. CI repeats the run on
-every landing and prints it.
+The datasheet, doc/datasheet.md, has every row with its figure, source and run, the pins,
+the timing, the power split, the area and the plots. In short:
 
-| row | limit | figure | where | status |
+| row | limit | figure (tt / ss_cold / ff_hot) | source | run |
 |---|---|---|---|---|
-| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 | tt | met, extracted core |
-| function_corners: the same at every corner | at most 1 code | 0, 0, 0 | tt, ss_cold, ff_hot | met, extracted core |
-| missing_codes: codes never produced on the staircase | 0 | 0, 0, 0 | tt, ss_cold, ff_hot | met, extracted core |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.84 .. +0.58, -0.83 .. +0.60, -0.87 .. +0.56 | tt, ss_cold, ff_hot | met, extracted core |
-| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | tt | met, extracted core |
-| power: vdda + vddd + vrefp + vrefn at 2.4 MS/s on the 581.25 kHz sine | at most 150 uW | 35.5 (10.6 + 21.4 + 2.3 + 1.2) | tt | met, extracted core, gate-level controller, clock buffer on vddd |
-| power_stretch | at most 100 uW | 35.5 | tt | met (stretch) |
-| dnl, inl, enob, enob_stretch, model_agreement | | not measured | | the model is not built (signoff/pending) |
-| logic_bench, logic_reset, flow_* | | not measured | | the logic and flow benches are not built (signoff/pending) |
+| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | A |
+| function_corners | at most 1 code | 0 / 0 / 0 | extracted | A |
+| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | A |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.84 .. +0.58 / -0.83 .. +0.60 / -0.87 .. +0.56 | extracted | A |
+| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.157 / 0.160 / 0.126 | model | B |
+| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.130 / 0.130 / 0.133 | model | B |
+| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.742 / 4.604 / 4.780 | model | B |
+| enob_stretch | at least 4.8 bits | the same: missed at every corner (stretch, gates nothing) | model | B |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.012 / -0.038 / -0.018 | model, extracted | C |
+| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 35.5 (tt) | extracted, gate-level controller | A |
+| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 (tt) | extracted | A |
+| logic_bench: failed checks of 54229 | 0 | 0 | RTL and model | D |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | D |
+| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | E |
+| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 4.238 / 0.402 | stock ORFS, routed | E |
+| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.835 / 0.133 | stock ORFS, routed | E |
 
-first_transition by corner, same run: mean -0.134 / -0.115 / -0.154 LSB, sigma 0.236 / 0.237 /
-0.238 LSB at tt / ss_cold / ff_hot. The normal-mode transitions that the tmode rows compare
-against sat at -0.045 LSB (code 1), -0.035 LSB (code 16) and +0.005 LSB (code 31) from ideal.
-The same run plants the circuit fault tests/faults/cosim_s3_s2_swapped.patch (the s3 and s2
-interface buffers swapped) in a copy: caught, function_typ read 4 codes at tt. The faults
-took 27 min of that run.
+Runs (2026-12-25):
+- A: `signoff run signoff/soarcode.toml` on the circuits of commit 7b591c7, the drawn core's
+  C-only extraction with the kit's sky130_fd_sc_hd cells as their SPICE netlists; the
+  circuits and those benches are unchanged since.
+- B: `signoff sim signoff/soarcode.toml model --corner C` on commit c730cf7 (runs/model.txt).
+- C: `signoff sim signoff/soarcode.toml agree --corner C` on commit c730cf7 (runs/agree.txt).
+- D: `make logic` on commit c730cf7 (runs/logic.txt).
+- E: `make flow` on commit c730cf7 (runs/flow.txt).
 
-The drawn core alone, `signoff run signoff/sar5_core.toml` on the same commit: `SIGNOFF PASS` (DRC, LVS, extraction, the trip16 row at three corners, and its planted layout fault caught at -1.06 LSB).
+CI repeats all of them in `signoff run signoff/soarcode.toml` on every landing and prints it,
+with the three planted faults of this configuration (tests/faults/): the s3 and s2 interface
+buffers swapped (function_typ), one b3 unit drawn on the dummy (dnl), tcmp's slot counted from
+the wrong end (logic_bench). The fourth, in signoff/sar5_core.toml, moves an MSB unit to b3.
+
+The drawn core alone, `signoff run signoff/sar5_core.toml` on the circuits of commit 7b591c7: `SIGNOFF PASS` (DRC, LVS, extraction, the trip16 row at three corners, and its planted layout fault caught at -1.06 LSB).
 
 | sar5_core | figure |
 |---|---|
@@ -61,8 +70,9 @@ The drawn core alone, `signoff run signoff/sar5_core.toml` on the same commit: `
 
 ![sar5_core](doc/sar5_core.png)
 
-Only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending, `signoff run
-signoff/soarcode.toml` ends `SIGNOFF OPEN`: the converter is not signed off.
+Only `SIGNOFF PASS` is signed off: the verdict is the last line of `signoff run`, and CI prints
+it for each configuration. signoff/pending holds what the specification asks for later (the
+sleep-current row and the bootstrapped input switch), which no row of this release judges.
 
 ## Use
 
@@ -78,15 +88,22 @@ ss_cold or ff_hot, ten samples), `make power`, and, outside CI, with their recor
 seeds each), `make blocks CORNER=C` (the block benches: comparator, noise, slices, settling,
 top switch, array), `make crossings` (each block bench at the six crossings of
 benches/targets.toml), `make steps CORNER=C` (the step sequence of design review R10),
-`make sine CORNER=C` (one period of 128 conversions of the 581.25 kHz sine on transistors) and
-`make layout` (draw, DRC, LVS and extraction through signoff, the staircase on the extracted
-core at tt, the layout's PNG). The build steps: `make netlists` (xschem netlists of the leaf
+`make sine CORNER=C` (one period of 128 conversions of the 581.25 kHz sine on transistors,
+against the model's codes for the same samples), `make model CORNER=C` (the model bench at a
+corner; SAMPLES=N adds N mismatch seeds), `make lin` and `make fft` (DNL and INL a code, and the
+spectrum, from the last model run at CORNER), `make logic` (the controller's bench around the
+model and its reset test), `make flow` (the stock OpenROAD flow on the controller, six figures)
+and `make layout` (draw, DRC, LVS and extraction through signoff, the staircase on the
+extracted core at tt, the layout's PNG). The datasheet's plots: scripts/datasheet_plots.py
+(matplotlib) on a model run's records. The build steps: `make netlists` (xschem netlists of the leaf
 cells), `make cosim` (the controller compiled for d_cosim), `make gates` (Yosys synthesis onto
 sky130_fd_sc_hd and the gate-level top), `make layout-gds` (Magic draws the core).
 
 Needs, as installed on the build machine: ngspice 45 with d_cosim and Icarus's libvvp,
-xschem, Magic, Icarus Verilog, Yosys, Python 3 (KLayout's Python module for the layout's PNG
-only), the sky130A kit under `PDK_ROOT`, and `signoff`,
+xschem, Magic, Icarus Verilog 13 (the model and its benches need it; version 12 rejects them),
+Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy (the
+spectrum), KLayout's Python module and matplotlib for the datasheet's pictures only, the
+sky130A kit under `PDK_ROOT`, and `signoff`,
 the sign-off command this project is judged by (`signoff help`). `signoff run` prints the
 verdict on its last line; only `SIGNOFF PASS` is signed off.
 
@@ -103,9 +120,11 @@ verdict on its last line; only `SIGNOFF PASS` is signed off.
 | src/sar5_adc_cosim.spice | the macro: core, kit buffers, clock buffer, controller through d_cosim on Icarus |
 | src/sar5_adc_gates.spice | the macro with the controller as its synthesised netlist (generated by `make gates`) |
 | rtl/sar5_ctrl.sv | the SAR controller, synthesisable SystemVerilog |
-| benches/ | staircase, steps and sine (typed out by scripts/gen_conv_decks.py), search (first, tmode), power, core_trip16, blk_* block benches; targets.toml for the runs outside CI |
-| tools/ | staircase.py (code error, missing codes, monotonicity), netcap.py (a net's extracted wiring capacitance) |
-| tests/ | pytest cases of the tools, the controller's Icarus bench, planted faults (tests/faults/) |
+| model/ | sar5_model.sv, the real-number model of sar5_core (architecture section 6), and tb_model.sv, the controller's RTL driving it on the fine ramp and the sine |
+| flow/ | the stock OpenROAD-flow-scripts on the controller (run.sh, config.mk, the SDC, the post-CTS repair) and the flow bench (bench.py, sta.tcl) |
+| benches/ | staircase, steps and sine (typed out by scripts/gen_conv_decks.py), search (first, tmode), power, core_trip16, blk_* block benches, model.py (model and agree), logic.py; targets.toml for the runs outside CI |
+| tools/ | staircase.py (code error, missing codes, monotonicity), lin.py (DNL, INL, missing codes on a fine ramp), fft.py (SNDR, SFDR, ENOB), records.py (what they share), netcap.py (a net's extracted wiring capacitance) |
+| tests/ | pytest cases of the tools and the flow bench's readers, the controller's Icarus benches (tests/rtl/, tests/logic/), the model's ideal parameters (tests/cases/), planted faults (tests/faults/) |
 | signoff/ | the two sign-off configurations (soarcode: the converter; sar5_core: the drawn core alone), the locked limits, the pending list |
 | runs/ | records of the targets outside CI, each naming its commit and source |
-| doc/ | failures.md (design failures met, cause and fix), review.md (design review findings) |
+| doc/ | datasheet.md with its plots, failures.md (design failures met, cause and fix), review.md (design review findings) |

@@ -178,3 +178,26 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 - Fix: a mirrored clkb strip above outn's cross track, joined by two verticals that cross
   both tracks alike, and met1 pads mirroring the bar's: 0.583 / 0.571 fF, 4.078 / 4.090 fF.
   trip16 then read -0.038 / -0.032 / -0.050 LSB at tt / ss_cold / ff_hot.
+
+## F15: the model's sine read 2 dB low: the bench's clock drifted off coherence
+- Seen in: the first runs of model/tb_model.sv with the ideal parameters
+  (tests/cases/model_ideal.params): SNDR 28.7 dB on the 4096-sample sine, where the same
+  samples (a 3.4 ns lag, the model's own) quantised ideally in Python read 30.9 dB; every
+  code matched the model's sampled value.
+- Cause: the clock was `always #(T/2) clk = ~clk` with a 1 ps time step: each half period
+  rounded to 26.042 ns, a clock of 52.084 ns, 13 ppm slow, so the 4096 samples no longer held
+  exactly 992 cycles and the signal leaked into its neighbouring bins.
+- Fix: each clock edge is scheduled at its own n T/2, rounded once (no drift). The ideal model
+  then reads 30.90 dB, as the Python check.
+
+## F16: the model bench first ran its leaf blocks on their schematics
+- Seen in: `signoff sim signoff/soarcode.toml model`: the run named sar5_slice, sar5_topsw and
+  sar5_comp among the cells it took as schematics (the leaves were listed as [[cell]]s with
+  only a schematic), so the dnl, inl and enob figures rested partly on schematic blocks.
+- Cause: the extracted core is flat; the leaf block runs (on-resistance, the top switch's
+  current law, the comparator's noise) needed the leaves alone, and only their schematics
+  existed alone.
+- Fix: layout/sar5_core.tcl also writes sar5_topsw.gds and sar5_comp.gds (the cells the core
+  places), which signoff extracts; the slices' lag is measured in place, inside the extracted
+  core (benches/blk_lag.cir: each plate's delay behind a ramping source), and the model takes
+  tau_k(V) whole from it. The runs then name only the kit cells as schematics.

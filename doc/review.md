@@ -9,17 +9,17 @@ from the schematic or from the drawn core's C-only extraction.
 
 | id | finding | test or run that closes it | where it runs | status |
 |---|---|---|---|---|
-| R1 | evaluation kickback on the floating top plate against a stiff vrefn | blk_comp (benches/blk_comp.cir): the comparator inside the core on its real floating loads, five comparisons of one DAC state; the first_transition row; trip16 on the core alone | `make blocks` (runs/blocks_*.txt); first bench in `signoff run signoff/soarcode.toml`; `signoff run signoff/sar5_core.toml` | closed on the extracted core (below); the model's use of it waits for the model |
-| R2 | the input switch's Vin-dependent lag is invisible to ENOB | blk_slice (each slice's on-resistance over 0.6 .. 1.2 V and the array's tau_eff spread); `make sine` at ss_cold; the model's input lag | `make blocks` (runs/blocks_*.txt); runs/sine_ss_cold.txt | measured: tau_eff spread 0.76 ns at ss_cold against 1 ns after the TG was made four times as wide (F11); the sine at ss_cold on transistors reads 17 of 128 codes one off, all within 0.23 LSB of a transition, with the sign of a lag; the model's lag law waits for the model |
+| R1 | evaluation kickback on the floating top plate against a stiff vrefn | blk_comp (benches/blk_comp.cir): the comparator inside the core on its real floating loads, five comparisons of one DAC state; the first_transition row; trip16 on the core alone; the model takes its offset and kick residue from blk_comp at each corner and seed | `make blocks` (runs/blocks_*.txt); first bench in `signoff run signoff/soarcode.toml`; `signoff run signoff/sar5_core.toml`; the model bench | closed on the extracted core (below), and in the model: model_agreement within 0.04 LSB at every corner (runs/agree.txt) |
+| R2 | the input switch's Vin-dependent lag is invisible to ENOB | blk_slice (each slice's on-resistance and the tau_eff spread); blk_lag (each plate's delay behind a ramping source inside the extracted core, tau_k(V)), which the model's input lag takes whole; `make sine` at ss_cold, transistors against the model | `make blocks` (runs/blocks_*.txt); the model bench; runs/sine_ss_cold.txt | closed: tau_eff spread 0.76 ns at ss_cold against 1 ns from the slices alone (blk_slice, after F11), 0.87 ns in place inside the extracted core (blk_lag, below); the model's enob at ss_cold 4.604 bits with that lag (runs/model.txt); the sine comparison below (R11) |
 | R3 | tcmp taken from the wrong comparison for code 16 | tmode rows at codes 1, 16, 31; the controller's Icarus test of the tcmp slot (codes 0, 1, 2, 4, 8, 16, 31) | `make rtl-test` and `make gates-test` in `make test`; tmode bench in `signoff run` | closed on the schematic at tt (below) |
 | R4 | first-transition stack near 1 LSB | first_transition row, 10 samples, 3 sigma, three corners; stack table from block runs | first bench in `signoff run` | closed on the schematic: worst 0.69 LSB against 1 (below); to be repeated on the extracted core |
-| R5 | DNL arithmetic does not reach the goal | blk_array: each bit's weight and Cp inside the extracted core, three mismatch seeds; the model's dnl row | `make blocks` (runs/blocks_*.txt); the model later | measured: worst weight error 0.015 Cu (budget 0.02), Cp 2.3 to 2.6 % of the array (budget 10 %); the dnl row waits for the model |
-| R6 | CI time far over 30 minutes with 9-step bisections | one conversion timed (below); searches of two ngspice runs each (benches/search.py); CI prints each signoff run's wall time | .ci/run | missed on the extracted core: one conversion costs about twice the schematic's CPU (below); the sign-off's spec checks took 70 min on 8 cores with other runs sharing the machine |
-| R7 | 4096-sample sine holds only 128 distinct phases | known-SNDR test of the SNDR reader on the same phase set | later, with the model's fft measurement | open |
-| R8 | doubled-width DNL case reads 0.935 under terminal DNL | test built with code k doubled and k+1 missing | later, with the lin measurement | open |
-| R9 | a 4x4 um MIM is 34.4 fF, not 32 fF | the model reads C from the kit or extraction; blk_array measures the weights as simulated on the kit's MIM model in the extracted core | `make blocks`; the model later | open for the model; the transistor benches use the kit's MIM model throughout |
+| R5 | DNL arithmetic does not reach the goal | blk_array: each bit's weight and Cp inside the extracted core at each seed; the model's dnl row, 10 seeds at every corner | `make blocks` (runs/blocks_*.txt); the model bench in `signoff run` | closed: worst weight error 0.015 Cu (budget 0.02), Cp 2.3 to 2.9 % of the array; dnl 0.157 / 0.160 / 0.126 LSB, worst of the row's 10 seeds at tt / ss_cold / ff_hot, against 0.5 (runs/model.txt) |
+| R6 | CI time far over 30 minutes with 9-step bisections | one conversion timed (below); searches of two ngspice runs each (benches/search.py); CI prints each signoff run's wall time | .ci/run | missed: one conversion on the extracted core costs about twice the schematic's CPU; the model bench adds about 2 min of CPU a run (33 runs) and the agree bench about 9 min a corner (below); .ci/run's wall time is printed |
+| R7 | 4096-sample sine holds only 128 distinct phases | tools/fft.py states the phases it holds (128, each 32 times, on the model's record) and requires at least 64; tests/test_fft.py reads a sine of known SNDR (a 3rd harmonic 30 dB down: 30.00 dB) and an ideal 5-bit sine against a direct time-domain computation, both on that same phase set | pytest in `make test` | closed |
+| R8 | doubled-width DNL case reads 0.935 under terminal DNL | tests/test_lin.py: code k twice as wide with k+1 missing (k = 5 and 20), T1 and T31 unmoved: DNL_k = +1 and DNL_k+1 = -1 exactly | pytest in `make test` | closed |
+| R9 | a 4x4 um MIM is 34.4 fF, not 32 fF | the model takes Cu from a lone kit MIM of the array's size in blk_array (53.05 fF at tt, 61.35 at ss_cold, 45.48 at ff_hot) and the weights and Cp from the extracted array by simulation; never from drawn size | the model bench | closed |
 | R10 | an upward full-scale input step does not settle on the top plate at ss_cold | blk_topsw (a full-scale step up and down on the array's load, the switch's current law); benches/steps.cir (the review's failing sequence); the staircase converted 0, 63, 1, 62, ... | `make blocks`, `make steps CORNER=ss_cold` (runs/blocks_*.txt, runs/steps_*.txt); staircase in `signoff run` | closed on the extracted core (below) |
-| R11 | no bench could fail on R10 | the staircase's order 0, 63, 1, 62, ... (every conversion after a step of up to full scale, both ways); `make sine` on transistors at ss_cold; the model's tracking law from blk_topsw | staircase bench in `signoff run`; `make sine` (runs/sine_ss_cold.txt) | closed for the transistor benches (below); the model's tracking law waits for the model |
+| R11 | no bench could fail on R10 | the staircase's order 0, 63, 1, 62, ... (every conversion after a step of up to full scale, both ways); `make sine` on transistors at ss_cold against the model; the model's tracking law from blk_itop (the top switch's current law) | staircase bench in `signoff run`; `make sine` (runs/sine_ss_cold.txt) | closed: at ss_cold on the extracted core the transistors read 17 of 128 codes one off, with the sign of a lag; the model with its noise set to 0 reads the same code on 125 of 128 (3 differ, each within 0.2 LSB of a transition), with its noise 109 of 128 (runs/sine_ss_cold.txt) |
 | R12 | the kick cancels only by exact top/ref matching | top and ref drawn as mirror images; their extracted capacitance; blk_comp on the extracted core at ff_hot for S = 10000 and S = 00001; trip16 in signoff/sar5_core.toml | runs/r12_extraction.txt, runs/r12_comp_ff_hot.txt; `signoff run signoff/sar5_core.toml` | closed on the extracted core (below) |
 | L1 | the comparator bench read its kick residue 3.5 ns into the reset | blk_comp reads top - ref where each next comparison starts (kick1_mv after one, kick4_mv after four) | `make blocks` | closed: under 0.03 mV after four comparisons at every corner (runs/blocks_*.txt), against 0.94 mV |
 | L2 | tmode_code16 compares the same comparison in both modes | codes 1 and 31 carry the history (as the specification's rows stand); the code-16 row stays a check of the slot | tmode bench in `signoff run` | noted: no change; the row is locked |
@@ -61,6 +61,14 @@ solve. Dropping the 327 couplings under 0.1 fF changed neither. KLU saved 15 %. 
 three corners about 290 CPU-minutes: the sign-off run's spec checks took 70 min on 8 cores
 (commit 7b591c7) while the runs of runs/ shared the machine. The bench time-outs were raised
 to match (signoff/soarcode.toml); the 30-minute aim is missed.
+
+The model and agree benches (commit c730cf7, runs/model.txt, runs/agree.txt): one model run
+(five block runs, four of them on the extracted core, then the model's ramp and sine in Icarus)
+takes about 2 min of one core, of which blk_comp's 19 transients take 1 min and the 4096-sample
+sine 26 s; a corner's nominal and ten seeds took 4.5 to 5.4 min wall through signoff sim on the
+8 cores. An agree run (the block runs and the model's ramp beside the transistors' two-run
+search at code 16) took 8.6 to 8.7 min wall a corner, three corners side by side. The dnl fault
+repeats the model bench at every corner and seed.
 
 ## R3
 The controller's Icarus test (tests/rtl/tb_sar5_ctrl.sv, `make rtl-test`, and on the
@@ -105,13 +113,33 @@ The staircase bench (benches/staircase.cir, typed out by scripts/gen_conv_decks.
 its 64 levels in the order 0, 63, 1, 62, ...; its record keeps each level's j, and
 tools/staircase.py reads the figures by j (record format 2, tests in tests/test_staircase.py).
 function_typ, function_corners and missing_codes hold with it on the extracted core (README).
-`make sine CORNER=ss_cold` converted one period of the 581.25 kHz sine on the extracted core
-(runs/sine_ss_cold.txt, commit 7b591c7): 111 of 128 codes equal to the ideal code of the sampled
-value, 17 off by one, each within 0.23 LSB of a transition, low where the sine rises and high
-where it falls: the sign of a lag on the slope; its size, up to 4.3 mV (about 4 ns at the peak
-slope against a tau_eff of 1.9 .. 2.7 ns), is not accounted for yet and is for the model to
-reproduce (R2). The model's tracking law from blk_topsw's current law waits for
-the model.
+`make sine CORNER=ss_cold` (runs/sine_ss_cold.txt, commit c730cf7) converts one period of the
+581.25 kHz sine on the extracted core, 128 conversions, and runs the model on the same samples
+after its own block runs at ss_cold. The transistors read 111 of 128 codes equal to the ideal
+code of the sine's value at the sampling instant and 17 one off, low where the sine rises and
+high where it falls: a lag of up to 0.23 LSB (4.3 mV), about 4 ns at the peak slope. The model
+carries the plates' lag (2.5 .. 3.5 ns at ss_cold, blk_lag) and the top plate's own tracking
+error behind its switch (blk_itop's current law); with its noise set to 0 (appended by hand to
+the record: the run's parameters with noise_rms_mv 0) it reads the transistors' code on 125 of
+128 samples, and 18 off the ideal against their 17: the lag that the first landing could not
+account for is reproduced by the two together. With its noise (the .noise upper estimate, 3.5 mV rms at
+ss_cold) 19 differ, none by more than one.
+
+## R2, R5, R9: the model's parameters from the extracted core
+benches/model.py runs, at each corner and seed, blk_array (weights, Cp, and Cu from a lone
+kit MIM of the array's unit: R9), blk_comp (offsets of the first and the later comparisons,
+kick residue, two decision times), blk_lag (each plate's input lag tau_k(V) inside the
+extracted core: R2), blk_itop (the top switch's current law) and blk_noise (the comparator's
+.noise upper estimate), writes them for model/sar5_model.sv and runs it on the fine ramp and
+the 4096-sample sine with the controller's RTL. Figures (runs/model.txt, commit c730cf7):
+dnl 0.157 / 0.160 / 0.126 LSB and inl 0.130 / 0.130 / 0.133 LSB, worst of the rows' ten
+seeds at tt / ss_cold / ff_hot (limit 0.5; the nominal runs read 0.078 / 0.157 / 0.076 and
+0.063 / 0.157 / 0.064); enob 4.742 / 4.604 / 4.780 bits nominal (limit
+4.5; the stretch 4.8 is missed: the noise estimate of 2.0 / 3.5 / 1.6 mV rms costs 0.1 to 0.3
+bit); the model's 15 -> 16 transition within -0.012 / -0.038 / -0.018 LSB of the whole
+converter's on transistors (runs/agree.txt, limit 0.2). In place, the array's effective lag
+spreads 0.32 / 0.87 / 0.13 ns over 0.6 .. 1.2 V (blk_lag, against 1 ns at ss_cold); the plates
+alone 2.45 .. 3.53 ns at ss_cold.
 
 ## R12
 layout/sar5_array.tcl draws the replica half as the array half's mirror image about the
