@@ -10,7 +10,8 @@ sar5 block run: the comparator on its real floating loads, in the converter's cl
 *   vtrip_v, offset_lsb   the first comparison's trip point (9 halvings of 3 LSB, 0.006 LSB)
 *                         and its distance from Vrefn + code LSB, at Vin
 *   vtrip2_v, offset2_lsb the second comparison's trip point (same DAC state; 6 halvings of
-*                         0.5 LSB about the first's, 0.008 LSB): after a short reset and one kick
+*                         0.5 LSB about the first's, 0.008 LSB, or 9 of 3 LSB when it lies
+*                         outside that): after a short reset and one kick
 *   vos_vx_mv             ref - top just before the first evaluation at the trip point: the
 *                         comparator's offset at Vx, with the switches' injection after release
 *   kick1_mv, kick4_mv    top - ref where the second (fifth) comparison starts, minus where the
@@ -138,12 +139,30 @@ while n < 6
   let n = n + 1
 end
 let vtrip2 = (lo + hi)/2
-let offset2_lsb = (vtrip2 - vid)/lsb
-* a trip point at the window's edge was not bracketed: no figure
+* a trip point at the window's edge was not bracketed by it: bisect the second comparison
+* again over the first's 3 LSB (9 halvings, 0.006 LSB)
 if abs(vtrip2 - vtrip) > 0.24*lsb
-  echo "second comparison's trip point outside its window"
-  quit 1
+  echo "second comparison's trip point outside its window: bisected again over 3 LSB"
+  let lo = vid - 1.5*lsb
+  let hi = vid + 1.5*lsb
+  let n = 0
+  while n < 9
+    let mid = (lo + hi)/2
+    alterparam vinv = $&mid
+    reset
+    tran 0.5n $&tstop2
+    meas tran vc find v(cmp) at=$&tread2
+    meas tran vdd find v(vdda) at=1n
+    if vc > vdd/2
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
+  end
+  let vtrip2 = (lo + hi)/2
 end
+let offset2_lsb = (vtrip2 - vid)/lsb
 alterparam vinv = $&vtrip
 reset
 tran 0.5n $&tstop

@@ -3,7 +3,8 @@
 The figures come from runs on commit c730cf7 (model, agree, logic, flow) and on the circuits of
 commit 7b591c7 (the transistor rows; the circuits and the core's drawing are the same in both);
 the commits after c730cf7 change blk_lag's printed spread figure, which the model does not
-read, and documents. Every figure below names the run that made it and its source: **extracted** (the drawn core's C-only extraction,
+read, blk_comp's handling of a second-comparison trip point outside its window (doc/failures.md
+F17: runs B and C never reached that branch, or they would have failed), and documents. Every figure below names the run that made it and its source: **extracted** (the drawn core's C-only extraction,
 kit cells as their SPICE netlists), **model** (model/sar5_model.sv on block runs of the
 extracted core at the same corner and seed, driven by the controller's RTL) or **RTL / flow**.
 Only `signoff run` ending `SIGNOFF PASS` signs a configuration off; the rows' sign-off is

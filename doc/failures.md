@@ -201,3 +201,18 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   places), which signoff extracts; the slices' lag is measured in place, inside the extracted
   core (benches/blk_lag.cir: each plate's delay behind a ramping source), and the model takes
   tau_k(V) whole from it. The runs then name only the kit cells as schematics.
+
+## F17: a planted-fault run voided by the comparator bench's own window check
+- Seen in: .ci/run on a clean clone of commit a5aeecf: `signoff run signoff/soarcode.toml` passed
+  its 20 spec items but failed the faults check. In the copy with
+  tests/faults/array_b3_unit_on_bd.patch, the model run at ss_cold, seed 6, gave no value:
+  blk_comp quit because the second comparison's trip point lay outside its 0.5 LSB window about
+  the first's. The first bisection there had read the comparison at Vrefn + 16 LSB, 0.07 LSB
+  above the trip point found later, as 0. A crash is no catch, so the fault counted as missed,
+  although the other 29 runs read dnl 1.02 .. 1.17 LSB.
+- Not found: why that run's decisions differed. The same deck, header and netlist, run again
+  here by ngspice alone three times, read the same decisions each time, different from the CI
+  run's, and both trip points inside the window.
+- Fix: the bench no longer quits there. A second-comparison trip point at the window's edge is
+  bisected again over the first comparison's 3 LSB (9 halvings). The branch was tried by
+  narrowing the window in a copy of the deck, on that run's header and netlist.
