@@ -72,7 +72,8 @@ The drawn core alone, `signoff run signoff/sar5_core.toml` on the circuits of co
 
 Only `SIGNOFF PASS` is signed off: the verdict is the last line of `signoff run`, and CI prints
 it for each configuration. signoff/pending holds what the specification asks for later (the
-sleep-current row and the bootstrapped input switch), which no row of this release judges.
+sleep-current row and the bootstrapped input switch), which no row of this release judges, and
+the ENOB stretch goal, missed with its figure (it gates nothing).
 
 ## Use
 

@@ -11,10 +11,10 @@ from the schematic or from the drawn core's C-only extraction.
 |---|---|---|---|---|
 | R1 | evaluation kickback on the floating top plate against a stiff vrefn | blk_comp (benches/blk_comp.cir): the comparator inside the core on its real floating loads, five comparisons of one DAC state; the first_transition row; trip16 on the core alone; the model takes its offset and kick residue from blk_comp at each corner and seed | `make blocks` (runs/blocks_*.txt); first bench in `signoff run signoff/soarcode.toml`; `signoff run signoff/sar5_core.toml`; the model bench | closed on the extracted core (below), and in the model: model_agreement within 0.04 LSB at every corner (runs/agree.txt) |
 | R2 | the input switch's Vin-dependent lag is invisible to ENOB | blk_slice (each slice's on-resistance and the tau_eff spread); blk_lag (each plate's delay behind a ramping source inside the extracted core, tau_k(V)), which the model's input lag takes whole; `make sine` at ss_cold, transistors against the model | `make blocks` (runs/blocks_*.txt); the model bench; runs/sine_ss_cold.txt | closed: tau_eff spread 0.76 ns at ss_cold against 1 ns from the slices alone (blk_slice, after F11), 0.87 ns in place inside the extracted core (blk_lag, below); the model's enob at ss_cold 4.604 bits with that lag (runs/model.txt); the sine comparison below (R11) |
-| R3 | tcmp taken from the wrong comparison for code 16 | tmode rows at codes 1, 16, 31; the controller's Icarus test of the tcmp slot (codes 0, 1, 2, 4, 8, 16, 31) | `make rtl-test` and `make gates-test` in `make test`; tmode bench in `signoff run` | closed on the schematic at tt (below) |
-| R4 | first-transition stack near 1 LSB | first_transition row, 10 samples, 3 sigma, three corners; stack table from block runs | first bench in `signoff run` | closed on the schematic: worst 0.69 LSB against 1 (below); to be repeated on the extracted core |
+| R3 | tcmp taken from the wrong comparison for code 16 | tmode rows at codes 1, 16, 31; the controller's Icarus test of the tcmp slot (codes 0, 1, 2, 4, 8, 16, 31) | `make rtl-test` and `make gates-test` in `make test`; tmode bench in `signoff run` | closed on the extracted core at tt: diff_lsb 0.00 at codes 1, 16 and 31 (below); the logic bench's slot probes at every code (runs/logic.txt) |
+| R4 | first-transition stack near 1 LSB | first_transition row, 10 samples, 3 sigma, three corners; stack table from block runs | first bench in `signoff run` | closed on the extracted core: mean -/+ 3 sigma within -0.87 .. +0.60 LSB at the three corners against 1 (below; the .ci/run of commit a91bc23 read -0.869 .. +0.597) |
 | R5 | DNL arithmetic does not reach the goal | blk_array: each bit's weight and Cp inside the extracted core at each seed; the model's dnl row, 10 seeds at every corner | `make blocks` (runs/blocks_*.txt); the model bench in `signoff run` | closed: worst weight error 0.015 Cu (budget 0.02), Cp 2.3 to 2.9 % of the array; dnl 0.157 / 0.160 / 0.126 LSB, worst of the row's 10 seeds at tt / ss_cold / ff_hot, against 0.5 (runs/model.txt) |
-| R6 | CI time far over 30 minutes with 9-step bisections | one conversion timed (below); searches of two ngspice runs each (benches/search.py); CI prints each signoff run's wall time | .ci/run | missed: one conversion on the extracted core costs about twice the schematic's CPU; the model bench adds about 2 min of CPU a run (33 runs) and the agree bench about 9 min a corner (below); .ci/run's wall time is printed |
+| R6 | CI time far over 30 minutes with 9-step bisections | one conversion timed (below); searches of two ngspice runs each (benches/search.py); CI prints each signoff run's wall time | .ci/run | missed: one conversion on the extracted core costs about twice the schematic's CPU; the model bench adds about 2 min of CPU a run (33 runs) and the agree bench about 9 min a corner (below); .ci/run on a clean clone of commit a91bc23 took 4928 s, the converter's sign-off 4861 s of it (spec 3084 s, faults 1777 s) |
 | R7 | 4096-sample sine holds only 128 distinct phases | tools/fft.py states the phases it holds (128, each 32 times, on the model's record) and requires at least 64; tests/test_fft.py reads a sine of known SNDR (a 3rd harmonic 30 dB down: 30.00 dB) and an ideal 5-bit sine against a direct time-domain computation, both on that same phase set | pytest in `make test` | closed |
 | R8 | doubled-width DNL case reads 0.935 under terminal DNL | tests/test_lin.py: code k twice as wide with k+1 missing (k = 5 and 20), T1 and T31 unmoved: DNL_k = +1 and DNL_k+1 = -1 exactly | pytest in `make test` | closed |
 | R9 | a 4x4 um MIM is 34.4 fF, not 32 fF | the model takes Cu from a lone kit MIM of the array's size in blk_array (53.05 fF at tt, 61.35 at ss_cold, 45.48 at ff_hot) and the weights and Cp from the extracted array by simulation; never from drawn size | the model bench | closed |
@@ -60,7 +60,11 @@ solve. Dropping the 327 couplings under 0.1 fF changed neither. KLU saved 15 %. 
 65 conversions then takes 15 to 25 min of CPU by corner, and the ten-sample first bench at
 three corners about 290 CPU-minutes: the sign-off run's spec checks took 70 min on 8 cores
 (commit 7b591c7) while the runs of runs/ shared the machine. The bench time-outs were raised
-to match (signoff/soarcode.toml); the 30-minute aim is missed.
+to match (signoff/soarcode.toml); the 30-minute aim is missed. With the model, agree, logic
+and flow benches and two more faults, .ci/run on a clean clone of commit a91bc23 took 4928 s
+(82 min) on 8 cores: `signoff run signoff/soarcode.toml` 4861 s, its spec checks 3084 s and
+its three faults 1777 s (the dnl fault repeats the model bench at 30 corners and seeds, two
+at a time).
 
 The model and agree benches (commit c730cf7, runs/model.txt, runs/agree.txt): one model run
 (five block runs, four of them on the extracted core, then the model's ramp and sine in Icarus)
