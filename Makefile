@@ -158,14 +158,15 @@ layout: build
 	signoff sim signoff/soarcode.toml staircase --corner tt
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/sar5_core.gds doc/sar5_core.png 700
 
-# ---- tests: measurement code, then sign-off on each configuration
+# ---- tests: measurement code, then sign-off on each configuration; each signoff run's CPU (all
+#      its children) goes to build/signoff/NAME.cpu, which scripts/ci_budget.py tabulates
 pytest:
 	$(PYTHON) -m pytest -q tests
 test: build pytest rtl-test gates-test
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; s=$$(date +%s); \
-	  signoff run $$c; rc=$$?; \
-	  echo "== signoff run $$c: wall time $$(( $$(date +%s) - s )) s, exit $$rc"; \
+	  $(PYTHON) scripts/ci_budget.py timed build/signoff/$$(basename $$c .toml).cpu signoff run $$c; rc=$$?; \
+	  echo "== signoff run $$c: wall time $$(( $$(date +%s) - s )) s, CPU $$(cat build/signoff/$$(basename $$c .toml).cpu), exit $$rc"; \
 	  [ $$rc -eq 0 ] || exit $$rc; done
 
 clean:

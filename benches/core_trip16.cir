@@ -67,5 +67,8 @@ let vtrip = (lo + hi)/2
 let trip16_lsb = (vtrip - 0.9)/lsb
 echo "vtrip_v = $&vtrip"
 echo "trip16_lsb = $&trip16_lsb"
+* the run's cost (tools/cost.py's line, read by scripts/ci_budget.py): ngspice's own CPU from
+* /proc, taken by a child of ngspice's shell command
+shell python3 -c "import os; st = lambda p: open('/proc/%d/stat' % p).read().rsplit(') ', 1); a = st(os.getppid()); n = a if a[0].endswith('(ngspice') else st(int(a[1].split()[1])); assert n[0].endswith('(ngspice'); f = n[1].split(); print('# cost conversions=0 transients=9 cpu_s=%.1f' % ((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

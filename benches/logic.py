@@ -29,6 +29,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import cost  # noqa: E402  (the cost line that scripts/ci_budget.py reads)
 RTL = "rtl/sar5_ctrl.sv"
 MODEL = "model/sar5_model.sv"
 PARAMS = "tests/cases/model_ideal.params"
@@ -115,6 +117,7 @@ def main():
     print(f"failures = {results['tb_logic']['failures']}")
     print(f"checks = {results['tb_logic']['checks']}")
     print(f"reset_unknown_outputs = {results['tb_reset']['reset_unknown_outputs']}")
+    print(cost.line(0, 0))     # Icarus only: no conversion on transistors, no transient
     return 0
 
 

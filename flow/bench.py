@@ -32,6 +32,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import cost  # noqa: E402  (the cost line that scripts/ci_budget.py reads)
 FLOW = ROOT / "flow"
 DESIGN, PLATFORM = "sar5_ctrl", "sky130hd"
 HD = "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -176,6 +178,7 @@ def main():
     print(f"hold_slack_slow_ns = {slow['hold']:.4f}")
     print(f"setup_slack_fast_ns = {fast['setup']:.4f}")
     print(f"hold_slack_fast_ns = {fast['hold']:.4f}")
+    print(cost.line(0, 0))     # the flow and OpenSTA: no simulation on transistors
 
 
 if __name__ == "__main__":
