@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the two converter decks that convert a list of input levels once each.
+"""Types out the three converter decks that convert a list of input levels once each.
 
   benches/staircase.cir  the 64 half-LSB levels Vin_j = Vrefn + (j + 0.5) LSB/2, converted in
                          the order j = 0, 63, 1, 62, 2, 61, ... so that every conversion
@@ -13,12 +13,14 @@
                          0.6046875, 1.183125 V): prints each conversion's code, its ideal code
                          and code_error_max
 
-Both decks share their stimuli: the whole converter (src/sar5_adc_cosim.spice), Vin from an
-ideal piecewise-linear source through 1 kOhm with 1 ns edges, vrefp and vrefn through 50 Ohm,
-clk and the digital inputs as {vdd} pulses with 0.5 ns edges through 50 Ohm, 5 fF on every
-output pin. Conversion 0 is a warm-up at the first level; conversion m >= 1 converts level
-m - 1, and Vin moves to level m at 3.25 T into conversion m, while the input switches are
-open. Each code is read 7.5 T into its conversion, with eoc high (checked).
+The decks share their stimuli, typed by benches/stimuli.py as for the transition searches of
+benches/search.py: the whole converter (src/sar5_adc_cosim.spice), vrefp and vrefn through
+50 Ohm, clk and the digital inputs as {vdd} pulses with 0.5 ns edges through 50 Ohm, 5 fF on
+every output pin, the transient command; Vin from an ideal piecewise-linear source (the sine's
+from a sine source) through 1 kOhm with 1 ns edges. Conversion 0 is a warm-up at the first
+level; conversion m >= 1 converts level m - 1, and Vin moves to level m at 3.25 T into
+conversion m, while the input switches are open. Each code is read 7.5 T into its
+conversion, with eoc high (checked).
 
 The levels are long lists, so the decks are typed out by this script rather than by hand:
   python3 scripts/gen_conv_decks.py staircase > benches/staircase.cir
@@ -29,16 +31,19 @@ import math
 import os
 import sys
 
-VREFN, VREFP = 0.6, 1.2
-LSB = (VREFP - VREFN) / 32
-T = 1 / 19.2e6
-T0 = 4 * T               # c0 of conversion 0: rst_n rises at 1.25 T, c0 at the third edge
 
 
 # the conversion order is the staircase measurement's own (tools/staircase.py), so that the
 # deck and the reader of its record cannot disagree
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from staircase import interleaved  # noqa: E402
+# the sources, the macro, its loads and the transient command, shared with benches/search.py
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import stimuli as stim  # noqa: E402
+
+VREFN, VREFP, LSB = stim.VREFN, stim.VREFP, stim.LSB
+T = 1 / 19.2e6
+T0 = 4 * T               # c0 of conversion 0: rst_n rises at 1.25 T, c0 at the third edge
 
 
 def vin_text(v):
@@ -54,51 +59,27 @@ def pwl(levels):
     return "\n".join("+ " + p for p in pts)
 
 
-STIMULI = """\
-.include src/sar5_core.spice
-.include src/sar5_adc_cosim.spice
-.param T=52.083333n
+def stimuli(vsrc_lines):
+    """The decks' shared netlist: the includes, then benches/stimuli.py's sources, macro and
+    loads around this deck's own Vin source."""
+    return "\n".join([
+        ".include src/sar5_core.spice",
+        ".include src/sar5_adc_cosim.spice",
+        stim.PARAM_T,
+        "",
+        stim.supplies(),
+        vsrc_lines,
+        stim.VIN_R,
+        "",
+        stim.digital(tmode=0, tcode=0),
+        stim.macro("sar5_adc"),
+    ])
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vss vss 0 0
-vrp vrp0 0 1.2
-rrp vrp0 vrefp 50
-vrn vrn0 0 0.6
-rrn vrn0 vrefn 50
 
-* Vin: one level a conversion, 1 ns edges, through the 1 kOhm source resistance
-vsrc vsrc 0 pwl(
-%(pwl)s
-+ )
-rsrc vsrc vin 1k
+def pwl_source(levels):
+    return ("* Vin: one level a conversion, 1 ns edges, through the 1 kOhm source resistance\n"
+            "vsrc vsrc 0 pwl(\n" + pwl(levels) + "\n+ )")
 
-vclk clk0 0 pulse(0 {vdd} 0 0.5n 0.5n {T/2 - 0.5n} {T})
-rclk clk0 clk 50
-vrst rst0 0 pwl(0 0 {1.25*T} 0 {1.25*T + 0.5n} {vdd})
-rrst rst0 rst_n 50
-vslp slp0 0 0
-rslp slp0 sleep 50
-vtm tm0 0 0
-rtm tm0 tmode 50
-vtc tc0 0 0
-rtc4 tc0 tcode4 50
-rtc3 tc0 tcode3 50
-rtc2 tc0 tcode2 50
-rtc1 tc0 tcode1 50
-rtc0 tc0 tcode0 50
-
-xdut vin vrefp vrefn clk rst_n sleep tmode tcode4 tcode3 tcode2 tcode1 tcode0
-+ d4 d3 d2 d1 d0 eoc tcmp vdda vddd vss sar5_adc
-* the next stage: each output pin loads 5 fF (a kit gate input and a short wire)
-cld4 d4 0 5f
-cld3 d3 0 5f
-cld2 d2 0 5f
-cld1 d1 0 5f
-cld0 d0 0 5f
-cleoc eoc 0 5f
-cltc tcmp 0 5f
-"""
 
 READ = """\
   let tr = t0 + (m + 1)*tc + 7.5*tt
@@ -123,7 +104,7 @@ let tt = 52.083333e-9
 let t0 = 4*tt
 let tc = 8*tt
 let tstop = t0 + {nconv + 1}*tc
-tran 0.5n $&tstop
+{stim.TRAN.format(tstop="$&tstop")}
 meas tran vdd find v(vdda) at=1n
 let m = 0
 let bad = 0
@@ -146,7 +127,7 @@ def staircase():
         "* Timing: clk rises at k T; rst_n rises at 1.25 T, so c0 of conversion 0 begins at 4 T;",
         "* Vin moves at 3.25 T into each conversion to the level that the next one converts; each",
         "* code is read 7.5 T into its conversion, with eoc high (checked).",
-        STIMULI % {"pwl": pwl(levels)},
+        stimuli(pwl_source(levels)),
         control_head(n),
         "compose jord values " + " ".join(str(j) for j in order),
         'echo "sar5-staircase 2" > staircase.txt',
@@ -187,7 +168,7 @@ def steps():
         "* 0.901875, 0.6046875, 1.183125 V (ideal codes 31, 0, 16, 0, 31): a full-scale step down,",
         "* half-scale up, down, full scale up; with a weak top-plate switch the last read 27 at",
         "* ss_cold. Prints code_N and ideal_N for each conversion and code_error_max.",
-        STIMULI % {"pwl": pwl(levels)},
+        stimuli(pwl_source(levels)),
         control_head(n),
         "compose ideal values " + " ".join(str(c) for c in ideal),
         "let worst = 0",
@@ -221,11 +202,8 @@ def sine():
     ts = [T0 + m * 8 * T + 1.5 * T for m in range(1, NSINE + 1)]
     vs = [0.9 + AMP * math.sin(2 * math.pi * FSIN * t) for t in ts]
     ideal = [min(31, max(0, math.floor((v - VREFN) / LSB))) for v in vs]
-    stim = STIMULI.replace("""vsrc vsrc 0 pwl(
-%(pwl)s
-+ )""", "vsrc vsrc 0 sin(0.9 %.9f %.6f 0 0 0)" % (AMP, FSIN))
-    stim = stim.replace("* Vin: one level a conversion, 1 ns edges, through the 1 kOhm source resistance",
-                        "* Vin: the sine, through the 1 kOhm source resistance")
+    netlist = stimuli("* Vin: the sine, through the 1 kOhm source resistance\n"
+                      "vsrc vsrc 0 sin(0.9 %.9f %.6f 0 0 0)" % (AMP, FSIN))
     out = [
         "sar5 sine: one period of 128 conversions of the 581.25 kHz sine at -0.5 dBFS, on transistors",
         "* Generated by scripts/gen_conv_decks.py; do not edit by hand.",
@@ -235,7 +213,7 @@ def sine():
         "* of the sine's value there, typed in below. Any lag of the input switches or memory of",
         "* the top plate shows as code errors at the sine's steep mid-scale (R2, R11).",
         "* Prints one line a conversion and code_error_max, code_errors (conversions off by any).",
-        stim,
+        netlist,
         control_head(NSINE),
         "compose ideal values " + " ".join(str(c) for c in ideal),
         "compose vsamp values " + " ".join(f"{v:.6f}" for v in vs),

@@ -1,0 +1,77 @@
+"""The stimuli that every deck of the whole converter shares (architecture section 5).
+
+  supplies()          vdda and vddd at {vdd}, vss, vrefp and vrefn through 50 Ohm each
+  VIN_R               the 1 kOhm source resistance from each deck's own ideal source vsrc to vin
+  digital(tm, tcode)  clk, rst_n, sleep, tmode and tcode[4:0] as {vdd} pulses or levels with
+                      0.5 ns edges, each through 50 Ohm
+  macro(subckt)       the macro instance on the pins, and 5 fF on every output pin
+  TRAN                the transient command of every converter deck (format it with tstop)
+
+The decks typed out by scripts/gen_conv_decks.py (staircase, steps, sine) and the transition
+searches of benches/search.py take them from here, so that the converter sees the same
+sources and loads in each. Each deck adds its own includes, Vin source, saves and readings.
+"""
+
+VREFN, VREFP = 0.6, 1.2
+LSB = (VREFP - VREFN) / 32
+# the clock period as the decks type it: 19.2 MHz, 8 digits
+T_TEXT = "52.083333n"
+T = 52.083333e-9
+PARAM_T = f".param T={T_TEXT}"
+
+# The transient of every converter deck: a 0.5 ns print step (ngspice also limits its internal
+# step to it); trtol=1 and chgtol=1e-16 come with the sign-off's header (soarcode.toml,
+# [spice]), which the comparator's few-fC kick on the floating top plate needs.
+TRAN = "tran 0.5n {tstop}"
+
+VIN_R = "rsrc vsrc vin 1k"
+
+PINS = ("vin vrefp vrefn clk rst_n sleep tmode tcode4 tcode3 tcode2 tcode1 tcode0\n"
+        "+ d4 d3 d2 d1 d0 eoc tcmp vdda vddd vss")
+# each output pin and the name of its load capacitor
+LOADS = (("d4", "cld4"), ("d3", "cld3"), ("d2", "cld2"), ("d1", "cld1"), ("d0", "cld0"),
+         ("eoc", "cleoc"), ("tcmp", "cltc"))
+
+
+def supplies():
+    return f"""\
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vss vss 0 0
+vrp vrp0 0 {VREFP:g}
+rrp vrp0 vrefp 50
+vrn vrn0 0 {VREFN:g}
+rrn vrn0 vrefn 50
+"""
+
+
+def digital(tmode=0, tcode=0):
+    """clk from 0, rst_n released at 1.25 T, sleep low, tmode and tcode held; each pin
+    through 50 Ohm. The tcode pins tie to one low source (and one high source if a bit is 1)."""
+    if tmode not in (0, 1) or not 0 <= tcode <= 31:
+        raise ValueError(f"tmode {tmode}, tcode {tcode}")
+    text = """\
+vclk clk0 0 pulse(0 {vdd} 0 0.5n 0.5n {T/2 - 0.5n} {T})
+rclk clk0 clk 50
+vrst rst0 0 pwl(0 0 {1.25*T} 0 {1.25*T + 0.5n} {vdd})
+rrst rst0 rst_n 50
+vslp slp0 0 0
+rslp slp0 sleep 50
+"""
+    text += "vtm tm0 0 {vdd}\n" if tmode else "vtm tm0 0 0\n"
+    text += "rtm tm0 tmode 50\n"
+    bits = [(tcode >> k) & 1 for k in (4, 3, 2, 1, 0)]
+    if 0 in bits:
+        text += "vtc tc0 0 0\n"
+    if 1 in bits:
+        text += "vtch tch 0 {vdd}\n"
+    for k, b in zip((4, 3, 2, 1, 0), bits):
+        text += f"rtc{k} {'tch' if b else 'tc0'} tcode{k} 50\n"
+    return text
+
+
+def macro(subckt="sar5_adc"):
+    """The macro on the pins (or a stand-in with the same pins), and the output pins' loads."""
+    return f"xdut {PINS} {subckt}\n" + \
+        "* the next stage: each output pin loads 5 fF (a kit gate input and a short wire)\n" + \
+        "".join(f"{c} {p} 0 5f\n" for p, c in LOADS)
