@@ -13,9 +13,11 @@ by the converter's own codes (architecture section 5: at most 12 conversions aft
   conversions 3..10   eight bisection steps, each converting the middle of the bracket and
                       keeping the half that holds the transition: 3 LSB / 2^8 = 0.0117 LSB
 
-The transition is the midpoint of the last bracket, within 0.006 LSB of every level read
-below and every level read at or above it. The levels lie on a grid of 256 steps over the
-bracket, so that every level is an exact number the record can name.
+The figure is the midpoint of the last bracket, one grid step wide: the transition lies
+within 0.006 LSB of it where the converter decides monotonically near it. The levels lie on
+a grid of 256 steps over the bracket, so that every level is an exact number the record can
+name. A level a few thousandths of an LSB from the transition can read either way from one
+netlist to another (a different time-step sequence), and the figure then moves by a step.
 
 ngspice's control loop does the steering: the transient stops 7.5 T into each conversion
 (d valid from 7 T, eoc checked high), reads d[4:0], eoc and tcmp at that instant, decides,
