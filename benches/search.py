@@ -41,20 +41,22 @@ level applied, and every reading must be a clear logic level with eoc high.
                                      (with SAR5_NORMAL_ONLY=1, as `make tmode NORMAL=1` sets it,
                                      only the normal-mode search: prints normal_lsb)
 Figures are in LSB of the ideal transfer: (V - (Vrefn + k LSB)) / LSB. Normal mode steers on
-code >= k, test mode on tcmp = 1. Each run also prints, as a comment, the CPU seconds of its
-children (the ngspice processes, with the controller in them through d_cosim).
+code >= k, test mode on tcmp = 1. Each run also prints its cost line (tools/cost.py), a comment:
+its conversions, its ngspice transients and its CPU seconds (its own and its children's: the
+ngspice processes, with the controller in them through d_cosim).
 
 search(k, mode, code, tag, out) puts (vt_v, error_lsb, conversions) in out[tag]; benches/model.py
 (agree) calls it too. tests/test_search.py runs the same code on an ideal bench-side quantizer.
 """
 import os
-import resource
 import subprocess
 import sys
 import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import stimuli as stim  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+import cost  # noqa: E402  (the run's cost line)
 
 VREFN, VREFP, LSB, T = stim.VREFN, stim.VREFP, stim.LSB, stim.T
 TCONV = 8 * T
@@ -362,9 +364,9 @@ def search(k, mode, code, tag, out, bench=None):
     out[tag] = (vt, (vt - ideal) / LSB, CONVERSIONS)
 
 
-def cpu_line():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return f"# cpu_s {r.ru_utime + r.ru_stime:.1f} (ngspice and the controller, getrusage of the children)"
+def cpu_line(conversions, transients):
+    """The run's cost line (tools/cost.py), which scripts/ci_budget.py reads."""
+    return cost.line(conversions, transients)
 
 
 def main():
@@ -384,7 +386,7 @@ def main():
                   f"{n} conversions after the reset, bisected, in one ngspice run")
             print(f"vt_v = {vt:.6f}")
             print(f"error_lsb = {err:.4f}")
-            print(cpu_line())
+            print(cpu_line(n, 1))
         else:
             # the row's `at` gives "16"; `signoff sim --at code=17` gives "17.0"
             code_f = float(os.environ["SIGNOFF_CODE"])
@@ -415,7 +417,7 @@ def main():
                       f"{nn} normal-mode conversions after the reset, bisected, in one ngspice run")
                 print(f"# normal-mode transition {vn:.6f} V")
                 print(f"normal_lsb = {en:.4f}")
-                print(cpu_line())
+                print(cpu_line(nn, 1))
                 return
             vtst, et, nt = res["test"]
             print(f"# simulated: sar5_adc (cosim) on transistors at {corner}, seed '{seed}', code {code}: "
@@ -425,7 +427,7 @@ def main():
             print(f"normal_lsb = {en:.4f}")
             print(f"test_lsb = {et:.4f}")
             print(f"diff_lsb = {et - en:.4f}")
-            print(cpu_line())
+            print(cpu_line(nn + nt, 2))
     except (SearchError, OSError, ValueError, KeyError) as exc:
         sys.exit(f"search.py: {exc}")
 
