@@ -37,6 +37,7 @@ It exits non-zero, with no figure, when a simulation fails or a figure is missin
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -60,6 +61,37 @@ MODEL_SRC = ["model/tb_model.sv", "model/sar5_model.sv", "rtl/sar5_ctrl.sv"]
 
 class BenchError(RuntimeError):
     pass
+
+
+# CPU seconds (user + system) of this bench's own child processes, by what they ran: each
+# child's rusage as os.wait4 returns it (the child with the children it waited for)
+CPU = {}
+
+
+def run_child(label, cmd, **kw):
+    """Runs cmd to its end like subprocess.run (no pipes); books its CPU under label."""
+    p = subprocess.Popen(cmd, **kw)
+    _, status, ru = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    CPU[label] = CPU.get(label, 0.0) + ru.ru_utime + ru.ru_stime
+    return p.returncode
+
+
+def cpu_line(search=False):
+    """One comment line: the CPU of the block runs, of the model and tools, and in all; with
+    search, also every child's CPU together with the transistor search's ngspice runs."""
+    blocks = sum(v for k, v in CPU.items() if k in BLOCKS)
+    rest = sum(v for k, v in CPU.items() if k not in BLOCKS)
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    own = me.ru_utime + me.ru_stime
+    each = ", ".join(f"{k} {CPU[k]:.1f}" for k in BLOCKS if k in CPU)
+    line = (f"# cpu_s {blocks + rest + own:.1f} (block runs {blocks:.1f}: {each}; model and tools"
+            f" {rest:.1f}; this script {own:.1f}; wait4 rusage of each child, user + system)")
+    if search:
+        ch = resource.getrusage(resource.RUSAGE_CHILDREN)
+        line += (f"; with the transistor search, every child {ch.ru_utime + ch.ru_stime:.1f}"
+                 f" and this script {own:.1f} (getrusage)")
+    return line
 
 
 def run_dir():
@@ -98,7 +130,7 @@ def block_run(name):
         f.write(block_deck(name))
     log = os.path.join(d, name + ".log")
     with open(log, "w") as f:
-        rc = subprocess.run(["ngspice", "-b", path], cwd=d, stdout=f, stderr=subprocess.STDOUT).returncode
+        rc = run_child(name, ["ngspice", "-b", path], cwd=d, stdout=f, stderr=subprocess.STDOUT)
     if rc != 0:
         raise BenchError(f"ngspice exited {rc} on {name} (see {log})")
     figs = {}
@@ -149,18 +181,20 @@ def model_run(params, mode, extra=()):
     d = run_dir()
     vvp = os.path.join(d, "tb_model.vvp")
     if not os.path.exists(vvp):
-        r = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_model", "-o", vvp]
-                           + [os.path.join(ROOT, s) for s in MODEL_SRC],
-                           capture_output=True, text=True)
-        if r.returncode != 0:
-            raise BenchError("iverilog: " + (r.stderr or r.stdout).strip())
+        ilog = os.path.join(d, "iverilog.log")
+        with open(ilog, "w") as f:
+            rc = run_child("iverilog", ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_model",
+                                        "-o", vvp] + [os.path.join(ROOT, s) for s in MODEL_SRC],
+                           stdout=f, stderr=subprocess.STDOUT)
+        if rc != 0:
+            raise BenchError("iverilog: " + open(ilog, errors="replace").read().strip())
     out = os.path.join(d, f"{mode}.txt")
     if os.path.exists(out):
         os.remove(out)
     log = os.path.join(d, f"{mode}_model.log")
     with open(log, "w") as f:
-        rc = subprocess.run(["vvp", "-n", vvp, f"+sar5_params={params}", f"+mode={mode.rstrip('0123456789')}",
-                             f"+out={out}"] + list(extra), cwd=d, stdout=f, stderr=subprocess.STDOUT).returncode
+        rc = run_child("vvp", ["vvp", "-n", vvp, f"+sar5_params={params}", f"+mode={mode.rstrip('0123456789')}",
+                               f"+out={out}"] + list(extra), cwd=d, stdout=f, stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read()
     if rc != 0 or "FATAL" in text.upper() or "$finish called" not in text:
         raise BenchError(f"the model's bench failed ({mode}, see {log})")
@@ -168,16 +202,20 @@ def model_run(params, mode, extra=()):
 
 
 def tool(args):
-    """Runs a measurement tool; returns its figures."""
-    r = subprocess.run([sys.executable] + args, capture_output=True, text=True, cwd=ROOT)
-    if r.returncode != 0:
-        raise BenchError(f"{' '.join(args)}: " + (r.stderr or r.stdout).strip())
+    """Runs a measurement tool (its output in the run folder, NAME.log); returns its figures."""
+    name = os.path.splitext(os.path.basename(args[0]))[0]
+    out, err = (os.path.join(run_dir(), f"{name}.{x}") for x in ("log", "err"))
+    with open(out, "w") as fo, open(err, "w") as fe:
+        rc = run_child(name, [sys.executable] + args, stdout=fo, stderr=fe, cwd=ROOT)
+    stdout, stderr = open(out, errors="replace").read(), open(err, errors="replace").read()
+    if rc != 0:
+        raise BenchError(f"{' '.join(args)}: " + (stderr or stdout).strip())
     figs = {}
-    for line in r.stdout.splitlines():
+    for line in stdout.splitlines():
         m = FIGURE.match(line.strip())
         if m:
             figs[m.group(1)] = float(m.group(2))
-    return figs, r.stdout
+    return figs, stdout
 
 
 def need(figs, names, what):
@@ -233,6 +271,7 @@ def main():
                 raise BenchError(f"{rec}: {len(codes)} codes, not 128")
             for m, c in enumerate(codes, 1):
                 print(f"model_conversion {m} {int(c, 2)}")
+            print(cpu_line())
             return
         ramp = model_run(params, "ramp")
         csv = os.path.join(run_dir(), "lin.csv")
@@ -247,6 +286,7 @@ def main():
                 print(f"{k} = {lin[k]:g}")
             for k in ("enob_bits", "sndr_db", "sfdr_db"):
                 print(f"{k} = {fft[k]:.4f}")
+            print(cpu_line())
             return
         th.join()
         if search_err:
@@ -259,6 +299,7 @@ def main():
         print(f"# model T16 {t[16]:.6f} V ({model16:+.4f} LSB from ideal); transistors {vt:.6f} V"
               f" ({tr16:+.4f} LSB), {n} conversions of sar5_adc (cosim) on the extracted core")
         print(f"code16_diff_lsb = {model16 - tr16:.4f}")
+        print(cpu_line(search=True))
     except Exception as exc:   # any failure voids the run: no figure, exit non-zero
         sys.exit(f"model.py: {type(exc).__name__}: {exc}")
 
