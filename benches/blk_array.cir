@@ -13,6 +13,9 @@ sar5 block run: the array's bit weights and top-plate parasitic, as the converte
 * The unit's own capacitance (design review R9: from the kit, never from drawn size): a lone
 * 5 x 5 um cap_mim_m3_1, the array's unit device, on a 0.1 V/ns ramp, cu_ff = i / (dV/dt);
 * it is its own mismatch sample, so it stands for the mean unit within the units' spread.
+* One transient with a 2 ns maximum step: every reading is of a settled level (the edges get
+* their small steps from the step control); a 0.2 ns step read every weight within 3e-5 Cu of
+* this at tt and ss_cold (runs/model_cost.txt).
 * Prints w4 .. w0, dw4 .. dw0 (w_k - 2^k), wd, cp_frac, dw_max, cu_ff.
 .include src/sar5_core.spice
 .param T=52.083333n
@@ -53,12 +56,15 @@ xbcmp cmp vss vss vdda vdda cmpo sky130_fd_sc_hd__buf_1
 * the lone unit
 vcu cu1 0 pwl(0 0 10n 1)
 xcu cu1 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+* KLU: the same readings in less time than the default sparse solver (no .noise here)
+.option klu
 .control
 set num_threads=1
 save v(xc.b4) v(xc.b3) v(xc.b2) v(xc.b1) v(xc.b0) v(xc.bd) v(xc.top) i(vcu)
 let tt = 52.083333e-9
-let tstop = 12.5*tt
-tran 0.2n $&tstop
+* to s0's last reading (11 T + 45 ns) and no further: its fall at 12 T is read by nothing
+let tstop = 12*tt
+tran 2n $&tstop
 meas tran icu find i(vcu) at=5n
 let cu_ff = abs(icu)/1e8*1e15
 * all plates to vrefn at 2 T

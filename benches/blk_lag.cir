@@ -12,6 +12,9 @@ sar5 block run: each bottom plate's input lag over Vin, inside the core (design 
 * tau_plate_spread_ns the same over every plate and voltage.
 * Prints tau_P_vNN (ns; P = b4 b3 b2 b1 b0 bd, NN = 60 .. 120), tau_updown_max_ns (the largest
 * difference of a rising and a falling reading), tau_spread_ns, tau_plate_spread_ns.
+* One transient with a 2 ns maximum step: on a steady ramp each plate ramps as the source does,
+* so its crossings interpolate exactly between points; a 0.1 ns step read every tau within
+* 0.0006 ns of this at tt and ss_cold (runs/model_cost.txt).
 * Run: inside the model bench (benches/model.py), and make blocks CORNER=... (benches/targets.toml).
 .include src/sar5_core.spice
 .param T=52.083333n
@@ -38,10 +41,12 @@ xbs0 lo1 vss vss vdda vdda s0      sky130_fd_sc_hd__buf_2
 xbck lo1 vss vss vdda vdda cmp_clk sky130_fd_sc_hd__buf_2
 xc vin vrefp vrefn trk_top trk_in s4 s3 s2 s1 s0 cmp_clk cmp vdda vss sar5_core
 xbcmp cmp vss vss vdda vdda cmpo sky130_fd_sc_hd__buf_1
+* KLU: the same readings in less time than the default sparse solver (no .noise here)
+.option klu
 .control
 set num_threads=1
 save v(vsrc) v(xc.b4) v(xc.b3) v(xc.b2) v(xc.b1) v(xc.b0) v(xc.bd)
-tran 0.1n 750n
+tran 2n 750n
 let tmin = 1e9
 let tmax = 0
 let udmax = 0

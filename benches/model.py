@@ -33,6 +33,10 @@ every run makes its own parameters.
                                     benches/sine.cir's: prints one line a conversion
                                     ("model_conversion m code") for `make sine`
 
+Each mode ends with one comment line, "# cpu_s ...": the CPU seconds (user + system) of the run,
+split into the block runs (each ngspice process), the model's Icarus runs and the tools, and this
+script, each child's as os.wait4 returns it (agree adds every child's, the transistor search's
+too). It is no figure.
 It exits non-zero, with no figure, when a simulation fails or a figure is missing.
 """
 import os
@@ -85,8 +89,9 @@ def cpu_line(search=False):
     me = resource.getrusage(resource.RUSAGE_SELF)
     own = me.ru_utime + me.ru_stime
     each = ", ".join(f"{k} {CPU[k]:.1f}" for k in BLOCKS if k in CPU)
+    others = ", ".join(f"{k} {v:.1f}" for k, v in CPU.items() if k not in BLOCKS)
     line = (f"# cpu_s {blocks + rest + own:.1f} (block runs {blocks:.1f}: {each}; model and tools"
-            f" {rest:.1f}; this script {own:.1f}; wait4 rusage of each child, user + system)")
+            f" {rest:.1f}: {others}; this script {own:.1f}; wait4 rusage of each child, user + system)")
     if search:
         ch = resource.getrusage(resource.RUSAGE_CHILDREN)
         line += (f"; with the transistor search, every child {ch.ru_utime + ch.ru_stime:.1f}"
@@ -193,8 +198,9 @@ def model_run(params, mode, extra=()):
         os.remove(out)
     log = os.path.join(d, f"{mode}_model.log")
     with open(log, "w") as f:
-        rc = run_child("vvp", ["vvp", "-n", vvp, f"+sar5_params={params}", f"+mode={mode.rstrip('0123456789')}",
-                               f"+out={out}"] + list(extra), cwd=d, stdout=f, stderr=subprocess.STDOUT)
+        rc = run_child(f"vvp {mode}", ["vvp", "-n", vvp, f"+sar5_params={params}",
+                                       f"+mode={mode.rstrip('0123456789')}", f"+out={out}"] + list(extra),
+                       cwd=d, stdout=f, stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read()
     if rc != 0 or "FATAL" in text.upper() or "$finish called" not in text:
         raise BenchError(f"the model's bench failed ({mode}, see {log})")

@@ -129,8 +129,11 @@ module sar5_model (
       $fatal(1, "sar5_model: %s holds %0d parameters, not %0d", fname, nset, 16 + 42 + 11);
   endtask
 
+  // The functions and tasks of every integration step are static: none waits, so none runs
+  // twice at once, and Icarus runs a static one in less time (no frame to allocate a call).
+
   // tau_k(V) of plate k, linear between the 0.1 V points, held beyond them
-  function automatic real tau_of(input integer k, input real v);
+  function real tau_of(input integer k, input real v);
     integer j;
     real    x;
     x = (v - 0.6) / 0.1;
@@ -141,7 +144,7 @@ module sar5_model (
   endfunction
 
   // I_top at the top plate's voltage v (vrefn at the table's 0.6 V), uA, linear between points
-  function automatic real i_top(input real v);
+  function real i_top(input real v);
     integer j;
     if (v <= vtab_itop[0])  return itop[0];
     if (v >= vtab_itop[10]) return itop[10];
@@ -189,7 +192,7 @@ module sar5_model (
   // the lag's exact solution for a linear input,
   //   Vb(h) = u1 - r tau + (Vb(0) - u0 + r tau) exp(-h/tau),   u1 = u0 + r h,
   // and the top plate's drain through the secant conductance of I_top (exact for a linear law).
-  task automatic step(input real h, input real u0, input real r);
+  task step(input real h, input real u0, input real r);
     real dq, nb, tau, dev, g, u1;
     dq = 0.0;
     u1 = u0 + r * h;
@@ -216,28 +219,34 @@ module sar5_model (
   endtask
 
   // integrate from t_last to now, Vin taken as linear between its last two readings
-  task automatic advance();
-    real h, span, r, u;
-    span = $realtime - t_last;
+  task advance();
+    real h, span, r, u, now;
+    now = $realtime;
+    span = now - t_last;
     if (span <= 1e-9) begin
+      vin_last = vin;
+      return;
+    end
+    if (!(tin || ttop)) begin   // both switches open: nothing moves, no step to take
+      t_last = now;
       vin_last = vin;
       return;
     end
     r = (vin - vin_last) / span;
     u = vin_last;
-    while (t_last < $realtime - 1e-9) begin
-      h = $realtime - t_last;
+    while (t_last < now - 1e-9) begin
+      h = now - t_last;
       if (h > DT) h = DT;
       if (tin || ttop) step(h, u, r);
       u += r * h;
       t_last += h;
     end
-    t_last = $realtime;
+    t_last = now;
     vin_last = vin;
   endtask
 
   // the drivers: with trk_in low each plate sits at its DAC level
-  task automatic drive();
+  task drive();
     real target;
     for (int k = 0; k < 6; k++) begin
       target = (k < 5 && s[4-k]) ? vrefp : vrefn;
