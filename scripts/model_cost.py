@@ -20,6 +20,13 @@ transients' stop times; figures_same is "yes" when every "name = number" line of
 log equals the one of the model run's own log (RUNDIR/NAME.log), "NO" otherwise. It exits 1
 when a run fails, an analysis line prints no count, or a figure differs: a count that can't be
 made is no count.
+
+  python3 scripts/model_cost.py --compare BEFORE AFTER
+
+compares two model run folders (or copies of them): the CPU of each from its "# cpu_s" line
+(command.log), every parameter of model.params and the model's figures, each with the
+difference and the resolution it is held to (RESOLUTION below, with its reason); a line ends in
+"NO" where a difference exceeds its resolution, and the script then exits 1.
 """
 import os
 import re
@@ -104,9 +111,106 @@ def cost(rundir, name):
     return ru.ru_utime + ru.ru_stime, n_tran, t_sim * 1e9, points, same
 
 
+LSB_MV = 600 / 32
+# parameter or figure -> (resolution, why); a name matches the first pattern that fits it whole
+RESOLUTION = [
+    (r"w[0-4d]", 1e-4, "Cu: the last printed digit of w4 and w3; 1 uV (the simulator's vntol) on "
+                       "a reading of the top plate moves w4 5e-5 Cu"),
+    (r"cu_ff", 1e-3, "fF: the last printed digit; the lone unit on a ramp"),
+    (r"cp_frac", 3e-6, "1 uV (the simulator's vntol) on one of its two readings of the top plate "
+                       "moves it 1.7e-6"),
+    (r"vos[01]_vx_mv", 0.0078125 * LSB_MV, "mV: the trip point's last bracket, 1/128 LSB (before: "
+                                         "1/171 LSB the first, 1/128 LSB the second)"),
+    (r"kick[14]_mv", 0.015, "mV: their spread over runs of the comparator deck that differ only "
+                            "numerically (0.5 or 1 ns step, t1 = 0.25 or 1.5 T, other brackets)"),
+    (r"noise_rms_mv", 0.0, "the same deck"),
+    (r"tdec(_big)?_ns", 0.05, "ns: the maximum step of before's decision-time transients"),
+    (r"tau_b[0-4d]_v\d+", 1e-3, "ns: a 0.1 to 2 ns step moves them less"),
+    (r"itop_ua_v\d+", 0.0, "the same deck"),
+    (r"seed", 0.0, "the run's"),
+    (r"dnl_max_lsb", 2 / 64, "LSB: two ramp steps (each transition is placed to 1/64 LSB)"),
+    (r"inl_max_lsb", 1 / 64, "LSB: one ramp step"),
+    (r"missing_codes", 0.0, "a count"),
+    (r"enob_bits", 0.003, "bits: one code of the 4096 moved by 1 LSB moves it by up to 0.0032 "
+                          "(8 codes tried at tt)"),
+]
+
+
+# families printed as one line each, their largest difference
+FAMILIES = {r"tau_b[0-4d]_v\d+": "tau_P_vNN", r"itop_ua_v\d+": "itop_ua_vNN"}
+
+
+def resolution(name):
+    for pattern, res, why in RESOLUTION:
+        if re.fullmatch(pattern, name):
+            return res, pattern, why
+    return None, None, None
+
+
+def params(folder):
+    out = {}
+    for line in open(os.path.join(folder, "model.params")):
+        if line.strip() and not line.startswith("#"):
+            k, v = line.split()
+            out[k] = float(v)
+    return out
+
+
+def cpu(folder):
+    for line in open(os.path.join(folder, "command.log")):
+        if line.startswith("# cpu_s "):
+            return line.strip()
+    raise RuntimeError(f"{folder}: no # cpu_s line in command.log")
+
+
+def compare(before, after):
+    bad = 0
+    print(f"# before: {before}\n#   {cpu(before)}\n# after: {after}\n#   {cpu(after)}")
+    print("# name before after after-before resolution within")
+    pb, pa = params(before), params(after)
+    fb, fa = figures(os.path.join(before, "command.log")), figures(os.path.join(after, "command.log"))
+    rows = [(k, pb.get(k), pa.get(k)) for k in pb] + [(k, float(fb[k]), float(fa[k])) for k in fb]
+    used, family = {}, {}
+    for k, b, a in rows:
+        if b is None or a is None:
+            print(f"{k} {b} {a} - - NO (missing)")
+            bad += 1
+            continue
+        res, pattern, why = resolution(k)
+        if res is None:
+            print(f"{k} {b:.6g} {a:.6g} {a - b:+.3g} - -  (no resolution held: for information)")
+            continue
+        ok = abs(a - b) <= res * (1 + 1e-9)
+        bad += 0 if ok else 1
+        used[pattern] = f"{res:.3g} {why}"
+        if pattern in FAMILIES:
+            # one line for the family: its largest difference
+            n, worst, wk = family.get(pattern, (0, -1.0, ""))
+            family[pattern] = (n + 1, max(worst, abs(a - b)), k if abs(a - b) > worst else wk)
+            if not ok:
+                print(f"{k} {b:.6g} {a:.6g} {a - b:+.3g} {res:.3g} NO")
+            continue
+        print(f"{k} {b:.6g} {a:.6g} {a - b:+.3g} {res:.3g} {'yes' if ok else 'NO'}")
+    for pattern, (n, worst, wk) in family.items():
+        res = resolution(wk)[0]
+        print(f"{FAMILIES[pattern]} ({n}): largest |after-before| {worst:.3g} ({wk}) {res:.3g} "
+              f"{'yes' if worst <= res * (1 + 1e-9) else 'NO'}")
+    for pattern, text in used.items():
+        print(f"# resolution of {pattern}: {text}")
+    return 1 if bad else 0
+
+
 def main(argv):
     if not argv:
         sys.exit(__doc__)
+    if argv[0] == "--compare":
+        if len(argv) != 3:
+            sys.exit(__doc__)
+        try:
+            return compare(argv[1], argv[2])
+        except (OSError, RuntimeError, ValueError) as exc:
+            print(f"# {exc}")
+            return 1
     bad = 0
     print("# rundir block cpu_s n_tran sim_time_ns time_points figures_same")
     for rundir in argv:
