@@ -15,7 +15,7 @@ sar5 block run: the array's bit weights and top-plate parasitic, as the converte
 * it is its own mismatch sample, so it stands for the mean unit within the units' spread.
 * One transient with a 2 ns maximum step: every reading is of a settled level (the edges get
 * their small steps from the step control); a 0.2 ns step read every weight within 3e-5 Cu of
-* this at tt and ss_cold (runs/model_cost.txt).
+* this at tt and ss_cold (record model_cost).
 * Prints w4 .. w0, dw4 .. dw0 (w_k - 2^k), wd, cp_frac, dw_max, cu_ff.
 .include src/sar5_core.spice
 .param T=52.083333n

@@ -18,11 +18,11 @@ sar5 block run: the comparator on its real floating loads, in the converter's cl
 *      trip point; where that decides the same, 0.5 LSB further, then 1 LSB, ... (a trip point
 *      more than 3 LSB away is no figure).
 *   2. a's bracket, decided at both ends, is halved 5 times: 0.0078 LSB.
-*   3. Every transient after the first two runs the second comparison too: its decision narrows
+*   3. Every transient but those of step 1 runs the second comparison too: its decision narrows
 *      b's bracket wherever its Vin lies inside it. When a is done, b's open end (if any) is
 *      probed from 0.016 LSB on, doubling, and b is halved to the same 0.0078 LSB. So the
-*      second trip point is sought wherever it lies, near the first's or not (doc/failures.md
-*      F17: 0.07 LSB apart once), within the same 3 LSB.
+*      second trip point is sought wherever it lies, near the first's or not (Design failures
+*      met, F17: 0.07 LSB apart once), within the same 3 LSB.
 *   Both brackets must end decided at both ends: a trip point outside them is no figure (the
 *   figures are not printed, and an ERROR line is), never a bracket's end.
 * Prints, at the corner and mismatch seed of the run:
@@ -44,9 +44,9 @@ sar5 block run: the comparator on its real floating loads, in the converter's cl
 *   tdec_big_ns           the same at +0.5 LSB; with tdec_ns, the two points of the delay law
 *                         t = t0 + tau ln(v0/|overdrive|) that the model uses
 * Transients: 7 or 8 for the trip points (more where one lies farther out) and 3 for the
-* decision times, each with a 1 ns maximum step; trtol and chgtol are the sign-off's (doc/
-* failures.md F2). A 0.5 ns maximum step read the same decisions at tt and ss_cold; the
-* decision times read up to 0.035 ns shorter than with a 0.05 ns step (runs/model_cost.txt).
+* decision times, each with a 1 ns maximum step; trtol and chgtol are the sign-off's (Design
+* failures met, F2). A 0.5 ns maximum step read the same decisions at tt and ss_cold; the
+* decision times differ by up to 0.035 ns from those of a 0.05 ns step (record model_cost).
 * Run: make blocks CORNER=..., through signoff sim (benches/targets.toml), and inside the model
 * bench (benches/model.py).
 .include src/sar5_core.spice

@@ -14,7 +14,7 @@ sar5 block run: each bottom plate's input lag over Vin, inside the core (design 
 * difference of a rising and a falling reading), tau_spread_ns, tau_plate_spread_ns.
 * One transient with a 2 ns maximum step: on a steady ramp each plate ramps as the source does,
 * so its crossings interpolate exactly between points; a 0.1 ns step read every tau within
-* 0.0006 ns of this at tt and ss_cold (runs/model_cost.txt).
+* 0.0006 ns of this at tt and ss_cold (record model_cost).
 * Run: inside the model bench (benches/model.py), and make blocks CORNER=... (benches/targets.toml).
 .include src/sar5_core.spice
 .param T=52.083333n

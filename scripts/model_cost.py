@@ -131,8 +131,9 @@ RESOLUTION = [
     (r"dnl_max_lsb", 2 / 64, "LSB: two ramp steps (each transition is placed to 1/64 LSB)"),
     (r"inl_max_lsb", 1 / 64, "LSB: one ramp step"),
     (r"missing_codes", 0.0, "a count"),
-    (r"enob_bits", 0.003, "bits: one code of the 4096 moved by 1 LSB moves it by up to 0.0032 "
-                          "(8 codes tried at tt)"),
+    (r"enob_bits", 0.007, "bits: vos1_vx_mv moved by its resolution (0.146 mV, before's and "
+                          "after's) moves it by -0.0042 .. +0.0068 at tt sample 2; one code of the "
+                          "4096 moved by 1 LSB, by up to 0.0032"),
 ]
 
 
