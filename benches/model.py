@@ -36,7 +36,8 @@ every run makes its own parameters.
 Each mode ends with one comment line, "# cpu_s ...": the CPU seconds (user + system) of the run,
 split into the block runs (each ngspice process), the model's Icarus runs and the tools, and this
 script, each child's as os.wait4 returns it (agree adds every child's, the transistor search's
-too). It is no figure.
+too). It is no figure. Then the cost line of tools/cost.py: conversions on transistors (agree's
+search), ngspice transients (the block runs' and the search's) and the run's CPU.
 It exits non-zero, with no figure, when a simulation fails or a figure is missing.
 """
 import os
@@ -47,6 +48,8 @@ import sys
 import threading
 
 ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import cost  # noqa: E402  (the run's cost line, which scripts/ci_budget.py reads)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
 LSB = 0.6 / 32
 PLATES = ("b4", "b3", "b2", "b1", "b0", "bd")
@@ -101,6 +104,23 @@ def cpu_line(search=False):
 
 def run_dir():
     return os.environ["SIGNOFF_DIR"]
+
+
+# the block decks that run transients (blk_itop sweeps DC, blk_noise runs .noise)
+TRAN_BLOCKS = ("blk_array", "blk_comp", "blk_lag")
+
+
+def block_transients():
+    """The transients of this run's block runs: ngspice closes each analysis with a line
+    "No. of Data Rows", and these decks run no other analysis."""
+    n = 0
+    for name in TRAN_BLOCKS:
+        log = os.path.join(run_dir(), name + ".log")
+        rows = sum(1 for l in open(log, errors="replace").read().splitlines() if "No. of Data Rows" in l)
+        if rows == 0:
+            raise BenchError(f"{log}: no transient")
+        n += rows
+    return n
 
 
 def block_deck(name):
@@ -278,6 +298,7 @@ def main():
             for m, c in enumerate(codes, 1):
                 print(f"model_conversion {m} {int(c, 2)}")
             print(cpu_line())
+            print(cost.line(0, block_transients()))
             return
         ramp = model_run(params, "ramp")
         csv = os.path.join(run_dir(), "lin.csv")
@@ -293,6 +314,7 @@ def main():
             for k in ("enob_bits", "sndr_db", "sfdr_db"):
                 print(f"{k} = {fft[k]:.4f}")
             print(cpu_line())
+            print(cost.line(0, block_transients()))
             return
         th.join()
         if search_err:
@@ -306,6 +328,7 @@ def main():
               f" ({tr16:+.4f} LSB), {n} conversions of sar5_adc (cosim) on the extracted core")
         print(f"code16_diff_lsb = {model16 - tr16:.4f}")
         print(cpu_line(search=True))
+        print(cost.line(n, block_transients() + 1))   # the search: one transient of n conversions
     except Exception as exc:   # any failure voids the run: no figure, exit non-zero
         sys.exit(f"model.py: {type(exc).__name__}: {exc}")
 
