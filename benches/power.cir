@@ -11,6 +11,8 @@ sar5 power: mean supply and reference power at 2.4 MS/s on the 581.25 kHz sine, 
 * This bench measures mean currents, not near-threshold decisions: it returns to ngspice's
 * default step control (trtol 7, chgtol 10 fC) over the sign-off's tight one, and takes KLU
 * for the controller's 123 cells; with the tight control 0.5 us took 114 s, with these 32 s.
+* The tran's 0.5 ns also caps the step: a cap of 1, 2, 5 or 10 ns saved 16 to 44 % of the CPU
+* but moved total_uw by +0.5 to +0.9 uW (35.53 uW at tt), so the cap stays.
 .option klu trtol=7 chgtol=1e-14
 
 vdda vdda 0 {vdd}
@@ -73,5 +75,10 @@ echo "vddd_uw = $&vddd_uw"
 echo "vrefp_uw = $&vrefp_uw"
 echo "vrefn_uw = $&vrefn_uw"
 echo "total_uw = $&total_uw"
+* the run's CPU: ngspice 45's own rusage keywords print wall time here (totalcputime prints
+* "Total elapsed time", time prints "Total analysis time", both of the clock) or nothing
+* (cputime, totcputime), so ps reads this process's user and system seconds ($$ is its id)
+echo "cpu: this ngspice process, user and system seconds (ps times):"
+shell ps -o times -p $$
 .endc
 .end
