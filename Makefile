@@ -147,7 +147,7 @@ fft:
 	$(PYTHON) tools/fft.py $(MODELDIR)/sine.txt --csv build/fft_$(CORNER).csv
 # the generated converter decks, from their generator
 decks: benches/staircase.cir benches/steps.cir benches/sine.cir
-benches/staircase.cir benches/steps.cir benches/sine.cir: scripts/gen_conv_decks.py benches/stimuli.py tools/staircase.py
+benches/staircase.cir benches/steps.cir benches/sine.cir: scripts/gen_conv_decks.py benches/stimuli.py tools/staircase.py tools/cost.py
 	$(PYTHON) $< $(basename $(notdir $@)) > $@
 
 # ---- layout: DRC (Magic full rules, KLayout deck), LVS, C-only extraction through signoff;

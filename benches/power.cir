@@ -75,10 +75,10 @@ echo "vddd_uw = $&vddd_uw"
 echo "vrefp_uw = $&vrefp_uw"
 echo "vrefn_uw = $&vrefn_uw"
 echo "total_uw = $&total_uw"
-* the run's CPU: ngspice 45's own rusage keywords print wall time here (totalcputime prints
-* "Total elapsed time", time prints "Total analysis time", both of the clock) or nothing
-* (cputime, totcputime), so ps reads this process's user and system seconds ($$ is its id)
-echo "cpu: this ngspice process, user and system seconds (ps times):"
-shell ps -o times -p $$
+* the run's cost (tools/cost.py's line, read by scripts/ci_budget.py): ngspice 45's own rusage
+* keywords print wall time here (totalcputime prints "Total elapsed time", time prints "Total
+* analysis time", both of the clock) or nothing (cputime, totcputime), so a child of ngspice's
+* shell command reads ngspice's own CPU from /proc; nine conversions (the warm-up and eight)
+shell python3 -c "import os; st = lambda p: open('/proc/%d/stat' % p).read().rsplit(') ', 1); a = st(os.getppid()); n = a if a[0].endswith('(ngspice') else st(int(a[1].split()[1])); assert n[0].endswith('(ngspice'); f = n[1].split(); print('# cost conversions=9 transients=1 cpu_s=%.1f' % ((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

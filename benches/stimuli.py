@@ -5,7 +5,8 @@
   digital(tm, tcode)  clk, rst_n, sleep, tmode and tcode[4:0] as {vdd} pulses or levels with
                       0.5 ns edges, each through 50 Ohm
   macro(subckt)       the macro instance on the pins, and 5 fF on every output pin
-  TRAN                the transient command of every converter deck (format it with tstop)
+  TRAN                the step control and transient command of every converter deck
+                      (format it with tstop)
 
 The decks typed out by scripts/gen_conv_decks.py (staircase, steps, sine) and the transition
 searches of benches/search.py take them from here, so that the converter sees the same
@@ -19,10 +20,15 @@ T_TEXT = "52.083333n"
 T = 52.083333e-9
 PARAM_T = f".param T={T_TEXT}"
 
-# The transient of every converter deck: a 0.5 ns print step (ngspice also limits its internal
-# step to it); trtol=1 and chgtol=1e-16 come with the sign-off's header (soarcode.toml,
-# [spice]), which the comparator's few-fC kick on the floating top plate needs.
-TRAN = "tran 0.5n {tstop}"
+# The transient of every converter deck, typed into its .control section. trtol=1 comes with
+# the sign-off's header (soarcode.toml, [spice]); the step at the clock edges is set by chgtol
+# alone (trtol 1, 2 and 7 gave the same time points). Here chgtol is 0.5 fC, against the
+# header's 0.1 fC and ngspice's default 10 fC, with KLU and a 5 ns step cap over a 0.5 ns print
+# step: about half of a conversion's CPU (10.1 -> 5.2 s at tt), the staircase's 64 codes
+# unchanged at tt, ss_cold and ff_hot and every transition within 0.001 LSB (runs/
+# conversion_cpu.txt). chgtol=1e-15 was not taken: d_cosim then found the controller ahead of
+# the analog time ("XSPICE time is behind vtime") in the staircase and the bisections.
+TRAN = "option klu chgtol=5e-16\ntran 0.5n {tstop} 0 5n"
 
 VIN_R = "rsrc vsrc vin 1k"
 

@@ -37,6 +37,7 @@ import sys
 # deck and the reader of its record cannot disagree
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from staircase import interleaved  # noqa: E402
+import cost  # noqa: E402  (the deck's cost line, read by scripts/ci_budget.py)
 # the sources, the macro, its loads and the transient command, shared with benches/search.py
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import stimuli as stim  # noqa: E402
@@ -148,6 +149,7 @@ def staircase():
         '  echo "# eoc was low at $&bad reading times: the record is left without its end line" >> staircase.txt',
         "end",
         'echo "eoc_misaligned = $&bad"',
+        cost.DECK_SHELL % (n + 1, 1),
         ".endc",
         ".end",
     ]
@@ -185,6 +187,7 @@ def steps():
         "end",
         'echo "code_error_max = $&worst"',
         'echo "eoc_misaligned = $&bad"',
+        cost.DECK_SHELL % (n + 1, 1),
         ".endc",
         ".end",
     ]
@@ -237,6 +240,7 @@ def sine():
         'echo "code_error_max = $&worst"',
         'echo "code_errors = $&nerr"',
         'echo "eoc_misaligned = $&bad"',
+        cost.DECK_SHELL % (NSINE + 1, 1),
         ".endc",
         ".end",
     ]
