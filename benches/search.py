@@ -184,7 +184,7 @@ let done = 0
 let tr = {t_read(0):.9e}
 echo "{header}" > {tag}.txt
 stop when time > $&tr
-{stim.TRAN.format(tstop=f"{tstop:.6e}")}
+{stim.TRAN_STEERED.format(tstop=f"{tstop:.6e}")}
 while done = 0
 * paused just after 7.5 T into conversion m: its readings are the last point's
   let n = length(time)

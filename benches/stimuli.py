@@ -6,7 +6,8 @@
                       0.5 ns edges, each through 50 Ohm
   macro(subckt)       the macro instance on the pins, and 5 fF on every output pin
   TRAN                the step control and transient command of every converter deck
-                      (format it with tstop)
+                      (format it with tstop); TRAN_STEERED the same for the searches, which
+                      pause and resume their transient
 
 The decks typed out by scripts/gen_conv_decks.py (staircase, steps, sine) and the transition
 searches of benches/search.py take them from here, so that the converter sees the same
@@ -29,6 +30,11 @@ PARAM_T = f".param T={T_TEXT}"
 # conversion_cpu.txt). chgtol=1e-15 was not taken: d_cosim then found the controller ahead of
 # the analog time ("XSPICE time is behind vtime") in the staircase and the bisections.
 TRAN = "option klu chgtol=5e-16\ntran 0.5n {tstop} 0 5n"
+# The same control for the searches of benches/search.py, which pause and resume their
+# transient (stop when, resume), on ngspice's default sparse solver: with KLU a pause ended in
+# "doAnalyses: Too many iterations without convergence", and in two of six searches the vectors
+# read at that pause were the operating point's, not the pause's (doc/failures.md F20).
+TRAN_STEERED = "option chgtol=5e-16\ntran 0.5n {tstop} 0 5n"
 
 VIN_R = "rsrc vsrc vin 1k"
 

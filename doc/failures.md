@@ -27,6 +27,11 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 - Fix: `.option trtol=1 chgtol=1e-16` in every bench ([spice] options of the sign-off
   configuration) with a 0.5 ns maximum step: the trip point agrees with a 0.02 ns run with
   reltol 1e-4 to the last bisection step (0.90062 V both).
+- Later (runs/conversion_cpu.txt, on the extracted core): at the clock edges the step is set by
+  chgtol alone; trtol 1, 2 and 7 gave the same time points, iterations and codes. The converter
+  decks now take chgtol 0.5 fC with a 5 ns step cap (benches/stimuli.py; F20, F21), every
+  transition within 0.001 LSB of the 0.1 fC control's; with ngspice's default 10 fC, trip16
+  moved -0.0115 LSB at ss_cold and +0.0132 at ff_hot.
 
 ## F3: the controller skipped a phase now and then (cosim variant)
 - Seen in: the first staircase at tt (`signoff sim signoff/soarcode.toml staircase`): codes
@@ -216,3 +221,53 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 - Fix: the bench no longer quits there. A second-comparison trip point at the window's edge is
   bisected again over the first comparison's 3 LSB (9 halvings). The branch was tried by
   narrowing the window in a copy of the deck, on that run's header and netlist.
+
+## F18: the tmode bench's two searches raced on the controller's link
+- Seen in: `signoff sim signoff/soarcode.toml tmode --corner tt --at code=1 --samples 0` on
+  commit 70cc98f: the run gave no value, "[Errno 17] File exists".
+- Cause: the normal-mode and test-mode searches run in two threads, and each removed and made
+  again the run folder's link to the compiled controller; the second thread's link met the
+  first's.
+- Fix: benches/search.py makes the link and the run-time copy of the macro once, under a
+  lock, before both searches start.
+
+## F19: the search's test stand-in rang
+- Seen in: tests/test_search.py as first written: the ideal bench-side quantizer
+  (tests/cases/ideal_quantizer.spice) with a planted offset of -0.42 LSB was found at -0.756.
+- Cause: the stand-in's hold of Vin (10 Ohm into 1 pF) rang under the trapezoidal rule at the
+  0.5 ns step, so the level it quantised was not the level applied.
+- Fix: a 1 kOhm, 1 ns hold and longer switch windows; every planted offset is then found
+  within 0.02 LSB in at most 12 conversions. Test scaffolding only: no product file changed.
+
+## F20: with KLU, the searches' pause read the operating point
+- Seen in: `signoff sim signoff/soarcode.toml first --samples 0`, `... tmode --corner tt
+  --samples 0` and `... agree --samples 0` with the converter decks' new control (KLU,
+  chgtol 0.5 fC, 5 ns cap) in the searches too: first at ss_cold, the normal-mode search at
+  code 1 and agree at ss_cold and ff_hot gave no value, "eoc low at conversion 0". Their logs
+  read "doAnalyses: Too many iterations without convergence" at the first pause, and the
+  readings were the outputs' operating-point values. The same deck run again by hand read that
+  pause right once and wrong once; without KLU it read "pause requested" and right.
+- Cause inside ngspice: not found. KLU with stop and resume is what differs from the
+  staircase, where KLU with the same control read every code right at three corners.
+- Fix: the searches take the same chgtol and step cap on ngspice's sparse solver
+  (benches/stimuli.py TRAN_STEERED). Under it first at the three corners and tmode at codes 1,
+  16 and 31 read within one bisection step (0.0117 LSB) of the old control's figures
+  (runs/search_control.txt).
+
+## F21: chgtol 1 fC let the controller run ahead of the analog time
+- Seen in: the staircase and the transition bisections with KLU, a 5 ns step cap and
+  chgtol=1e-15 (runs/conversion_cpu.txt): d_cosim printed "XSPICE time is behind vtime" 11 and
+  8 times in the staircase at tt and ss_cold and 13 times in the bisections; signoff's log
+  check does not catch that message.
+- Cause: with the looser control, the analog solver stepped back over a time that the
+  controller's simulation had already passed; d_cosim cannot take it back.
+- Fix: not taken. chgtol=5e-16 never printed it (nor did the old control), and is what the
+  decks use.
+
+## F22: the faster comparator bench first searched the wrong way
+- Seen in: the first cut of the one-search blk_comp, run beside the old bench while its cost
+  was cut (runs/model_cost.txt): its search went the wrong way.
+- Cause: in ngspice's control language `let d1 = vc1 > vdd/2` redirects output to a file
+  named vdd/2; it is no comparison.
+- Fix: `gt`, as the other decks use it.
+
