@@ -26,38 +26,47 @@ the timing, the power split, the area and the plots. In short:
 
 | row | limit | figure (tt / ss_cold / ff_hot) | source | run |
 |---|---|---|---|---|
-| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | A |
-| function_corners | at most 1 code | 0 / 0 / 0 | extracted | A |
-| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | A |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.84 .. +0.58 / -0.83 .. +0.60 / -0.87 .. +0.56 | extracted | A |
-| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.157 / 0.160 / 0.126 | model | B |
-| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.130 / 0.130 / 0.133 | model | B |
-| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.742 / 4.604 / 4.780 | model | B |
-| enob_stretch | at least 4.8 bits | the same: missed at every corner (stretch, gates nothing) | model | B |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.012 / -0.038 / -0.018 | model, extracted | C |
-| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 35.5 (tt) | extracted, gate-level controller | A |
-| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 (tt) | extracted | A |
-| logic_bench: failed checks of 54229 | 0 | 0 | RTL and model | D |
-| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | D |
-| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | E |
-| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 4.238 / 0.402 | stock ORFS, routed | E |
-| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.835 / 0.133 | stock ORFS, routed | E |
+| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | G |
+| function_corners | at most 1 code | 0 / 0 / 0 | extracted | G |
+| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | G |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.85 .. +0.58 / -0.83 .. +0.60 / -0.87 .. +0.56 | extracted | G |
+| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.141 / 0.160 / 0.126 | model | G |
+| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.130 / 0.129 / 0.145 | model | G |
+| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.743 / 4.603 / 4.781 | model | G |
+| enob_stretch | at least 4.8 bits | the same: missed at every corner (stretch, gates nothing) | model | G |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 / -0.033 / -0.010 | model, extracted | G |
+| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 35.5 (tt) | extracted, gate-level controller | G |
+| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 (tt) | extracted | G |
+| logic_bench: failed checks of 54229 | 0 | 0 | RTL and model | G |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | G |
+| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | G |
+| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 4.238 / 0.402 | stock ORFS, routed | G |
+| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.835 / 0.133 | stock ORFS, routed | G |
+| sleep_current: sleep high, clock running | at most 3 uA | not built yet: pending (signoff/pending) | - | - |
 
-Runs (2026-12-25):
-- A: `signoff run signoff/soarcode.toml` on the circuits of commit 7b591c7, the drawn core's
-  C-only extraction with the kit's sky130_fd_sc_hd cells as their SPICE netlists; the
-  circuits and those benches are unchanged since.
-- B: `signoff sim signoff/soarcode.toml model --corner C` on commit c730cf7 (runs/model.txt).
-- C: `signoff sim signoff/soarcode.toml agree --corner C` on commit c730cf7 (runs/agree.txt).
-- D: `make logic` on commit c730cf7 (runs/logic.txt).
-- E: `make flow` on commit c730cf7 (runs/flow.txt).
+Run G (2026-12-26): `.ci/run` on a clean clone of commit 2249ac6 (empty HOME, CI=true), whose
+`make test` runs `signoff run signoff/soarcode.toml` and `signoff run signoff/sar5_core.toml`
+whole: the drawn core's C-only extraction with the kit's sky130_fd_sc_hd cells as their SPICE
+netlists, the model on block runs of it, the controller's RTL and its flow. Its verdict for the
+converter is `SIGNOFF OPEN`: 20 of 21 rows met and the sleep-current row pending (its bench
+comes later); every planted fault caught. Each figure is within its resolution of the
+landing's before this sign-off was made cheaper (runs/readme_figures.txt, before and after).
+The commits after 2249ac6 change documents and records only.
 
-CI repeats all of them in `signoff run signoff/soarcode.toml` on every landing and prints it,
-with the three planted faults of this configuration (tests/faults/): the s3 and s2 interface
-buffers swapped (function_typ), one b3 unit drawn on the dummy (dnl), tcmp's slot counted from
-the wrong end (logic_bench). The fourth, in signoff/sar5_core.toml, moves an MSB unit to b3.
+CI repeats all of it on every landing and prints it, with the three planted faults of this
+configuration (tests/faults/), each aimed at a short row: the s1 and s0 interface buffers
+swapped (tmode_code1 reads +0.996 LSB: two searches at tt), one b3 unit drawn on the dummy
+(enob 4.13 / 4.08 / 4.14 bits: three model runs), tcmp's slot counted from the wrong end
+(logic_bench, 1792 failed checks). The fourth, in signoff/sar5_core.toml, moves an MSB unit to
+b3.
 
-The drawn core alone, `signoff run signoff/sar5_core.toml` on the circuits of commit 7b591c7: `SIGNOFF PASS` (DRC, LVS, extraction, the trip16 row at three corners, and its planted layout fault caught at -1.06 LSB).
+What it costs (runs/ci_budget.txt, made by scripts/ci_budget.py from run G's own run folders):
+`.ci/run` took 1322 s (22 min) on this machine's 8 cores, `make test` nearly all of it; the
+sign-off's CPU in all was 138 CPU-minutes (limit 200, so that a 2-core machine finishes
+within CI's 120 minutes), against about 461 CPU-minutes of benches and 4928 s of `.ci/run`
+before. Every bench prints a cost line (conversions, transients, CPU) that the table reads.
+
+The drawn core alone, `signoff run signoff/sar5_core.toml` in run G (the circuits of commit 7b591c7, unchanged): `SIGNOFF PASS` (DRC, LVS, extraction, the trip16 row at three corners, and its planted layout fault caught at -1.06 LSB), 69 s.
 
 | sar5_core | figure |
 |---|---|
@@ -71,16 +80,19 @@ The drawn core alone, `signoff run signoff/sar5_core.toml` on the circuits of co
 ![sar5_core](doc/sar5_core.png)
 
 Only `SIGNOFF PASS` is signed off: the verdict is the last line of `signoff run`, and CI prints
-it for each configuration. signoff/pending holds what the specification asks for later (the
-sleep-current row and the bootstrapped input switch), which no row of this release judges, and
-the ENOB stretch goal, missed with its figure (it gates nothing).
+it for each configuration. signoff/pending holds what the specification asks for later: the
+sleep-current row (soarcode:spec:sleep_current, whose bench is not built yet, so the converter's
+verdict is `SIGNOFF OPEN`) and the bootstrapped input switch; and the ENOB stretch goal, missed
+with its figure (it gates nothing).
 
 ## Use
 
     make typ     # the whole converter on transistors at tt, 1.8 V, 27 C, controller through d_cosim,
                  # on a staircase of half-LSB steps: prints code_error_max, missing_codes, nonmonotonic
     make test    # the measurement code's tests, the controller's Icarus tests, then signoff run
-                 # on each configuration in signoff/
+                 # on each configuration in signoff/: about 21 min on this machine's 8 cores
+                 # (138 CPU-minutes; about 70 min on 2 cores by that count, not run there); each
+                 # signoff run's CPU goes to build/signoff/NAME.cpu
 
 Other targets: `make tmode CODE=N` (test-mode trip point of code N against the normal-mode
 transition; with NORMAL=1 the normal-mode transition alone), `make first` (CORNER=tt,
@@ -123,9 +135,9 @@ verdict on its last line; only `SIGNOFF PASS` is signed off.
 | rtl/sar5_ctrl.sv | the SAR controller, synthesisable SystemVerilog |
 | model/ | sar5_model.sv, the real-number model of sar5_core (architecture section 6), and tb_model.sv, the controller's RTL driving it on the fine ramp and the sine |
 | flow/ | the stock OpenROAD-flow-scripts on the controller (run.sh, config.mk, the SDC, the post-CTS repair) and the flow bench (bench.py, sta.tcl) |
-| benches/ | staircase, steps and sine (typed out by scripts/gen_conv_decks.py), search (first, tmode), power, core_trip16, blk_* block benches, model.py (model and agree), logic.py; targets.toml for the runs outside CI |
-| tools/ | staircase.py (code error, missing codes, monotonicity), lin.py (DNL, INL, missing codes on a fine ramp), fft.py (SNDR, SFDR, ENOB), records.py (what they share), netcap.py (a net's extracted wiring capacitance) |
-| tests/ | pytest cases of the tools and the flow bench's readers, the controller's Icarus benches (tests/rtl/, tests/logic/), the model's ideal parameters (tests/cases/), planted faults (tests/faults/) |
+| benches/ | staircase, steps and sine (typed out by scripts/gen_conv_decks.py), search.py (first, tmode: bisection steered by the converter's own codes, 11 conversions after the reset, in ngspice's control loop), stimuli.py (the sources, the macro instance, its pin loads and the step control that every converter deck shares), power, core_trip16, blk_* block benches, model.py (model and agree), logic.py; targets.toml for the runs outside CI |
+| tools/ | staircase.py (code error, missing codes, monotonicity), lin.py (DNL, INL, missing codes on a fine ramp), fft.py (SNDR, SFDR, ENOB), records.py (what they share), netcap.py (a net's extracted wiring capacitance), cost.py (the cost line every bench prints) |
+| tests/ | pytest cases of the tools, the flow bench's readers, the searches (on an ideal bench-side quantizer, tests/cases/ideal_quantizer.spice) and the cost table, the controller's Icarus benches (tests/rtl/, tests/logic/), the model's ideal parameters (tests/cases/), planted faults (tests/faults/) |
 | signoff/ | the two sign-off configurations (soarcode: the converter; sar5_core: the drawn core alone), the locked limits, the pending list |
 | runs/ | records of the targets outside CI, each naming its commit and source |
 | doc/ | datasheet.md with its plots, failures.md (design failures met, cause and fix), review.md (design review findings) |

@@ -1,10 +1,12 @@
 # sar5 datasheet: 5-bit 2.4 MS/s SAR ADC hard macro on SKY130
 
-The figures come from runs on commit c730cf7 (model, agree, logic, flow) and on the circuits of
-commit 7b591c7 (the transistor rows; the circuits and the core's drawing are the same in both);
-the commits after c730cf7 change blk_lag's printed spread figure, which the model does not
-read, blk_comp's handling of a second-comparison trip point outside its window (doc/failures.md
-F17: runs B and C never reached that branch, or they would have failed), and documents. Every figure below names the run that made it and its source: **extracted** (the drawn core's C-only extraction,
+The rows' figures come from run G, `.ci/run` on a clean clone of commit 2249ac6 (2026-12-26),
+which runs the sign-off whole on the circuits and core drawing of commit 7b591c7 (unchanged
+since) with the benches of that commit: searches by bisection, the converter decks' cheaper
+step control and the cheaper model bench, each shown to move no figure beyond its resolution
+(runs/search_control.txt, runs/conversion_cpu.txt, runs/model_cost.txt; before and after:
+runs/readme_figures.txt). The model's parameter table and the plots are from the earlier runs
+B and C (commit c730cf7), named where they stand. Every figure below names the run that made it and its source: **extracted** (the drawn core's C-only extraction,
 kit cells as their SPICE netlists), **model** (model/sar5_model.sv on block runs of the
 extracted core at the same corner and seed, driven by the controller's RTL) or **RTL / flow**.
 Only `signoff run` ending `SIGNOFF PASS` signs a configuration off; the rows' sign-off is
@@ -77,50 +79,49 @@ Limits are the specification's (the locked limits file); corners tt (1.8 V, 27 C
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | A |
-| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | A |
-| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | A |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples | -1 .. +1 LSB | -0.84 .. +0.58 | -0.83 .. +0.60 | -0.87 .. +0.56 | extracted | A |
-| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.157 | 0.160 | 0.126 | model | B |
-| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.130 | 0.130 | 0.133 | model | B |
-| dnl / inl at the nominal seed (printed, no row) | | 0.078 / 0.063 | 0.157 / 0.157 | 0.076 / 0.064 | model | B |
-| missing codes on the fine ramp (printed, no row) | | 0 | 0 | 0 | model | B |
-| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal | at least 4.5 bits | 4.742 | 4.604 | 4.780 | model | B |
-| enob_stretch (gates nothing) | at least 4.8 bits | missed | missed | missed | model | B |
-| SNDR / SFDR, nominal (printed, no row) | | 30.31 / 44.70 dB | 29.48 / 48.88 dB | 30.54 / 44.37 dB | model | B |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.012 | -0.038 | -0.018 | model and extracted | C |
-| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 35.5 uW | | | extracted, gate-level controller | A |
-| power_stretch (gates nothing) | at most 100 uW | 35.5 uW, met | | | the same | A |
-| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | | | extracted | A |
-| logic_bench: failed checks (of 54229) | 0 | 0 | | | RTL and model | D |
-| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | D |
-| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | E |
-| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | E |
-| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.238 / 0.402 ns | | | stock ORFS, routed extraction | E |
-| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.835 / 0.133 ns | | | the same | E |
-| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | -0.032 | -0.050 | extracted core alone | F |
+| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | G |
+| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | G |
+| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | G |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples | -1 .. +1 LSB | -0.85 .. +0.58 | -0.83 .. +0.60 | -0.87 .. +0.56 | extracted | G |
+| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.141 | 0.160 | 0.126 | model | G |
+| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.130 | 0.129 | 0.145 | model | G |
+| dnl / inl at the nominal seed (printed, no row) | | 0.094 / 0.070 | 0.157 / 0.157 | 0.080 / 0.078 | model | G |
+| missing codes on the fine ramp (printed, no row) | | 0 | 0 | 0 | model | G |
+| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal | at least 4.5 bits | 4.743 | 4.603 | 4.781 | model | G |
+| enob_stretch (gates nothing) | at least 4.8 bits | missed | missed | missed | model | G |
+| SNDR / SFDR, nominal (printed, no row) | | 30.31 / 44.63 dB | 29.47 / 49.20 dB | 30.54 / 44.39 dB | model | G |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 | -0.033 | -0.010 | model and extracted | G |
+| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 35.5 uW | | | extracted, gate-level controller | G |
+| power_stretch (gates nothing) | at most 100 uW | 35.5 uW, met | | | the same | G |
+| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | | | extracted | G |
+| logic_bench: failed checks (of 54229) | 0 | 0 | | | RTL and model | G |
+| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | G |
+| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | G |
+| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | G |
+| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.238 / 0.402 ns | | | stock ORFS, routed extraction | G |
+| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.835 / 0.133 ns | | | the same | G |
+| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | -0.032 | -0.050 | extracted core alone | G |
 
-Spread of the model's figures over the 10 seeds (run B): dnl 0.077 .. 0.157 / 0.109 .. 0.160 /
-0.047 .. 0.126 LSB; enob 4.77 .. 4.89 / 4.59 .. 4.71 / 4.78 .. 4.93 bits at tt / ss_cold /
-ff_hot. Part of the DNL is the code-density method's own spread under the comparator's noise:
-at 64 points an LSB and 0.2 LSB rms of noise about 0.06 LSB rms a code (tools/lin.py, its
-header). first_transition's mean and sigma (run A): -0.134 / -0.115 / -0.154 LSB and 0.236 /
-0.237 / 0.238 LSB.
+Spread of the model's figures over the 10 seeds (run G): dnl 0.077 .. 0.141 / 0.109 .. 0.160 /
+0.063 .. 0.126 LSB at tt / ss_cold / ff_hot. Part of the DNL is the code-density method's own
+spread under the comparator's noise: at 64 points an LSB and 0.2 LSB rms of noise about 0.06
+LSB rms a code (tools/lin.py, its header).
 
-Runs, all on 2026-12-25:
-- A: `signoff run signoff/soarcode.toml` on the circuits, layout and benches of commit 7b591c7
-  (its spec checks took 70 min on 8 cores). The circuits, the core's drawing and these benches
-  are unchanged since; the landing's CI run (commit 7b86c76, the same circuits) repeated it.
+Runs:
+- G: `.ci/run` on a clean clone of commit 2249ac6, 2026-12-26, 8 cores, empty HOME, CI=true:
+  `signoff run signoff/soarcode.toml` (SIGNOFF OPEN: 20 of 21 rows met, sleep_current pending
+  until its bench is built; its three planted faults caught) and `signoff run
+  signoff/sar5_core.toml` (SIGNOFF PASS: DRC with the KLayout deck and Magic's full rules, 0
+  errors; netgen LVS matched; its planted fault caught at -1.06 LSB). 1322 s in all, 138
+  CPU-minutes of sign-off (runs/ci_budget.txt).
 - B: `signoff sim signoff/soarcode.toml model --corner C`, nominal and 10 seeds, on commit
-  c730cf7 in a clean clone (runs/model.txt).
+  c730cf7 in a clean clone (runs/model.txt), 2026-12-25: the plots and their records.
 - C: `signoff sim signoff/soarcode.toml agree --corner C` on commit c730cf7, one clean clone a
-  corner (runs/agree.txt).
-- D: `make logic` on commit c730cf7 (runs/logic.txt).
-- E: `make flow` on commit c730cf7 (runs/flow.txt).
-- F: `signoff run signoff/sar5_core.toml` on commit 7b591c7: SIGNOFF PASS (DRC: KLayout deck
-  and Magic's full rules, 0 errors; netgen LVS matched; its planted fault caught at -1.06 LSB).
+  corner (runs/agree.txt), 2026-12-25: the parameter table below.
+- Earlier runs of the same circuits (runs A, D, E, F of the landing before, commits 7b591c7
+  and c730cf7) read the same figures within their resolution (runs/readme_figures.txt).
 
-CI (.ci/run) repeats A to E in `signoff run signoff/soarcode.toml` and F on every landing.
+CI (.ci/run) repeats run G on every landing.
 
 ## The model and its parameters
 
@@ -156,7 +157,8 @@ The parameters at the nominal seed of each corner (run C's block runs, runs/agre
 
 ## Power
 
-From `signoff run signoff/soarcode.toml` on the circuits of commit 7b591c7 (unchanged since;
+From run G (`signoff run signoff/soarcode.toml`; 35.529 uW in all, as on the circuits of commit
+7b591c7 before; the circuits are unchanged since;
 the power bench's netlist: the extracted core, the controller as its synthesised sky130_fd_sc_hd
 netlist on transistors, interface and clock buffers), tt, 1.8 V, 27 C, 2.4 MS/s on the
 581.25 kHz sine, mean over eight conversions (limit 150 uW; stretch 100 uW):

@@ -14,7 +14,7 @@ from the schematic or from the drawn core's C-only extraction.
 | R3 | tcmp taken from the wrong comparison for code 16 | tmode rows at codes 1, 16, 31; the controller's Icarus test of the tcmp slot (codes 0, 1, 2, 4, 8, 16, 31) | `make rtl-test` and `make gates-test` in `make test`; tmode bench in `signoff run` | closed on the extracted core at tt: diff_lsb 0.00 at codes 1, 16 and 31 (below); the logic bench's slot probes at every code (runs/logic.txt) |
 | R4 | first-transition stack near 1 LSB | first_transition row, 10 samples, 3 sigma, three corners; stack table from block runs | first bench in `signoff run` | closed on the extracted core: mean -/+ 3 sigma within -0.87 .. +0.60 LSB at the three corners against 1 (below; the .ci/run of commit a91bc23 read -0.869 .. +0.597) |
 | R5 | DNL arithmetic does not reach the goal | blk_array: each bit's weight and Cp inside the extracted core at each seed; the model's dnl row, 10 seeds at every corner | `make blocks` (runs/blocks_*.txt); the model bench in `signoff run` | closed: worst weight error 0.015 Cu (budget 0.02), Cp 2.3 to 2.9 % of the array; dnl 0.157 / 0.160 / 0.126 LSB, worst of the row's 10 seeds at tt / ss_cold / ff_hot, against 0.5 (runs/model.txt) |
-| R6 | CI time far over 30 minutes with 9-step bisections | one conversion timed (below); searches of two ngspice runs each (benches/search.py); CI prints each signoff run's wall time | .ci/run | missed: one conversion on the extracted core costs about twice the schematic's CPU; the model bench adds about 2 min of CPU a run (33 runs) and the agree bench about 9 min a corner (below); .ci/run on a clean clone of commit a91bc23 took 4928 s, the converter's sign-off 4861 s of it (spec 3084 s, faults 1777 s) |
+| R6 | CI time far over 30 minutes with 9-step bisections | runs/ci_budget.txt (scripts/ci_budget.py from the sign-off's own run folders: each bench's runs, conversions, transients and CPU, before and after); each search bisected in one ngspice run steered by the converter's own codes, 11 conversions after the reset (benches/search.py; its known cases on an ideal bench-side quantizer in tests/test_search.py); the converter decks' step control cut by a profile (runs/conversion_cpu.txt, runs/search_control.txt); the model run at 41 % of its CPU (runs/model_cost.txt); faults on rows of one corner or no samples; CI prints each signoff run's wall time and CPU and the cost table | .ci/run | closed: .ci/run on a clean clone of commit 2249ac6 took 1322 s on 8 cores (4928 s before), the sign-off's CPU 138 CPU-minutes in all against 200 (about 461 before); a search 11 conversions and about 100 s of CPU (39 and 410 s before), a staircase about 430 s (770), a model run about 67 s in the sign-off (122); every figure of the results table within its resolution (runs/readme_figures.txt) |
 | R7 | 4096-sample sine holds only 128 distinct phases | tools/fft.py states the phases it holds (128, each 32 times, on the model's record) and requires at least 64; tests/test_fft.py reads a sine of known SNDR (a 3rd harmonic 30 dB down: 30.00 dB) and an ideal 5-bit sine against a direct time-domain computation, both on that same phase set | pytest in `make test` | closed |
 | R8 | doubled-width DNL case reads 0.935 under terminal DNL | tests/test_lin.py: code k twice as wide with k+1 missing (k = 5 and 20), T1 and T31 unmoved: DNL_k = +1 and DNL_k+1 = -1 exactly | pytest in `make test` | closed |
 | R9 | a 4x4 um MIM is 34.4 fF, not 32 fF | the model takes Cu from a lone kit MIM of the array's size in blk_array (53.05 fF at tt, 61.35 at ss_cold, 45.48 at ff_hot) and the weights and Cp from the extracted array by simulation; never from drawn size | the model bench | closed |
@@ -38,41 +38,44 @@ and wiring as the mirror image of the bits' (R12). On the extracted core, trip16
 ff_hot after F14 (the comparator's clkb coupling balanced); kick residue after four
 comparisons under 0.03 mV at every corner (runs/blocks_*.txt).
 
-## R6: one conversion timed
-Timed before the searches were written, on this machine (one ngspice thread, schematic, tt):
-the staircase bench, 65 conversions of the whole converter with the controller through
-d_cosim, took 3 min 43 s in `signoff sim signoff/soarcode.toml staircase --corner tt`, about
-3.3 s a conversion (8 clocks, 417 ns). A 9-step bisection of fresh transients would cost
-9 x 2 conversions; the searches in benches/search.py instead take two ngspice runs each, a
-coarse staircase of 13 levels (0.25 LSB apart) then a fine one of 24 levels (0.01 LSB apart),
-39 conversions in all: 2 min 15 s for `first` at tt, one sample. tmode runs its normal-mode
-and test-mode searches side by side, 2 min 14 s for three codes. Each signoff run's wall
-time is printed by .ci/run. The whole `signoff run signoff/soarcode.toml` took 15 min wall on
-8 cores (97 CPU-minutes) on the circuits of commit 34293cb and 14 min 47 s on those of commit
-896b472, the ten-sample first bench at three corners the largest part; .ci/run on a clean
-clone, build and tests included, took 871 s on the former.
+## R6: the sign-off's cost
+The landed sign-off (commit 70cc98f) spent about 461 CPU-minutes of benches in one `signoff run
+signoff/soarcode.toml`, each bench run once and timed (runs/ci_budget_before.txt): the
+ten-sample first bench at three corners 205 of them (39 conversions a search, coarse 13 and
+fine 24, about 410 s a sample), the model bench 67 (33 runs of about 2 min, blk_comp's 20
+transients half of each), the staircase 38, tmode 44, agree 27, and the array fault's rerun of
+the dnl row 61 (30 model runs). Its .ci/run on a clean clone of commit a91bc23 took 4928 s.
 
-On the drawn core: the R10 step sequence (benches/steps.cir, six conversions, tt) took 88 s of
-CPU on the extracted core against 52 s on the same circuits as schematics, with the same
-number of time points (16104 against 15425 accepted, rusage in ngspice); the difference is in
-loading the devices and the 743 extracted capacitors (82 s against 41 s), not in the matrix
-solve. Dropping the 327 couplings under 0.1 fF changed neither. KLU saved 15 %. A staircase of
-65 conversions then takes 15 to 25 min of CPU by corner, and the ten-sample first bench at
-three corners about 290 CPU-minutes: the sign-off run's spec checks took 70 min on 8 cores
-(commit 7b591c7) while the runs of runs/ shared the machine. The bench time-outs were raised
-to match (signoff/soarcode.toml); the 30-minute aim is missed. With the model, agree, logic
-and flow benches and two more faults, .ci/run on a clean clone of commit a91bc23 took 4928 s
-(82 min) on 8 cores: `signoff run signoff/soarcode.toml` 4861 s, its spec checks 3084 s and
-its three faults 1777 s (the dnl fault repeats the model bench at 30 corners and seeds, two
-at a time).
+What changed, each with its record:
+- Searches by count (benches/search.py): a warm-up, the bracket's two ends (-1.5 and +1.5 LSB,
+  each checked: a transition outside fails the search, never clips), eight bisection steps:
+  3/256 = 0.0117 LSB in 11 conversions after the reset, one ngspice run, steered by the
+  converter's own codes in ngspice's control loop (stop, read, alter, resume); Vin keeps its
+  1 ns edges through 1 kOhm. Known cases on an ideal bench-side quantizer: planted offsets
+  found within 0.02 LSB in at most 12 conversions, both modes; a transition outside the bracket
+  fails on either side; a garbled record fails (tests/test_search.py). Old against new search
+  at the three corners: within 0.0117 LSB (runs/search_bisect.txt).
+- A conversion's CPU (runs/conversion_cpu.txt): device evaluation 64 % of a conversion, matrix
+  factor and solve 25 %; 68 % of the time points are sub-0.1 ns steps after each clock edge,
+  set by chgtol alone. The converter decks take chgtol 0.5 fC, a 5 ns step cap and KLU
+  (benches/stimuli.py): 10.1 -> 5.2 s a conversion at tt in the profile deck; the staircase's
+  64 codes unchanged at three corners; every transition within 0.001 LSB. The searches take
+  the same control on the sparse solver (KLU's pause read the operating point: design failures
+  F20): within one step of the old control's figures at three corners (runs/search_control.txt).
+- The model run (runs/model_cost.txt): blk_comp finds both trip points in one search of about
+  7 transients instead of 15 halvings, blk_lag and blk_array on 2 ns steps: 118 -> 49 s at tt,
+  120 -> 49 s at ss_cold, every parameter within its resolution.
+- Faults on short rows: the interface fault is now the s1 and s0 buffers swapped, caught by
+  tmode_code1 (+0.996 LSB; two searches at tt). The s3 and s2 swap it replaces moves no row but
+  the staircase's (codes 1, 16 and 31 drive s3 and s2 alike), and a fault whose bench only
+  crashes is not counted as caught (a probe fault that made the logic bench exit 1 was
+  reported "no item went from pass to fail"). The array fault fails enob (4.13 / 4.08 / 4.14
+  bits), three model runs, instead of dnl's thirty.
 
-The model and agree benches (commit c730cf7, runs/model.txt, runs/agree.txt): one model run
-(five block runs, four of them on the extracted core, then the model's ramp and sine in Icarus)
-takes about 2 min of one core, of which blk_comp's 19 transients take 1 min and the 4096-sample
-sine 26 s; a corner's nominal and ten seeds took 4.5 to 5.4 min wall through signoff sim on the
-8 cores. An agree run (the block runs and the model's ramp beside the transistors' two-run
-search at code 16) took 8.6 to 8.7 min wall a corner, three corners side by side. The dnl fault
-repeats the model bench at every corner and seed.
+After: .ci/run on a clean clone of commit 2249ac6 took 1322 s on 8 cores; the sign-off's CPU
+in all 138 CPU-minutes (runs/ci_budget.txt): first 46, model 37, staircase 22, tmode 10, agree
+7.5, power 4.6, flow 2.4, faults 5.7, sar5_core 3.0. The staircase run (65 conversions, about
+7 min) and the power run (about 4.5 min) stay over the plan's 3 minutes a bench run.
 
 ## R3
 The controller's Icarus test (tests/rtl/tb_sar5_ctrl.sv, `make rtl-test`, and on the
@@ -80,7 +83,9 @@ synthesised netlist `make gates-test`) checks tcmp's comparison slot for codes 0
 16 and 31 with a comparator stand-in that answers differently in each comparison: 82 checks,
 0 failed. On transistors, in `signoff run signoff/soarcode.toml` on commit 7b591c7 (extracted
 core, tt): diff_lsb 0.00 at codes 1, 16 and 31, against +-0.25; the normal-mode transitions
-sat at -0.045, -0.035 and +0.005 LSB.
+sat at -0.045, -0.035 and +0.005 LSB. With the searches by bisection (run G of the README,
+commit 2249ac6): diff_lsb 0.00 at all three codes, the normal-mode transitions at -0.041,
+-0.041 and +0.006 LSB. The planted interface fault (s1 and s0 swapped) reads +0.996 at code 1.
 
 ## R4
 First measured by `signoff sim signoff/soarcode.toml first` with the first comparator
@@ -95,7 +100,9 @@ Still above the 2 mV budget; the row has 0.31 LSB of margin at its worst corner.
 On the drawn core (`signoff run signoff/soarcode.toml`, commit 7b591c7, extracted): sigma
 0.236 / 0.237 / 0.238 LSB, mean -0.134 / -0.115 / -0.154 LSB, mean -/+ 3 sigma within -0.84 ..
 +0.58, -0.83 .. +0.60 and -0.87 .. +0.56 LSB at tt / ss_cold / ff_hot: met, with 0.13 LSB of
-margin at ff_hot. The first comparison alone sits at -0.04 LSB (trip16); the 0 -> 1 transition,
+margin at ff_hot; with the searches by bisection (run G of the README, commit 2249ac6):
+-0.85 .. +0.58, -0.83 .. +0.60 and -0.87 .. +0.56 LSB. The first comparison alone sits at
+-0.04 LSB (trip16); the 0 -> 1 transition,
 decided in the fifth comparison, about 0.1 LSB lower: not pinned down. The comparator's noise,
 estimated from .noise at its balanced point (an upper estimate, benches/blk_noise.cir), reads
 1.6 to 3.5 mV rms against the 0.5 mV budget (runs/blocks_*.txt); it does not enter the
