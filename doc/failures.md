@@ -241,8 +241,8 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 
 ## F20: with KLU, the searches' pause read the operating point
 - Seen in: `signoff sim signoff/soarcode.toml first --samples 0`, `... tmode --corner tt
-  --samples 0` and `... agree --samples 0` with the converter decks' new control (KLU,
-  chgtol 0.5 fC, 5 ns cap) in the searches too: first at ss_cold, the normal-mode search at
+  --samples 0` and `... agree --samples 0` on commit dde5327, with the converter decks' new
+  control (KLU, chgtol 0.5 fC, 5 ns cap) in the searches too: first at ss_cold, the normal-mode search at
   code 1 and agree at ss_cold and ff_hot gave no value, "eoc low at conversion 0". Their logs
   read "doAnalyses: Too many iterations without convergence" at the first pause, and the
   readings were the outputs' operating-point values. The same deck run again by hand read that
