@@ -364,11 +364,6 @@ def search(k, mode, code, tag, out, bench=None):
     out[tag] = (vt, (vt - ideal) / LSB, CONVERSIONS)
 
 
-def cpu_line(conversions, transients):
-    """The run's cost line (tools/cost.py), which scripts/ci_budget.py reads."""
-    return cost.line(conversions, transients)
-
-
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("first", "tmode"):
         sys.exit("usage: search.py first|tmode")
@@ -386,7 +381,7 @@ def main():
                   f"{n} conversions after the reset, bisected, in one ngspice run")
             print(f"vt_v = {vt:.6f}")
             print(f"error_lsb = {err:.4f}")
-            print(cpu_line(n, 1))
+            print(cost.line(n, 1))
         else:
             # the row's `at` gives "16"; `signoff sim --at code=17` gives "17.0"
             code_f = float(os.environ["SIGNOFF_CODE"])
@@ -417,7 +412,7 @@ def main():
                       f"{nn} normal-mode conversions after the reset, bisected, in one ngspice run")
                 print(f"# normal-mode transition {vn:.6f} V")
                 print(f"normal_lsb = {en:.4f}")
-                print(cpu_line(nn, 1))
+                print(cost.line(nn, 1))
                 return
             vtst, et, nt = res["test"]
             print(f"# simulated: sar5_adc (cosim) on transistors at {corner}, seed '{seed}', code {code}: "
@@ -427,7 +422,7 @@ def main():
             print(f"normal_lsb = {en:.4f}")
             print(f"test_lsb = {et:.4f}")
             print(f"diff_lsb = {et - en:.4f}")
-            print(cpu_line(nn + nt, 2))
+            print(cost.line(nn + nt, 2))
     except (SearchError, OSError, ValueError, KeyError) as exc:
         sys.exit(f"search.py: {exc}")
 

@@ -29,12 +29,14 @@ PARAM_T = f".param T={T_TEXT}"
 # unchanged at tt, ss_cold and ff_hot and every transition within 0.001 LSB (runs/
 # conversion_cpu.txt). chgtol=1e-15 was not taken: d_cosim then found the controller ahead of
 # the analog time ("XSPICE time is behind vtime") in the staircase and the bisections.
-TRAN = "option klu chgtol=5e-16\ntran 0.5n {tstop} 0 5n"
+STEP = "chgtol=5e-16"
+TRAN_CMD = "tran 0.5n {tstop} 0 5n"
+TRAN = f"option klu {STEP}\n{TRAN_CMD}"
 # The same control for the searches of benches/search.py, which pause and resume their
 # transient (stop when, resume), on ngspice's default sparse solver: with KLU a pause ended in
 # "doAnalyses: Too many iterations without convergence", and in two of six searches the vectors
 # read at that pause were the operating point's, not the pause's (doc/failures.md F20).
-TRAN_STEERED = "option chgtol=5e-16\ntran 0.5n {tstop} 0 5n"
+TRAN_STEERED = f"option {STEP}\n{TRAN_CMD}"
 
 VIN_R = "rsrc vsrc vin 1k"
 

@@ -1,8 +1,9 @@
 # Design review: findings and the tests or runs that close them
 
 The findings are those of the design review of the plan (soarcode design review, one round,
-before any circuit: R1 .. R9) and of its review of the first landing (R10 .. R12 and the
-lesser findings L1 .. L5). Status: closed (the test or run exists and meets its bound),
+before any circuit: R1 .. R9), of its review of the first landing (R10 .. R12 and the
+lesser findings L1 .. L5) and of its review of the landing with the drawn core, the model and
+the flow (R13, R14 and the lesser findings L6 .. L9). Status: closed (the test or run exists and meets its bound),
 measured so far (a first measure exists; the closing run is later), or open (the later part
 where it closes is named). Figures name the run that made them and say whether they come
 from the schematic or from the drawn core's C-only extraction.
@@ -26,6 +27,12 @@ from the schematic or from the drawn core's C-only extraction.
 | L3 | the clock's own power was not counted | a kit clock buffer (sky130_fd_sc_hd__clkbuf_2) on vddd takes clk in both tops; power rerun | power bench in `signoff run` | closed (README) |
 | L4 | the top switch's PMOS is off at ss_cold, so its note on injection holds at tt only | sar5_topsw's note rewritten with the low-Vt switches (F10): the PMOS conducts while top is well above vrefn, is off near it at ss_cold | cells/sar5_topsw.sch | closed |
 | L5 | max(0.42, ...) made b0's and bd's input NMOS 1.7 times the per-unit width | the input TG is now 1 um NMOS and 2 um PMOS a unit for every bit, no floor (F11) | cells/sar5_slice.sch; blk_slice | closed |
+| R13 | asleep, the 19.2 MHz clock still toggles every controller flop (11.9 uW at tt, the review's run); 1.31 uA on vdda at ff_hot with the clock stopped, not located | the sleep bench and the locked sleep_current row (at most 3 uA at every corner, clock running, extracted core), with the first conversion after wake; a kit clock gate on every flop but the synchronisers | the sleep bench in `signoff run signoff/soarcode.toml` (not built yet) | open: closes in the sleep part (architecture, order of work, item 5); soarcode:spec:sleep_current stands in signoff/pending |
+| R14 | the comparator's noise figure comes from .noise at a non-physical operating point (1.96 / 3.46 / 1.58 mV rms, an upper estimate) | a time-domain noise bench: seeded sources sized from each device's 4kT gamma gm, many decisions at small fixed inputs, a Gaussian fit, a check that the input pair is saturated; the model takes its figure | blk_noise inside the model bench | open: closes in the sleep part (item 5); until then the model takes the .noise upper estimate, and the ENOB stretch goal is missed with it (signoff/pending) |
+| L6 | the references' peak current and charge per conversion are unstated | a transient at each corner through the benches' 50 Ohm; the datasheet states them | the datasheet | open: the sleep part (item 5) |
+| L7 | no absolute-maximum input is stated (at Vin 1.8 V the top plate goes to -0.30 V) | the stated range tested at both ends, every device within 1.98 V, the next in-range conversion right | a bench of the sleep part, and the bootstrapped switch's (item 6) | open |
+| L8 | tmode and tcode enter flops at c0 without a synchroniser or a stated setup and hold | the timing stated in the datasheet, or a synchroniser | the flow's SDC and the datasheet | open: the sleep part (item 5) |
+| L9 | the power bench's looser step control read one ff_hot conversion one code low in a copy; it checks no codes | the power bench says that it checks no codes; it runs at tt only and its figure is power, not codes | benches/power.cir | open: its header states the looser control and its measurement (runs/conversion_cpu.txt); the statement that it checks no codes comes with the sleep part (item 5) |
 ## R1
 The comparator inside sar5_core (inn on the top plate with the array and slices behind it,
 inp on the replica with its own six slices behind it), first comparison at S = 10000, Vin
