@@ -73,8 +73,8 @@ The drawn core alone, `signoff run signoff/sar5_core.toml` in run G (the circuit
 | DRC: KLayout deck and Magic's full rules | 0 errors |
 | LVS: Magic extraction against src/sar5_core.spice over the leaf netlists, netgen | matched |
 | trip16: first comparison (S = 10000) minus Vrefn + 16 LSB, extracted core alone | -0.038 / -0.032 / -0.050 LSB at tt / ss_cold / ff_hot (limit -0.5 .. +0.5) |
-| area (signoff's sar5_core.area_um2) | 14315 um2, 106.7 x 134.2 um (the plan's budget is 10000 um2; the array alone is 8055 um2) |
-| wiring capacitance in all (signoff's sar5_core.wiring_fF) | 893 fF |
+| area (signoff's sar5_core.area_um2, `signoff run signoff/sar5_core.toml` on commit 171b0c6, 2026-12-26) | 14315 um2, 106.7 x 134.2 um (the plan's budget is 10000 um2; the array alone is 8055 um2) |
+| wiring capacitance in all (signoff's sar5_core.wiring_fF, the same run; C-only extraction) | 893 fF |
 | top and ref wiring (C only; the 32 MIM units each come on top) | 120.588 fF and 120.581 fF (runs/r12_extraction.txt) |
 
 ![sar5_core](doc/sar5_core.png)

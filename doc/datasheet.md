@@ -157,9 +157,9 @@ The parameters at the nominal seed of each corner (run C's block runs, runs/agre
 
 ## Power
 
-From run G (`signoff run signoff/soarcode.toml`; 35.529 uW in all, as on the circuits of commit
-7b591c7 before; the circuits are unchanged since;
-the power bench's netlist: the extracted core, the controller as its synthesised sky130_fd_sc_hd
+The total from run G (35.529 uW); the split from `signoff sim signoff/soarcode.toml power
+--corner tt --samples 0` on commit 526c7bd, 2026-12-26 (vdda 10.611, vddd 21.369, vrefp 2.313,
+vrefn 1.236 uW, the same total), extracted core (the power bench's netlist: the extracted core, the controller as its synthesised sky130_fd_sc_hd
 netlist on transistors, interface and clock buffers), tt, 1.8 V, 27 C, 2.4 MS/s on the
 581.25 kHz sine, mean over eight conversions (limit 150 uW; stretch 100 uW):
 
