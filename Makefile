@@ -4,6 +4,7 @@
 #   make blocks CORNER=C  the block benches at a corner (runs/blocks_C.txt)
 #   make crossings      each block bench once at the six crossings (runs/crossings.txt)
 #   make steps CORNER=C the step sequence of design review R10 (runs/steps_C.txt)
+#   make extremes      conversions at the ends of the absolute-maximum input, every corner (runs/extremes.txt)
 #   make sine CORNER=C  one period of the sine on transistors, 128 codes, against the model's (runs/sine_C.txt)
 #   make model CORNER=C the model bench at a corner (SAMPLES=N: with N mismatch seeds)
 #   make lin / fft      DNL and INL a code / the spectrum, from the last model run at CORNER
@@ -24,7 +25,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists cosim gates build typ corners tmode first power test pytest signoff clean
-.PHONY: blocks crossings steps sine decks layout layout-gds model lin fft
+.PHONY: blocks crossings steps sine decks layout layout-gds model lin fft extremes
 all: build
 
 include mk/logic.mk
@@ -122,6 +123,20 @@ steps: build
 	{ echo "# make steps CORNER=$(CORNER): benches/steps.cir, the step sequence of design review R10"; $(RUNHDR); \
 	  grep -hE '^(conversion|code_error_max|eoc_misaligned)' build/signoff/targets.sim.steps/spec/steps/$(CORNER)/run.log \
 	  || echo "FAILED: no figures; see build/steps.log"; } > runs/steps_$(CORNER).txt; cat runs/steps_$(CORNER).txt; exit $$rc
+# conversions at the ends of the absolute-maximum input at each corner (benches/extremes.py):
+# every core device's terminal voltages, the next in-range conversion, the references' peak
+# current and charge a conversion (runs/extremes.txt)
+EXTDIR = build/signoff/targets.sim.extremes/spec/extremes
+extremes: build
+	@mkdir -p runs
+	{ echo "# make extremes: benches/extremes.py through signoff sim benches/targets.toml, sar5_adc (cosim) with sar5_core extracted (C only)"; \
+	  echo "# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet -- . ':!runs' 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d)"; } > build/extremes.txt
+	rc=0; for c in tt ss_cold ff_hot; do \
+	  signoff sim benches/targets.toml extremes --corner $$c > build/extremes_$$c.log 2>&1 || rc=1; \
+	  echo "## $$c" >> build/extremes.txt; \
+	  grep -hE '^(# simulated|# cost|conversion |terminal |over |[a-z_]+ = )' $(EXTDIR)/$$c/command.log >> build/extremes.txt \
+	  || echo "FAILED: no figures; see build/extremes_$$c.log" >> build/extremes.txt; done; \
+	cp build/extremes.txt runs/extremes.txt; grep -E '^(##|code_error|settled_over|edge_over|vref)' runs/extremes.txt; exit $$rc
 # one period on transistors (benches/sine.cir) and the model's codes for the same samples
 SINEDIR = build/signoff/targets.sim
 sine: build

@@ -8,6 +8,10 @@ sar5 power: mean supply and reference power at 2.4 MS/s on the 581.25 kHz sine, 
 .include src/sar5_core.spice
 .include src/sar5_adc_gates.spice
 .param T=52.083333n tconv={8*T} tstart={4*T}
+* It checks no codes: its looser step control below read one conversion one code low at
+* ff_hot in a copy (design review, lesser items of the drawn-core landing). It runs at tt
+* alone and its figure is power; the codes are judged by the staircase, first, tmode and
+* sleep benches under the converter decks' tight control.
 * This bench measures mean currents, not near-threshold decisions: it returns to ngspice's
 * default step control (trtol 7, chgtol 10 fC) over the sign-off's tight one, and takes KLU
 * for the controller's 123 cells; with the tight control 0.5 us took 114 s, with these 32 s.
