@@ -11,6 +11,9 @@ SIGNOFF_DIR set to a fresh run folder, builds there and writes its logs there:
   tests/logic/tb_reset.sv  the reset test: rtl/sar5_ctrl.sv alone from a power-up with every
                            flop unknown; it prints "reset_unknown_outputs = N"
 
+Both compile in the kit's own Verilog model of the controller's clock gate
+(sky130_fd_sc_hd__dlclkp_1, tools/kitcells.py: $PDK_ROOT's sky130_fd_sc_hd verilog, functional).
+
 It prints the failed checks and the benches' summary lines, then the figures
 
   failures = M               failed checks of tb_logic (row logic_bench)
@@ -31,6 +34,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import cost  # noqa: E402  (the cost line that scripts/ci_budget.py reads)
+import kitcells  # noqa: E402  (the kit's model of the controller's clock gate)
 RTL = "rtl/sar5_ctrl.sv"
 MODEL = "model/sar5_model.sv"
 PARAMS = "tests/cases/model_ideal.params"
@@ -91,10 +95,14 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     results = {}
     try:
+        try:
+            kit = kitcells.iverilog_args()
+        except kitcells.KitError as e:
+            raise BenchError(str(e))
         for name, sources in BENCHES.items():
             vvp = out / f"{name}.vvp"
             run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", name, "-o", str(vvp)]
-                + sources, ROOT, out / f"{name}.compile.log")
+                + sources + kit, ROOT, out / f"{name}.compile.log")
             args = ["vvp", "-n", str(vvp)]
             if name == "tb_logic":
                 args.append(f"+sar5_params={ROOT / PARAMS}")

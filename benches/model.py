@@ -50,6 +50,7 @@ import threading
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import cost  # noqa: E402  (the run's cost line, which scripts/ci_budget.py reads)
+import kitcells  # noqa: E402  (the kit's model of the controller's clock gate)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
 LSB = 0.6 / 32
 PLATES = ("b4", "b3", "b2", "b1", "b0", "bd")
@@ -207,9 +208,13 @@ def model_run(params, mode, extra=()):
     vvp = os.path.join(d, "tb_model.vvp")
     if not os.path.exists(vvp):
         ilog = os.path.join(d, "iverilog.log")
+        try:
+            kit = kitcells.iverilog_args()
+        except kitcells.KitError as e:
+            raise BenchError(str(e))
         with open(ilog, "w") as f:
             rc = run_child("iverilog", ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_model",
-                                        "-o", vvp] + [os.path.join(ROOT, s) for s in MODEL_SRC],
+                                        "-o", vvp] + [os.path.join(ROOT, s) for s in MODEL_SRC] + kit,
                            stdout=f, stderr=subprocess.STDOUT)
         if rc != 0:
             raise BenchError("iverilog: " + open(ilog, errors="replace").read().strip())

@@ -20,7 +20,8 @@ each corner alone (flow/sta.tcl) and prints, one a line:
 
 It prints no figure and exits 1 when a step fails, a report is missing, a line it needs is
 not there or can't be parsed, synthesis kept a flop count other than the RTL's header
-states, the timing session warns (an SDC name that matches nothing, say), or the timer
+states or made a latch, the kit clock gates it kept are not those the RTL instantiates, the
+timing session warns (an SDC name that matches nothing, say), or the timer
 finds an unconstrained port, register or endpoint.
 """
 
@@ -69,16 +70,38 @@ def flops_in_header(rtl):
     return int(one(r"^//\s*Flops:\s*(\d+)\b", read(rtl), rtl))
 
 
-def flops_synthesised(stat):
-    """Sequential cells in Yosys's statistics of the synthesised netlist; latches fail."""
+# The kit's integrated clock gates (a latch and an AND in one cell), which the RTL instantiates;
+# every other latch cell is one that synthesis made.
+CLOCK_GATE = r"sky130_fd_sc_hd__s?dlclkp_\d+"
+
+
+def cell_rows(stat):
     text = read(stat)
     rows = re.findall(r"^\s+(\d+)\s+[\d.]+\s+(sky130_fd_sc_hd__\w+)\s*$", text, re.M)
     if not rows:
         raise Failed(f"{stat}: no cell rows")
-    latches = [cell for _, cell in rows if re.match(r"sky130_fd_sc_hd__(dl|sdl)", cell)]
+    return rows
+
+
+def flops_synthesised(stat):
+    """Sequential cells in Yosys's statistics of the synthesised netlist; latches fail."""
+    rows = cell_rows(stat)
+    latches = [cell for _, cell in rows
+               if re.match(r"sky130_fd_sc_hd__(dl|sdl)", cell) and not re.fullmatch(CLOCK_GATE, cell)]
     if latches:
         raise Failed(f"{stat}: synthesis made latches: {', '.join(latches)}")
     return sum(int(n) for n, cell in rows if re.match(r"sky130_fd_sc_hd__(df|edf|sdf)", cell))
+
+
+def clock_gates_in_rtl(rtl):
+    """Instances of a kit clock gate in the RTL's code (comments left out)."""
+    code = re.sub(r"//.*$", "", read(rtl), flags=re.M)
+    return len(re.findall(rf"^\s*{CLOCK_GATE}\s+\w+\s*\(", code, re.M))
+
+
+def clock_gates_synthesised(stat):
+    """Kit clock gates in Yosys's statistics of the synthesised netlist."""
+    return sum(int(n) for n, cell in cell_rows(stat) if re.fullmatch(CLOCK_GATE, cell))
 
 
 def route_drc(logs, reports):
@@ -166,7 +189,11 @@ def main():
     stated, made = flops_in_header(ROOT / "rtl" / "sar5_ctrl.sv"), flops_synthesised(reports / "synth_stat.txt")
     if made != stated:
         raise Failed(f"synthesis kept {made} flops, the controller's header states {stated}")
-    print(f"# synthesis (read_slang): {made} flops, as the RTL's header states", flush=True)
+    gates, kept = clock_gates_in_rtl(ROOT / "rtl" / "sar5_ctrl.sv"), clock_gates_synthesised(reports / "synth_stat.txt")
+    if kept != gates:
+        raise Failed(f"synthesis kept {kept} kit clock gates, the RTL instantiates {gates}")
+    print(f"# synthesis (read_slang): {made} flops, as the RTL's header states, and {kept} kit clock gate(s), "
+          f"as the RTL instantiates", flush=True)
 
     drc = route_drc(logs, reports)
     slow = timing(work, results, "slow", pdk)

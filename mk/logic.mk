@@ -18,6 +18,10 @@ HD_DIR      = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 HD_LIB      = $(HD_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE    = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 HD_VLOG     = $(HD_DIR)/verilog/primitives.v $(HD_DIR)/verilog/sky130_fd_sc_hd.v
+# The RTL instantiates one kit cell, the clock gate sky130_fd_sc_hd__dlclkp_1; every
+# simulation of the RTL compiles the kit's own Verilog models in, functional and with no
+# delay (UNIT_DELAY empty), as the RTL's zero-delay flops.
+CTRL_CELLS  = -DFUNCTIONAL -DUNIT_DELAY= $(HD_VLOG)
 
 IVERILOG   ?= iverilog
 VVP        ?= vvp
@@ -42,10 +46,12 @@ ctrl-vvp: $(CTRL_BUILD)/sar5_ctrl_cosim.vvp
 
 # The wrapper goes first so that sar5_ctrl inherits its timescale.
 $(CTRL_BUILD)/sar5_ctrl_cosim.vvp: rtl/sar5_ctrl_cosim.sv $(CTRL_RTL) | $(CTRL_BUILD)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -s sar5_ctrl_cosim -o $@ rtl/sar5_ctrl_cosim.sv $(CTRL_RTL)
+	@$(ctrl_need_pdk)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s sar5_ctrl_cosim -o $@ rtl/sar5_ctrl_cosim.sv $(CTRL_RTL) $(CTRL_CELLS)
 
 $(CTRL_BUILD)/tb_rtl.vvp: $(CTRL_TB) $(CTRL_RTL) | $(CTRL_BUILD)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_sar5_ctrl -o $@ $(CTRL_TB) $(CTRL_RTL)
+	@$(ctrl_need_pdk)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_sar5_ctrl -o $@ $(CTRL_TB) $(CTRL_RTL) $(CTRL_CELLS)
 
 rtl-test: $(CTRL_BUILD)/tb_rtl.vvp
 	$(VVP) -n $< > $(CTRL_BUILD)/rtl_test.log 2>&1 || { cat $(CTRL_BUILD)/rtl_test.log; exit 1; }

@@ -21,8 +21,10 @@
 // - tmode and tcode are latched at the rising edge that starts c0.
 // - At the rising edges of c3..c7 the held decision cmp of the comparison
 //   just made is captured (1 = keep the bit under trial).
-// - cmp_clk = en & ~clk, en a rising-edge register that is high in c2..c6:
-//   en only changes while ~clk is low, so cmp_clk cannot glitch.
+// - cmp_clk = en & ~gclk, en a register on the gated clock gclk that is
+//   high in c2..c6: en only changes while ~gclk is low, so cmp_clk cannot
+//   glitch.  While parked gclk stays low and en low, so neither input of
+//   the gate toggles.
 // - At the rising edge of c7: d <= the five decisions, eoc <= 1 for c7.
 // - Test mode (tmode latched high): s = tcode in c2..c7, d = the five
 //   decisions (d[4] = compare 0 in c2, d[0] = compare 4 in c6), and
@@ -44,10 +46,40 @@
 // the 2nd rising edge and the rest parks at the 3rd.
 // A release inside the recovery/setup window of an edge may add one clock.
 //
+// Clock gate: every flop but the four synchroniser flops runs on gclk, the
+// output of one kit integrated clock gate (sky130_fd_sc_hd__dlclkp_1: a
+// latch transparent while clk is low, then gclk = clk & latched enable).
+// Its enable is cg_en = go | ~slp_s2: high unless the sequencer is parked
+// (go low) and the synchronised sleep (or reset) says it stays parked.
+//  - Park: the rising edge that parks (slp_s2 high, go high before it)
+//    still passes, as does the falling edge after it (trk_top <= 1, which
+//    it already is); the latch then closes in that low half, and gclk stays
+//    low from the next rising edge on.  gclk's last edge is the falling
+//    edge after the park, the 3rd rising edge after sleep rises.
+//  - Wake: slp_s2 falls at the 2nd rising edge after sleep falls, the latch
+//    opens in the low half after it, and the 3rd rising edge passes and
+//    starts c0, as without the gate.  Reset release likewise (slp_s2 is
+//    preset by rst_n and falls with the reset synchroniser's release);
+//    rstn_i rises at an edge that the closed gate does not pass, so the
+//    gated flops' recovery counts to the next edge, a period later.
+//  - While the gate is closed every gated flop holds what the next edge
+//    would have written (the parked values; d, tcmp, tm, tq hold), so the
+//    sequence and the start rules above are those of the ungated design.
+//  - The enable is launched at clk's rising edge (slp_s2) and gclk's rising
+//    edge (go) and taken by the latch before the next rising edge: a full
+//    period of setup, and hold at the rising edge (the cell's own
+//    setup_rising and hold_rising arcs, timed by the flow's SDC).
+//  - rst_n low acts at once on every flop, gated or not (asynchronous
+//    clear and preset, with no clock).
+//  - gclk lags clk by the cell's CLK -> GCLK delay (0.2 to 0.7 ns over the
+//    kit's corners at this load), and so do the edges of every gated
+//    output and of cmp_clk.
+//
 // Flops: 29 (reset sync 2, sleep sync 2, go 1, ph 3, trk_top 1, trk_in 1,
-// en 1, eoc 1, s 5, d 5, tcmp 1, tm 1, tq 5).  trk_top is the only
-// falling-edge flop.  trk_top, trk_in and the sleep synchroniser are
-// asynchronously set, all other flops are asynchronously cleared.
+// en 1, eoc 1, s 5, d 5, tcmp 1, tm 1, tq 5), and one integrated clock gate.
+// On clk: the four synchroniser flops; on gclk: the other 25.  trk_top is
+// the only falling-edge flop.  trk_top, trk_in and the sleep synchroniser
+// are asynchronously set, all other flops are asynchronously cleared.
 
 module sar5_ctrl (
   input  logic       clk,      // 19.2 MHz, T = 52.08 ns
@@ -83,6 +115,14 @@ module sar5_ctrl (
     if (!rst_n) {slp_s2, slp_s1} <= 2'b11;
     else        {slp_s2, slp_s1} <= {slp_s1, sleep};
 
+  logic go;   // low while parked; the first running edge starts c0
+
+  // The clock gate of every other flop (header: Clock gate).  Simulation
+  // takes the kit's own model of the cell; synthesis keeps it as the cell.
+  logic cg_en, gclk;
+  assign cg_en = go | ~slp_s2;
+  sky130_fd_sc_hd__dlclkp_1 u_cg (.GATE(cg_en), .CLK(clk), .GCLK(gclk));
+
   // Count trailing zeros of a test code; 0 for tcode = 0 (compare 4).
   function automatic logic [2:0] ctz5(input logic [4:0] c);
     if      (c[0]) ctz5 = 3'd0;
@@ -93,7 +133,6 @@ module sar5_ctrl (
     else           ctz5 = 3'd0;
   endfunction
 
-  logic       go;   // low while parked; the first running edge starts c0
   logic [2:0] ph;   // phase counter, ph = n during cn
   logic       tm;   // tmode latched at c0
   logic [4:0] tq;   // tcode latched at c0; from c3 on it also shifts in the
@@ -107,7 +146,7 @@ module sar5_ctrl (
   logic [4:0] dec;    // the five decisions at the rising edge of c7
   assign dec = {tq[3:0], cmp};
 
-  always_ff @(posedge clk or negedge rstn_i)
+  always_ff @(posedge gclk or negedge rstn_i)
     if (!rstn_i) begin
       go     <= 1'b0;
       ph     <= 3'd0;
@@ -167,10 +206,10 @@ module sar5_ctrl (
 
   // Top-plate switch: falling-edge register.  Closed from the falling edge
   // in c7 to the falling edge in c1; closed half a clock before a park.
-  always_ff @(negedge clk or negedge rstn_i)
+  always_ff @(negedge gclk or negedge rstn_i)
     if (!rstn_i) trk_top <= 1'b1;
     else         trk_top <= (ph == 3'd7) || (ph == 3'd0) || slp_s2;
 
-  assign cmp_clk = en & ~clk;
+  assign cmp_clk = en & ~gclk;
 
 endmodule

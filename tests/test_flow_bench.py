@@ -56,6 +56,30 @@ def test_synthesised_latch_fails(tmp_path):
         fb.flops_synthesised(stat)
 
 
+def test_kit_clock_gate_is_no_latch_and_no_flop(tmp_path):
+    stat = write(tmp_path / "stat.txt", STAT.format(dfrtp=25, dfstp=4) + "        1   17.517   sky130_fd_sc_hd__dlclkp_1\n")
+    assert fb.flops_synthesised(stat) == 29
+    assert fb.clock_gates_synthesised(stat) == 1
+
+
+def test_synthesis_without_clock_gate_counts_none(tmp_path):
+    assert fb.clock_gates_synthesised(write(tmp_path / "stat.txt", STAT.format(dfrtp=25, dfstp=4))) == 0
+
+
+def test_rtl_of_the_controller_instantiates_one_clock_gate():
+    assert fb.clock_gates_in_rtl(ROOT / "rtl" / "sar5_ctrl.sv") == 1
+
+
+@pytest.mark.parametrize("text, n", [
+    ("  sky130_fd_sc_hd__dlclkp_1 u_cg (.GATE(e), .CLK(clk), .GCLK(g));\n", 1),
+    ("  // sky130_fd_sc_hd__dlclkp_1 u_cg (.GATE(e), .CLK(clk), .GCLK(g));\n", 0),   # a comment
+    ("  sky130_fd_sc_hd__dlclkp_2 a (.GATE(e), .CLK(clk), .GCLK(g));\n"
+     "  sky130_fd_sc_hd__dlclkp_1 b (.GATE(f), .CLK(clk), .GCLK(h));\n", 2),
+])
+def test_clock_gates_in_rtl_count_instances_only(tmp_path, text, n):
+    assert fb.clock_gates_in_rtl(write(tmp_path / "r.sv", text)) == n
+
+
 def test_statistics_without_cell_rows_fail(tmp_path):
     with pytest.raises(fb.Failed):
         fb.flops_synthesised(write(tmp_path / "stat.txt", "Printing statistics.\n(garbled)\n"))

@@ -3,7 +3,8 @@
 // core: tests/cases/model_ideal.params (exact weights, no offset, kick or noise). The logic
 // bench (benches/logic.py) compiles and runs it:
 //
-//   iverilog -g2012 -s tb_logic tests/logic/tb_logic.sv model/sar5_model.sv rtl/sar5_ctrl.sv
+//   iverilog -g2012 -s tb_logic tests/logic/tb_logic.sv model/sar5_model.sv rtl/sar5_ctrl.sv \
+//       -DFUNCTIONAL -DUNIT_DELAY= $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/{primitives.v,sky130_fd_sc_hd.v}
 //   vvp tb_logic.vvp +sar5_params=tests/cases/model_ideal.params
 //
 // What it expects, from the controller's header comment and the ideal core:

@@ -3,7 +3,8 @@
 // clocks with the clock running, then 32 clocks after its release (at least three
 // conversions). The logic bench (benches/logic.py) compiles and runs it:
 //
-//   iverilog -g2012 -s tb_reset tests/logic/tb_reset.sv rtl/sar5_ctrl.sv
+//   iverilog -g2012 -s tb_reset tests/logic/tb_reset.sv rtl/sar5_ctrl.sv -DFUNCTIONAL -DUNIT_DELAY= \
+//       $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/{primitives.v,sky130_fd_sc_hd.v}
 //   vvp tb_reset.vvp
 //
 // Five controllers run side by side, each from its own power-up:
