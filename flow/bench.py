@@ -18,6 +18,16 @@ each corner alone (flow/sta.tcl) and prints, one a line:
     setup_slack_fast_ns = X    the same with the fast Liberty alone and the kit's min rules
     hold_slack_fast_ns = X
 
+and after them, for the datasheet (no row judges them), at each corner C of slow and fast:
+
+    gate_setup_slack_C_ns = X  the clock gate's enable (GATE of the kit cell dlclkp): worst
+    gate_hold_slack_C_ns = X   slack of the cell's own setup and hold checks against CLK
+    tmode_setup_C_ns = X       setup and hold that tmode, tcode (worst bit) and sleep need at
+    tmode_hold_C_ns = X        their pins against clk's rising edge at its pin, with the SDC's
+    tcode_..., sleep_...       drivers, loads, derate and uncertainty (sta.tcl: input delay 0)
+    rst_n_recovery_C_ns = X    the same for rst_n's release: recovery and removal at the
+    rst_n_removal_C_ns = X     reset synchroniser
+
 It prints no figure and exits 1 when a step fails, a report is missing, a line it needs is
 not there or can't be parsed, synthesis kept a flop count other than the RTL's header
 states or made a latch, the kit clock gates it kept are not those the RTL instantiates, the
@@ -152,7 +162,11 @@ def timing(work, results, corner, pdk):
                              cwd=ROOT, env=env, stdout=out, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise Failed(f"timing at {corner} failed (exit {status}); see {log}")
-    return sta_figures(read(log), str(log), antenna=corner == "slow")
+    text = read(log)
+    figures = sta_figures(text, str(log), antenna=corner == "slow")
+    figures["gate"] = gate_figures(text, str(log))
+    figures["pins"] = pin_figures(text, str(log))
+    return figures
 
 
 def sta_figures(text, where, antenna):
@@ -170,6 +184,30 @@ def sta_figures(text, where, antenna):
     if antenna:
         one(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$", text, where)
         figures["antenna"] = int(one(r"^\[INFO ANT-0001\] Found (\d+) pin violations\.$", text, where))
+    return figures
+
+
+def gate_figures(text, where):
+    """The clock gate's enable: worst setup and hold slack of the kit cell's own checks."""
+    return {kind: float(one(rf"^sta: gate_{kind}_slack_ns (-?\d+\.\d+) \([1-9]\d* paths\)$", text, where))
+            for kind in ("setup", "hold")}
+
+
+# The SoC's inputs, as sta.tcl names them, and the names of their two figures (rst_n's are its
+# recovery and removal at the reset synchroniser).
+PINS = {"tmode": ("setup", "hold"), "tcode": ("setup", "hold"), "sleep": ("setup", "hold"),
+        "rst_n": ("recovery", "removal")}
+
+
+def pin_figures(text, where):
+    """{(pin, kind): ns}: the setup and hold that each SoC input needs at its pin against clk's
+    rising edge, from the "sta: pin NAME setup_ns X (N paths) hold_ns Y (M paths)" lines."""
+    figures = {}
+    for pin, kinds in PINS.items():
+        found = one(rf"^sta: pin {pin} setup_ns (-?\d+\.\d+) \([1-9]\d* paths\) "
+                    rf"hold_ns (-?\d+\.\d+) \([1-9]\d* paths\)$", text, where)
+        for kind, value in zip(kinds, found):
+            figures[(pin, kind)] = float(value)
     return figures
 
 
@@ -205,6 +243,16 @@ def main():
     print(f"hold_slack_slow_ns = {slow['hold']:.4f}")
     print(f"setup_slack_fast_ns = {fast['setup']:.4f}")
     print(f"hold_slack_fast_ns = {fast['hold']:.4f}")
+    # The clock gate's enable checks (among the slacks above), then what the SoC's inputs need at
+    # their pins against clk's rising edge at its pin (figures for the datasheet; no row judges
+    # them): setup before the edge and hold after it, rst_n's release recovery and removal. A
+    # negative hold is a change allowed that long before the edge.
+    for corner, figures in (("slow", slow), ("fast", fast)):
+        for kind in ("setup", "hold"):
+            print(f"gate_{kind}_slack_{corner}_ns = {figures['gate'][kind]:.4f}")
+    for corner, figures in (("slow", slow), ("fast", fast)):
+        for (pin, kind), value in figures["pins"].items():
+            print(f"{pin}_{kind}_{corner}_ns = {value:.4f}")
     print(cost.line(0, 0))     # the flow and OpenSTA: no simulation on transistors
 
 

@@ -18,19 +18,34 @@ create_clock -name clk -period $T -waveform [list 0 [expr {$T / 2}]] [get_ports 
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# cmp_clk = en & ~clk, the comparator's clock (1 = evaluate), leaves through its own port:
+# The kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1, instantiated in the RTL) takes
+# clk and gives gclk, the clock of every flop but the four synchroniser flops. Its enable
+# GATE (go | ~slp_s2, launched at clk's rise) passes its latch while CLK is low and must be
+# stable from before CLK rises until after: the cell's Liberty has these as its own
+# setup_rising and hold_rising arcs on GATE against CLK, which OpenSTA times against the
+# rise of clk at the cell's CLK pin and reports as a "clock gating-check end-point"
+# (flow/sta.tcl reports them by name, and fails when either is missing). No
+# set_clock_gating_check is given: in OpenSTA it sets margins of the gating checks inferred
+# at plain logic gates and leaves this cell's library checks as they are (tried: a 5 ns
+# margin on the cell or on clk moved neither slack). clk passes the cell's CLK -> GCLK arc
+# (positive unate), so gclk is clk itself, later by the cell's delay.
+
+# cmp_clk = en & ~gclk, the comparator's clock (1 = evaluate), leaves through its own port:
 # the clock forwarded to the comparator is a generated clock on that port, clk inverted and
-# not divided, its latency the path clk -> gate -> port (en only gates it, so -combinational).
+# not divided, its latency the path clk -> clock gate -> gate -> port (en only gates it, so
+# -combinational).
 create_generated_clock -name cmp_clk -source [get_ports clk] -combinational -invert [get_ports cmp_clk]
 
-# The gate of en and clk. Synthesis maps it to a kit gate with an inverted input (nor2b in
+# The gate of en and gclk. Synthesis maps it to a kit gate with an inverted input (nor2b in
 # the runs made here), on which OpenSTA inferred no clock-gating check even with gated-clock
 # checks on. Its two checks are therefore data checks between its pins, found by structure:
 # the one cell ahead of cmp_clk with one clock input and one other input, whose clock input
-# sees clk upright (anything else stops the flow here).
+# sees clk upright (anything else stops the flow here). The kit clock gate ahead of it has
+# a clock input and one other input too; it is the flops' gate and is left out by its cell.
 proc sar5_cmp_clk_gate {} {
     set found {}
     foreach cell [get_fanin -to [get_ports cmp_clk] -flat -only_cells] {
+        if {[string match {sky130_fd_sc_hd__*dlclkp_*} [get_property $cell ref_name]]} continue
         set clocked {}
         set other {}
         foreach pin [get_pins -of_objects $cell] {
@@ -44,12 +59,20 @@ proc sar5_cmp_clk_gate {} {
     while {1} {
         set edges {}
         set iter [$vertex in_edge_iterator]
-        while {[$iter has_next]} { lappend edges [$iter next] }
+        # a pin's checks on itself (the clock gate's min_pulse_width on CLK) drive nothing
+        while {[$iter has_next]} {
+            set edge [$iter next]
+            if {[$edge from] ne $vertex} { lappend edges $edge }
+        }
         $iter finish
         if {![llength $edges]} break
         if {[llength $edges] != 1} { error "[get_full_name [$vertex pin]] has [llength $edges] drivers" }
         set edge [lindex $edges 0]
-        if {[$edge role] ne "wire" && [$edge sim_timing_sense] ne "positive_unate"} {
+        # The sense with constants propagated; the kit clock gate's CLK -> GCLK has none (its
+        # function reads the latch's state), so there the Liberty's own sense counts.
+        set sense [$edge sim_timing_sense]
+        if {$sense eq "unknown"} { set sense [$edge sense] }
+        if {[$edge role] ne "wire" && $sense ne "positive_unate"} {
             error "the gate ahead of cmp_clk sees clk through [get_full_name [$edge to_pin]], not upright"
         }
         set vertex [$edge from]
@@ -58,8 +81,8 @@ proc sar5_cmp_clk_gate {} {
     return [lindex $found 0]
 }
 lassign [sar5_cmp_clk_gate] gate_clk gate_en
-# The gate passes en while clk is low. en is launched at clk's rise: it must settle before
-# clk falls at the gate (setup) and must not move before that rise of clk has reached the
+# The gate passes en while gclk is low. en is launched at gclk's rise: it must settle before
+# gclk falls at the gate (setup) and must not move before that rise of gclk has reached the
 # gate (hold), or cmp_clk glitches or is cut short; 0.1 ns margin each. OpenSTA pairs a
 # data check's launch with the clock edge before it: the two multicycles move the setup
 # check to the fall after the launch and the hold check to the launching rise itself.
@@ -131,9 +154,10 @@ set_output_delay {*}$at_clk -min 0.0 [get_ports {d[*] eoc tcmp}]
 set_input_delay 0.0 -clock clk [get_ports {rst_n sleep}]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports {rst_n sleep}]
 set_false_path -hold -from [get_ports {rst_n sleep}]
-# tmode and tcode: static settings, latched at the rising edge that starts c0 and changed by
-# the SoC with no relation to clk: bounded like rst_n and sleep, by one period, so that a
-# change takes effect at the next c0 or the one after.
-set_input_delay 0.0 -clock clk [get_ports {tmode tcode[*]}]
-set_max_delay $T -ignore_clock_latency -from [get_ports {tmode tcode[*]}]
-set_false_path -hold -from [get_ports {tmode tcode[*]}]
+# tmode and tcode: settings that the controller latches at the rising edge that starts c0,
+# with no synchroniser. The SoC drives them from its own registers on clk's rise: they are
+# valid half a period after it at the latest and hold at least until it. The flow bench
+# prints the setup and hold that the routed design needs at these pins (and at rst_n and
+# sleep) against clk's rising edge at its pin, at each corner: the datasheet's figures.
+set_input_delay {*}$at_clk -max [expr {$T / 2}] [get_ports {tmode tcode[*]}]
+set_input_delay {*}$at_clk -min 0.0 [get_ports {tmode tcode[*]}]

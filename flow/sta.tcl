@@ -10,7 +10,10 @@
 #   SAR5_REPORT where to write the worst paths
 #   SAR5_ANTENNA 1 to run check_antennas on the routed design as well
 # Prints "sta: NAME VALUE" lines for the bench ("sta: unconstrained ..." for each item that the
-# timer finds unconstrained), and "sta: done" last; exits 1 on any error.
+# timer finds unconstrained): the worst setup and hold slacks, the clock gate's enable checks
+# ("sta: gate_setup_slack_ns X (N paths)", gate_hold likewise) and the setup and hold needed at
+# the SoC's input pins ("sta: pin NAME setup_ns X (N paths) hold_ns Y (M paths)"), and
+# "sta: done" last; exits 1 on any error.
 
 proc sar5_sta {} {
     foreach name {SAR5_ODB SAR5_LIB SAR5_RCX SAR5_CUTS SAR5_SDC SAR5_SPEF SAR5_REPORT} {
@@ -77,6 +80,59 @@ proc sar5_sta {} {
 
     puts [format "sta: setup_slack_ns %.4f" $setup]
     puts [format "sta: hold_slack_ns %.4f" $hold]
+
+    # The clock gate's enable: the kit cell's own setup_rising and hold_rising arcs on GATE
+    # against CLK (OpenSTA's "clock gating-check end-point"), in the report by name and
+    # printed; they are among the worst slacks above too. Missing either stops the bench.
+    set gates [get_cells -filter "ref_name =~ sky130_fd_sc_hd__*dlclkp_*"]
+    if {[llength $gates] != 1} { error "expected one kit clock gate, found [llength $gates]" }
+    set enable [get_pins -of_objects $gates -filter "name == GATE"]
+    set report [open $::env(SAR5_REPORT) a]
+    puts $report "\n# The clock gate [get_full_name $gates] ([get_property $gates ref_name]): its enable's setup and hold checks\n"
+    close $report
+    foreach {side role} {max setup min hold} {
+        set ends [find_timing_paths -to $enable -path_delay $side -group_path_count 100 -endpoint_path_count 100]
+        set worst {}
+        foreach end $ends {
+            if {[$end check_role] ne $role} { error "[get_full_name $enable]: a $side path ends in a [$end check_role] check" }
+            set slack [sta::time_sta_ui [$end slack]]
+            if {$worst eq {} || $slack < $worst} { set worst $slack }
+        }
+        if {$worst eq {}} { error "no $role check at the clock gate's enable [get_full_name $enable]" }
+        report_checks -to $enable -path_delay $side -fields {slew cap input_pins} -digits 4 >> $::env(SAR5_REPORT)
+        puts [format "sta: gate_%s_slack_ns %.4f (%d paths)" $role $worst [llength $ends]]
+    }
+
+    # The SoC's inputs at their pins, for the datasheet: the setup and hold (recovery and
+    # removal for rst_n) that each needs against clk's rising edge at the clk pin. Their input
+    # delays become 0 against clk's edge at its pin (no reference pin), and rst_n's and sleep's
+    # exceptions are dropped, so that every path from them is timed against the clock: setup
+    # against the next rising edge (needed: the period less the slack), hold at the same edge
+    # (needed: minus the slack). With the SDC's drivers, loads, 5% derate and uncertainty. The
+    # worst paths go to the report. This comes after the figures above, which it does not touch.
+    set period [get_property [get_clocks clk] period]
+    set_input_delay 0.0 -clock clk [get_ports {rst_n sleep tmode tcode[*]}]
+    unset_path_exceptions -from [get_ports {rst_n sleep}]
+    set report [open $::env(SAR5_REPORT) a]
+    puts $report "\n# The SoC's inputs with 0 input delay against clk at its pin: setup and hold needed at each\n"
+    close $report
+    foreach {name ports roles} {tmode tmode {setup hold} tcode tcode[*] {setup hold}
+                                sleep sleep {setup hold} rst_n rst_n {recovery removal}} {
+        set needed {}
+        foreach side {max min} role $roles {
+            set ends [find_timing_paths -from [get_ports $ports] -path_delay $side -group_path_count 100 -endpoint_path_count 100]
+            set worst {}
+            foreach end $ends {
+                if {[$end check_role] ne $role} { error "$name: a $side path ends in a [$end check_role] check, not $role" }
+                set slack [sta::time_sta_ui [$end slack]]
+                if {$worst eq {} || $slack < $worst} { set worst $slack }
+            }
+            if {$worst eq {}} { error "$name: no $role path from its pins" }
+            report_checks -from [get_ports $ports] -path_delay $side -fields {slew cap input_pins} -digits 4 >> $::env(SAR5_REPORT)
+            lappend needed [expr {$side eq "max" ? $period - $worst : -$worst}] [llength $ends]
+        }
+        puts [format "sta: pin %s setup_ns %.4f (%d paths) hold_ns %.4f (%d paths)" $name {*}$needed]
+    }
 
     if {[info exists ::env(SAR5_ANTENNA)] && $::env(SAR5_ANTENNA) eq "1"} {
         # Prints "Found N net violations." (ANT-0002) and "Found N pin violations." (ANT-0001),

@@ -192,3 +192,40 @@ def test_sta_figures_keep_sign_and_order(setup, hold):
 def test_sta_log_faults_fail(edit):
     with pytest.raises(fb.Failed):
         fb.sta_figures(edit(STA.format(setup="4.2380", hold="0.1327")), "log", antenna=True)
+
+
+# ---- the clock gate's checks and the SoC's pins, from the same log
+
+PINS = """sta: gate_setup_slack_ns 49.9700 (4 paths)
+sta: gate_hold_slack_ns {gate_hold} (4 paths)
+sta: pin tmode setup_ns 1.2000 (1 paths) hold_ns -0.2100 (1 paths)
+sta: pin tcode setup_ns 1.4000 (5 paths) hold_ns {tcode_hold} (5 paths)
+sta: pin sleep setup_ns 0.4000 (1 paths) hold_ns 0.0150 (1 paths)
+sta: pin rst_n setup_ns 0.3000 (4 paths) hold_ns 0.6200 (4 paths)
+"""
+
+
+def test_gate_and_pin_figures_read():
+    text = STA.format(setup="4.2380", hold="0.1327") + PINS.format(gate_hold="1.0300", tcode_hold="-0.3800")
+    assert fb.gate_figures(text, "log") == {"setup": 49.97, "hold": 1.03}
+    pins = fb.pin_figures(text, "log")
+    assert pins[("tmode", "setup")] == 1.2 and pins[("tmode", "hold")] == -0.21
+    assert pins[("tcode", "hold")] == -0.38
+    assert pins[("rst_n", "recovery")] == 0.3 and pins[("rst_n", "removal")] == 0.62
+    assert len(pins) == 8
+    # the six figures read as before
+    assert fb.sta_figures(text, "log", antenna=True) == {"setup": 4.238, "hold": 0.1327, "antenna": 3}
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("sta: gate_hold_slack_ns 1.0300 (4 paths)\n", ""),        # no gate hold check
+    lambda t: t.replace("(4 paths)\nsta: pin", "(0 paths)\nsta: pin"),             # a check with no path
+    lambda t: t.replace("sta: pin sleep", "sta: pin sleeep"),                       # a pin missing
+    lambda t: t + "sta: pin tmode setup_ns 1.2000 (1 paths) hold_ns -0.2100 (1 paths)\n",   # doubled
+    lambda t: t.replace("-0.3800", "-0,3800"),                                      # garbled number
+])
+def test_gate_and_pin_log_faults_fail(edit):
+    text = edit(PINS.format(gate_hold="1.0300", tcode_hold="-0.3800"))
+    with pytest.raises(fb.Failed):
+        fb.gate_figures(text, "log")
+        fb.pin_figures(text, "log")
