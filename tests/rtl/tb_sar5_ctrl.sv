@@ -1,7 +1,8 @@
 // Self-checking bench of the SAR sequencer sar5_ctrl.
 //
-// Runs on the RTL (rtl/sar5_ctrl.sv) or on the synthesised gate netlist
-// with the kit's functional cell models; it only looks at the ports.
+// Runs on the RTL (rtl/sar5_ctrl.sv, with the kit's functional model of
+// its clock gate) or on the synthesised gate netlist with the kit's
+// functional cell models; it only looks at the ports.
 // Outputs are sampled a quarter clock after each edge (high half and low
 // half of every clock), and every output edge is checked to follow the
 // right clock edge within TOL_PS (flop delays of the gate models).
