@@ -56,6 +56,30 @@ def test_synthesised_latch_fails(tmp_path):
         fb.flops_synthesised(stat)
 
 
+def test_kit_clock_gate_is_no_latch_and_no_flop(tmp_path):
+    stat = write(tmp_path / "stat.txt", STAT.format(dfrtp=25, dfstp=4) + "        1   17.517   sky130_fd_sc_hd__dlclkp_1\n")
+    assert fb.flops_synthesised(stat) == 29
+    assert fb.clock_gates_synthesised(stat) == 1
+
+
+def test_synthesis_without_clock_gate_counts_none(tmp_path):
+    assert fb.clock_gates_synthesised(write(tmp_path / "stat.txt", STAT.format(dfrtp=25, dfstp=4))) == 0
+
+
+def test_rtl_of_the_controller_instantiates_one_clock_gate():
+    assert fb.clock_gates_in_rtl(ROOT / "rtl" / "sar5_ctrl.sv") == 1
+
+
+@pytest.mark.parametrize("text, n", [
+    ("  sky130_fd_sc_hd__dlclkp_1 u_cg (.GATE(e), .CLK(clk), .GCLK(g));\n", 1),
+    ("  // sky130_fd_sc_hd__dlclkp_1 u_cg (.GATE(e), .CLK(clk), .GCLK(g));\n", 0),   # a comment
+    ("  sky130_fd_sc_hd__dlclkp_2 a (.GATE(e), .CLK(clk), .GCLK(g));\n"
+     "  sky130_fd_sc_hd__dlclkp_1 b (.GATE(f), .CLK(clk), .GCLK(h));\n", 2),
+])
+def test_clock_gates_in_rtl_count_instances_only(tmp_path, text, n):
+    assert fb.clock_gates_in_rtl(write(tmp_path / "r.sv", text)) == n
+
+
 def test_statistics_without_cell_rows_fail(tmp_path):
     with pytest.raises(fb.Failed):
         fb.flops_synthesised(write(tmp_path / "stat.txt", "Printing statistics.\n(garbled)\n"))
@@ -168,3 +192,40 @@ def test_sta_figures_keep_sign_and_order(setup, hold):
 def test_sta_log_faults_fail(edit):
     with pytest.raises(fb.Failed):
         fb.sta_figures(edit(STA.format(setup="4.2380", hold="0.1327")), "log", antenna=True)
+
+
+# ---- the clock gate's checks and the SoC's pins, from the same log
+
+PINS = """sta: gate_setup_slack_ns 49.9700 (4 paths)
+sta: gate_hold_slack_ns {gate_hold} (4 paths)
+sta: pin tmode setup_ns 1.2000 (1 paths) hold_ns -0.2100 (1 paths)
+sta: pin tcode setup_ns 1.4000 (5 paths) hold_ns {tcode_hold} (5 paths)
+sta: pin sleep setup_ns 0.4000 (1 paths) hold_ns 0.0150 (1 paths)
+sta: pin rst_n setup_ns 0.3000 (4 paths) hold_ns 0.6200 (4 paths)
+"""
+
+
+def test_gate_and_pin_figures_read():
+    text = STA.format(setup="4.2380", hold="0.1327") + PINS.format(gate_hold="1.0300", tcode_hold="-0.3800")
+    assert fb.gate_figures(text, "log") == {"setup": 49.97, "hold": 1.03}
+    pins = fb.pin_figures(text, "log")
+    assert pins[("tmode", "setup")] == 1.2 and pins[("tmode", "hold")] == -0.21
+    assert pins[("tcode", "hold")] == -0.38
+    assert pins[("rst_n", "recovery")] == 0.3 and pins[("rst_n", "removal")] == 0.62
+    assert len(pins) == 8
+    # the six figures read as before
+    assert fb.sta_figures(text, "log", antenna=True) == {"setup": 4.238, "hold": 0.1327, "antenna": 3}
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("sta: gate_hold_slack_ns 1.0300 (4 paths)\n", ""),        # no gate hold check
+    lambda t: t.replace("(4 paths)\nsta: pin", "(0 paths)\nsta: pin"),             # a check with no path
+    lambda t: t.replace("sta: pin sleep", "sta: pin sleeep"),                       # a pin missing
+    lambda t: t + "sta: pin tmode setup_ns 1.2000 (1 paths) hold_ns -0.2100 (1 paths)\n",   # doubled
+    lambda t: t.replace("-0.3800", "-0,3800"),                                      # garbled number
+])
+def test_gate_and_pin_log_faults_fail(edit):
+    text = edit(PINS.format(gate_hold="1.0300", tcode_hold="-0.3800"))
+    with pytest.raises(fb.Failed):
+        fb.gate_figures(text, "log")
+        fb.pin_figures(text, "log")
