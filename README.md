@@ -140,4 +140,4 @@ verdict on its last line; only `SIGNOFF PASS` is signed off.
 | tests/ | pytest cases of the tools, the flow bench's readers, the searches (on an ideal bench-side quantizer, tests/cases/ideal_quantizer.spice) and the cost table, the controller's Icarus benches (tests/rtl/, tests/logic/), the model's ideal parameters (tests/cases/), planted faults (tests/faults/) |
 | signoff/ | the two sign-off configurations (soarcode: the converter; sar5_core: the drawn core alone), the locked limits, the pending list |
 | runs/ | records of the targets outside CI, each naming its commit and source |
-| doc/ | datasheet.md with its plots, failures.md (design failures met, cause and fix), review.md (design review findings) |
+| doc/ | datasheet.md with its plots, failures.md (design failures met, cause and fix), design_review.rst (the design review's findings, each with the test or run that closes it) |
