@@ -12,10 +12,13 @@ every run makes its own parameters.
                                       kick residue, decision times at 0.05 and 0.5 LSB
      blk_lag    (the extracted core)  each bottom plate's input lag tau_k(Vin) (design review R2)
      blk_itop   (sar5_topsw alone)    the top switch's current law (R10, R11)
-     blk_noise  (sar5_comp alone)     the comparator's noise from .noise, an upper estimate
+     blk_noise  (sar5_comp alone)     the comparator's input-referred noise in the time domain:
+                                      seeded noise sources, many decisions at small fixed
+                                      inputs, a probit fit (benches/blk_noise.py)
    sar5_topsw and sar5_comp are the cells that sar5_core places, drawn and extracted alone.
    The decks are the block benches of benches/ as they stand, with the run's header and
-   netlist in place of their own includes.
+   netlist in place of their own includes; blk_noise is a command that writes and runs its
+   own decks in the run folder, from the same header and netlist.
 2. They are written to model.params, which model/sar5_model.sv reads; the offset of the later
    comparisons at Vx is the second comparison's, less the first kick's residue that the model
    adds itself:  Vos_1 = Vos_0 + (Vtrip2 - Vtrip1) C/(C + Cp) - kick1.
@@ -61,7 +64,7 @@ BLOCKS = {
     "blk_comp": ["vtrip_v", "vtrip2_v", "vos_vx_mv", "kick1_mv", "kick4_mv", "tdec_ns", "tdec_big_ns"],
     "blk_lag": [f"tau_{p}_v{v}" for p in PLATES for v in LAG_V],
     "blk_itop": [f"itop_ua_v{v}" for v in ITOP_V],
-    "blk_noise": ["noise_rms_mv"],
+    "blk_noise": ["noise_rms_mv", "noise_se_mv", "decisions"],
 }
 MODEL_SRC = ["model/tb_model.sv", "model/sar5_model.sv", "rtl/sar5_ctrl.sv"]
 
@@ -106,15 +109,18 @@ def run_dir():
     return os.environ["SIGNOFF_DIR"]
 
 
-# the block decks that run transients (blk_itop sweeps DC, blk_noise runs .noise)
-TRAN_BLOCKS = ("blk_array", "blk_comp", "blk_lag")
+# the block runs' ngspice logs that hold transients (blk_itop sweeps DC; blk_noise runs two
+# decks of its own, one transient each)
+TRAN_LOGS = ("blk_array", "blk_comp", "blk_lag", "blk_noise_trip", "blk_noise_decide")
+# the blocks run by a command of their own rather than as a deck
+COMMAND_BLOCKS = {"blk_noise": ["benches/blk_noise.py"]}
 
 
 def block_transients():
     """The transients of this run's block runs: ngspice closes each analysis with a line
     "No. of Data Rows", and these decks run no other analysis."""
     n = 0
-    for name in TRAN_BLOCKS:
+    for name in TRAN_LOGS:
         log = os.path.join(run_dir(), name + ".log")
         rows = sum(1 for l in open(log, errors="replace").read().splitlines() if "No. of Data Rows" in l)
         if rows == 0:
@@ -150,14 +156,21 @@ def extracted_core():
 def block_run(name):
     """Runs one block deck; returns its figures, all that the model needs."""
     d = run_dir()
-    path = os.path.join(d, name + ".cir")
-    with open(path, "w") as f:
-        f.write(block_deck(name))
     log = os.path.join(d, name + ".log")
-    with open(log, "w") as f:
-        rc = run_child(name, ["ngspice", "-b", path], cwd=d, stdout=f, stderr=subprocess.STDOUT)
-    if rc != 0:
-        raise BenchError(f"ngspice exited {rc} on {name} (see {log})")
+    if name in COMMAND_BLOCKS:
+        with open(log, "w") as f:
+            rc = run_child(name, [sys.executable] + COMMAND_BLOCKS[name], cwd=ROOT, stdout=f,
+                           stderr=subprocess.STDOUT)
+        if rc != 0:
+            raise BenchError(f"{name} exited {rc} (see {log})")
+    else:
+        path = os.path.join(d, name + ".cir")
+        with open(path, "w") as f:
+            f.write(block_deck(name))
+        with open(log, "w") as f:
+            rc = run_child(name, ["ngspice", "-b", path], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+        if rc != 0:
+            raise BenchError(f"ngspice exited {rc} on {name} (see {log})")
     figs = {}
     for line in open(log, errors="replace"):
         m = FIGURE.match(line.strip())
@@ -288,7 +301,8 @@ def main():
               + " ".join(f"{p[k]:.4f}" for k in ("w4", "w3", "w2", "w1", "w0", "wd"))
               + f", cp_frac {p['cp_frac']:.4f}, Cu {p['cu_ff']:.2f} fF, Vos0 {p['vos_vx_mv']:.3f} mV,"
               f" Vos1 {vos1:.3f} mV, kick1 {p['kick1_mv']:.4f} mV, kick4 {p['kick4_mv']:.4f} mV,"
-              f" noise {p['noise_rms_mv']:.3f} mV rms (.noise estimate), tdec {p['tdec_ns']:.3f} /"
+              f" noise {p['noise_rms_mv']:.3f} mV rms (time domain, {p['decisions']:.0f} decisions, standard"
+              f" error {p['noise_se_mv']:.3f} mV), tdec {p['tdec_ns']:.3f} /"
               f" {p['tdec_big_ns']:.3f} ns at 0.05 / 0.5 LSB")
         if what == "sine128":
             rec = model_run(params, "sine128", ["+samples=128"])

@@ -4,8 +4,9 @@
   python3 scripts/blocks.py CORNER[,CORNER...] [--samples N] BENCH [BENCH ...]
 
 For each bench and corner it runs `signoff sim benches/targets.toml BENCH --corner CORNER`
-(with --samples N: N fixed mismatch seeds), reads every "name = number" line that the deck
-echoed into each run's log, and prints one table line per figure:
+(with --samples N: N fixed mismatch seeds), reads every "name = number" line that the bench
+printed into each run's log (run.log of a deck, command.log of a command bench), and prints
+one table line per figure:
 
     bench corner run name value [budget note]
 
@@ -30,7 +31,7 @@ BUDGETS = {
     "top_err_up_mv": (1.875, "top plate at sampling after a full-scale step up, mV"),
     "top_err_dn_mv": (1.875, "top plate at sampling after a full-scale step down, mV"),
     "tdec_ns": (10.0, "decision time at 0.05 LSB, ns"),
-    "noise_rms_mv": (0.5, "comparator noise, mV rms (.noise estimate)"),
+    "noise_rms_mv": (0.5, "comparator noise, mV rms (time domain)"),
     "kick4_mv": (0.05 * 18.75, "kick residue over four comparisons at Vx, mV"),
     "cp_frac": (0.10, "top-plate parasitic / array"),
     "dw_max": (0.02, "worst bit-weight error, Cu"),
@@ -83,10 +84,13 @@ def main(argv):
                 bad += 1
                 continue
             for folder in runs:
+                # a deck's log, or a command bench's (blk_noise)
                 log = os.path.join(folder, "run.log")
+                if not os.path.exists(log):
+                    log = os.path.join(folder, "command.log")
                 name = "nominal" if folder.endswith(corner) else "sample_" + folder.rsplit("_", 1)[1]
                 if not os.path.exists(log):
-                    print(f"# {bench} {corner} {name}: no run.log")
+                    print(f"# {bench} {corner} {name}: no run.log or command.log")
                     bad += 1
                     continue
                 figs = figures(log)
