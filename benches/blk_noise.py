@@ -116,11 +116,13 @@ PART = 0.2
 PRUNE = 0.02                # a gate whose sigma is under this part of the source's largest is left out
 KB = 1.380649e-23
 GAMMA_LONG, GAMMA_SHORT = 2.0 / 3.0, 1.0
-# the input levels about the noiseless trip point, mV: within 0.6 .. 2.5 sigma for a noise of
-# 0.2 .. 0.4 mV, where a decision carries 0.4 .. 0.5 / sigma^2 of information on sigma
-LEVELS = (-0.5, -0.25, 0.25, 0.5)
-LEVELS_KNOWN = (-2.0, -1.0, 1.0, 2.0)   # times S, for the known source
-NDEC = 96                   # counted decisions, 24 a level: a standard error of about 15 % of sigma
+# the input levels about the noiseless trip point, mV: for a noise of 0.2 .. 0.3 mV a decision
+# carries 0.34 .. 0.37 / sigma^2 of information on sigma on average over them (0.6 at the best
+# single level, 1.57 sigma); the inner pair keeps at least two levels holding both outcomes
+# (without which the fit has no maximum) in all but about 1 run in 1000 down to 0.15 mV
+LEVELS = (-0.45, -0.25, -0.1, 0.1, 0.25, 0.45)
+LEVELS_KNOWN = (-1.8, -1.0, -0.4, 0.4, 1.0, 1.8)   # times S, for the known source
+NDEC = 96                   # counted decisions, 16 a level: a standard error of about 17 % of sigma
 BRACKET_MV = 8.0
 RESOLUTION_MV = 0.016
 SEED_OFFSET = 1000

@@ -109,23 +109,30 @@ def run_dir():
     return os.environ["SIGNOFF_DIR"]
 
 
-# the block runs' ngspice logs that hold transients (blk_itop sweeps DC; blk_noise runs two
-# decks of its own, one transient each)
-TRAN_LOGS = ("blk_array", "blk_comp", "blk_lag", "blk_noise_trip", "blk_noise_decide")
-# the blocks run by a command of their own rather than as a deck
+# the block decks that run transients (blk_itop sweeps DC)
+TRAN_BLOCKS = ("blk_array", "blk_comp", "blk_lag")
+# the blocks run by a command of their own rather than as a deck: each prints its cost line
+# (tools/cost.py), whose transients count here
 COMMAND_BLOCKS = {"blk_noise": ["benches/blk_noise.py"]}
+COST = re.compile(r"^# cost conversions=(\d+) transients=(\d+) cpu_s=", re.M)
 
 
 def block_transients():
     """The transients of this run's block runs: ngspice closes each analysis with a line
-    "No. of Data Rows", and these decks run no other analysis."""
+    "No. of Data Rows", and these decks run no other analysis; a command block's cost line."""
     n = 0
-    for name in TRAN_LOGS:
+    for name in TRAN_BLOCKS:
         log = os.path.join(run_dir(), name + ".log")
         rows = sum(1 for l in open(log, errors="replace").read().splitlines() if "No. of Data Rows" in l)
         if rows == 0:
             raise BenchError(f"{log}: no transient")
         n += rows
+    for name in COMMAND_BLOCKS:
+        log = os.path.join(run_dir(), name + ".log")
+        m = COST.search(open(log, errors="replace").read())
+        if not m or int(m.group(2)) == 0:
+            raise BenchError(f"{log}: no cost line with its transients")
+        n += int(m.group(2))
     return n
 
 

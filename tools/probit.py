@@ -36,14 +36,14 @@ the noise sigma both referred to inn (Vx), as the model takes them. So
 
 and (a, b) maximise the log-likelihood sum_i [h_i ln P_i + (n_i - h_i) ln(1 - P_i)] over the
 levels i (n_i decisions, h_i high), by Newton's method on the expected information (Fisher
-scoring), from the least-squares line through the levels' clipped probits. The standard
+scoring, each step halved until the likelihood does not fall), from the least-squares line through the levels' clipped probits. The standard
 errors come from the inverse of that information at the optimum, carried to sigma = -1/b and
 mu = -a/b by their derivatives. Undefined, with nothing printed (UndefinedError):
-  - b >= 0: the fraction high does not fall as vx rises (a record of the fraction low, or of
-    inputs swapped): no sigma;
-  - fewer than two levels, or a record whose levels do not overlap (every high decision below
-    every low one): the likelihood has no maximum (sigma -> 0), the inputs did not reach the
-    noise;
+  - b >= 0, or every high decision at or above every low one: the fraction high does not
+    fall as vx rises (a record of the fraction low, or of inputs swapped): no sigma;
+  - fewer than two levels, or a record whose levels do not overlap (every high decision at or
+    below every low one, so that at most one level holds both outcomes): the likelihood has no
+    maximum (sigma -> 0), the inputs did not reach the noise;
   - no convergence in 100 steps.
 
 The precision: at levels near +/- 1.5 sigma each decision carries an information of about
@@ -145,12 +145,17 @@ def fit(table):
         raise UndefinedError("no decision came out high: the inputs did not reach the trip point")
     if not lows:
         raise UndefinedError("no decision came out low: the inputs did not reach the trip point")
-    if min(highs) > max(lows):
-        raise UndefinedError("every high decision lies above every low one: the fraction high rises"
-                             " with vx (a record of the fraction low, or of swapped inputs)")
-    if max(highs) < min(lows):
-        raise UndefinedError("the levels do not overlap (every high decision below every low one):"
-                             " the likelihood has no maximum, the noise is not resolved")
+    if min(highs) >= max(lows):
+        raise UndefinedError("every high decision lies at or above every low one: the fraction high"
+                             " rises with vx (a record of the fraction low, or of swapped inputs)")
+    if max(highs) <= min(lows):
+        raise UndefinedError("the levels do not overlap (every high decision at or below every low"
+                             " one, at most one level holding both): the likelihood has no maximum,"
+                             " the noise is not resolved")
+    # the levels centred on their mean, xm (keeps the information matrix well conditioned);
+    # below, a is the intercept at xm
+    xm = sum(vx for vx, _, _ in table) / len(table)
+    table = [(vx - xm, n, k) for vx, n, k in table]
     # start: least squares through the clipped probits of the levels' fractions
     xs, zs, ws = [], [], []
     for vx, n, k in table:
@@ -165,7 +170,15 @@ def fit(table):
     sxz = sum(w * (x - mx) * (z - mz) for w, x, z in zip(ws, xs, zs))
     b = sxz / sxx if sxx > 0 else -1.0
     a = mz - b * mx
+    def loglik(a, b):
+        ll = 0.0
+        for vx, n, k in table:
+            z = a + b * vx
+            ll += k * math.log(max(_cdf(z), 1e-300)) + (n - k) * math.log(max(_sf(z), 1e-300))
+        return ll
+
     info = None
+    ll = loglik(a, b)
     for _ in range(100):
         g0 = g1 = i00 = i01 = i11 = 0.0
         for vx, n, k in table:
@@ -183,18 +196,19 @@ def fit(table):
         det = i00 * i11 - i01 * i01
         if not det > 0:
             raise UndefinedError("singular information: the levels do not resolve sigma")
+        info = (i00, i01, i11, det)
         da = (i11 * g0 - i01 * g1) / det
         db = (-i01 * g0 + i00 * g1) / det
-        # a damped step where the full one would jump the slope's sign or more than double it
+        # the step halved until the likelihood does not fall
         step = 1.0
-        while b != 0 and (b + step * db) * b <= 0 or abs(b + step * db) > 4 * abs(b) + 1e-12:
-            step /= 2
-            if step < 1e-6:
+        while True:
+            a1, b1 = a + step * da, b + step * db
+            ll1 = loglik(a1, b1)
+            if ll1 >= ll - 1e-12 * abs(ll) or step < 1e-9:
                 break
-        a += step * da
-        b += step * db
-        info = (i00, i01, i11, det)
-        if abs(step * db) <= 1e-10 * abs(b) and abs(step * da) <= 1e-10 * (1 + abs(a)):
+            step /= 2
+        a, b, ll = a1, b1, ll1
+        if abs(step * db) <= 1e-10 * (abs(b) + 1e-30) and abs(step * da) <= 1e-10 * (1 + abs(a)):
             break
     else:
         raise UndefinedError("the fit did not converge in 100 steps")
@@ -203,12 +217,12 @@ def fit(table):
                              " of swapped inputs): no sigma")
     i00, i01, i11, det = info
     vaa, vab, vbb = i11 / det, -i01 / det, i00 / det
-    sigma, mu = -1.0 / b, -a / b
+    sigma, mu = -1.0 / b, xm - a / b
     sigma_se = math.sqrt(vbb) / (b * b)
-    # mu = -a/b: d mu/da = -1/b, d mu/db = a/b^2
+    # mu = xm - a/b: d mu/da = -1/b, d mu/db = a/b^2
     ga, gb = -1.0 / b, a / (b * b)
     mu_se = math.sqrt(max(ga * ga * vaa + 2 * ga * gb * vab + gb * gb * vbb, 0.0))
-    return {"sigma": sigma, "sigma_se": sigma_se, "mu": mu, "mu_se": mu_se, "a": a, "b": b}
+    return {"sigma": sigma, "sigma_se": sigma_se, "mu": mu, "mu_se": mu_se, "a": a - b * xm, "b": b}
 
 
 def measure(text):
