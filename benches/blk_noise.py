@@ -23,8 +23,9 @@ the rising clock edge that ends the clock. Step control: the header's trtol 1 wi
      (its evaluation starts from the operating point, whose tail has not been charged by an
      evaluation and let down by a 26 ns reset as before every later one), clock 2 at -8 mV
      must come out high and clock 3 at +8 mV low (each end widened twice at most), then each
-     clock halves the bracket to 0.016 mV, then two clocks run at its middle, vx0. Every node
-     and noise-carrying device's gm, gds, vds, vdsat and vth are saved.
+     clock halves the bracket to 0.016 mV, then two clocks run at its middle, vx0, and one each
+     at vx0 + 0.1 mV and vx0 - 0.1 mV (the inner levels). Every node and noise-carrying
+     device's gm, gds, vds, vdsat and vth are saved.
      The sampling point: in the first clock at vx0, the first instant after cmp_clk rises at
      which the latch's PMOS (M3, M4: source on the pair's drains x1, x2, gate on the other
      output) reach their threshold, ((x1 - outn) + (x2 - outp))/2 = (|vth3| + |vth4|)/2: the
@@ -48,16 +49,21 @@ the rising clock edge that ends the clock. Step control: the header's trtol 1 wi
      channel) and 1 for the latch devices (L = 0.15 um: short-channel excess noise, a round
      upper figure). The noise is taken where it can act: in the evaluation window, from 0.2 ns
      before cmp_clk's source edge until 0.2 ns after the noiseless outputs part by 0.2 vdd at
-     vx0 (the regeneration then outruns any noise charge by orders of magnitude; before the
-     window the reset holds the nodes). In it, triangular gates ("hats", PWL sources repeated
-     every clock) of half-width DT = 0.2 ns are centred DT apart, so that they sum to 1, and
+     vx0 + 0.1 mV or vx0 - 0.1 mV, the later (before the window the reset holds the nodes;
+     after it the latch has amplified an input of the noise's size to a third of a volt or
+     more, and the latch devices' noise charge of the rest of the evaluation, some 0.03 fC in
+     a ns on about 10 fF, is a few mV against it; at vx0 itself, within 0.01 mV of the trip
+     point, the outputs part later, and the window would grow by up to 4 ns at ss_cold for
+     decisions that are even odds whatever the noise does after it). In it, triangular gates ("hats", PWL sources repeated
+     every clock) of half-width DT are centred DT apart, so that they sum to 1, DT an eighth
+     of the integration time (cmp_clk's source edge to the sampling point: 0.21 ns at tt), and
      source k's current is
          i_k(t) = sum_m a_km xi_km g_m(t),   a_km = sqrt(S_k(t_m) / (2 DT)),
      xi_km a seeded ngspice trrandom source (Gaussian, unit sigma, one value a clock, changing in
      the middle of the reset: no time point is forced outside the window). A sequence of
      independent values of sigma a, interpolated linearly between points DT apart, has the
      two-sided density a^2 DT sinc^4(f DT), one-sided 2 a^2 DT = S_k at low frequency: white
-     within 5 % up to 420 MHz, where the first stage's 1.2 ns integration has long rolled off.
+     within 3 % up to 1 / (2 x the integration time), where the first stage has rolled off.
      A gate whose a_km is under 2 % of that source's largest is left out (a device that does
      not conduct there). The seed: rndseed = 1000 + the mismatch seed, set before the noisy
      transient (`set rndseed`, `setseed`).
@@ -109,10 +115,12 @@ CIN = "1.8p"                # each input's capacitance: the array's 32 Cu with w
 RIN = "50"                  # each input's source resistance
 READ = 0.02 * T             # a decision is read this long before the next rising clock edge
 EDGE = 0.5e-9               # cmp_clk source's edges
-DT = 0.2e-9                 # noise gates' spacing
+DT_PART = 8                 # the noise gates' spacing: the integration time (cmp_clk's source edge
+                            # to the sampling point) over this, to 1 ps
 PRE = 0.2e-9                # the window opens this long before cmp_clk's source edge
 POST = 0.2e-9               # and closes this long after the noiseless outputs part by PART vdd
 PART = 0.2
+WIN_MV = 0.1                # at vx0 +/- this (the inner levels), the slower decision closes the window
 PRUNE = 0.02                # a gate whose sigma is under this part of the source's largest is left out
 KB = 1.380649e-23
 GAMMA_LONG, GAMMA_SHORT = 2.0 / 3.0, 1.0
@@ -283,7 +291,7 @@ def trip_deck(includes, nodes, qvecs, vdd):
           STEP,
           "* clock 0 is a warm-up (from the operating point); clock 1 at lo must come out high, clock",
           "* 2 at hi low (each end widened twice at most), then each clock halves the bracket, then",
-          "* two clocks at its middle",
+          f"* two clocks at its middle, then one at the middle + {WIN_MV} mV and one at the middle - {WIN_MV} mV",
           f"let lo = -{BRACKET_MV}e-3",
           f"let hi = {BRACKET_MV}e-3",
           "let vx = lo",
@@ -307,6 +315,12 @@ def trip_deck(includes, nodes, qvecs, vdd):
           "  if phase = 3",
           "    let nfinal = nfinal + 1",
           "    if nfinal = 2",
+          f"      let nvx = vx + {WIN_MV}e-3",
+          "    end",
+          "    if nfinal = 3",
+          f"      let nvx = vx - {2 * WIN_MV}e-3",
+          "    end",
+          "    if nfinal = 4",
           "      let done = 1",
           "    end",
           "  end",
@@ -375,6 +389,7 @@ def trip_deck(includes, nodes, qvecs, vdd):
           "  end",
           "end",
           "if ok > 0",
+          "  let vx = vx + " + f"{WIN_MV}e-3",
           "  echo \"trip_point_v $&vx final_clocks $&k\"",
           "  wrdata blk_noise_wave.dat " + " ".join(nodes + qvecs),
           "end",
@@ -383,7 +398,7 @@ def trip_deck(includes, nodes, qvecs, vdd):
     return "\n".join(L) + "\n"
 
 
-def noise_subckt(sub, sources, n_win, t0):
+def noise_subckt(sub, sources, n_win, t0, DT):
     """The copy of sar5_comp with the noise currents: sources = [(label, d, s, [a_m])]."""
     out = [f"* sar5_comp_noise: a copy of the netlist's sar5_comp (its {len(sub) - 2} lines unchanged) with",
            "* the bench's noise currents (benches/blk_noise.py writes it into the run folder)",
@@ -555,8 +570,9 @@ def main(argv):
         raise BenchError("blk_noise_trip.log: no trip point")
     lo, hi = float(m.group(1)), float(m.group(2))
     vx0, kend = float(m2.group(1)), int(float(m2.group(2)))
-    # the last two clocks ran at vx0: k1 gives the operating point, k2 checks it
-    k1, k2 = kend - 2, kend - 1
+    # clocks k1 and k2 ran at vx0: k1 gives the operating point, k2 checks it; k3 and k4 at
+    # vx0 +/- WIN_MV, whose slower decision closes the noise window
+    k1, k2, k3, k4 = kend - 4, kend - 3, kend - 2, kend - 1
     nclk = kend
     cols = read_wrdata(os.path.join(d, "blk_noise_wave.dat"), len(nodes) + len(qvecs))
     ts = cols[0]
@@ -588,12 +604,16 @@ def main(argv):
     dx_sample = abs(interp(ts, x1, ts2) - interp(ts, x2, ts2))
     # the noiseless decision in clock 2: the latch outputs part by vdd/2
     part = [abs(outp[i] - outn[i]) - PART * vdd for i in range(len(ts))]
-    tdec = first_crossing(ts, part, t_edge(k1), t_edge(k1) + T / 2)
-    if tdec is None:
-        raise BenchError("at the trip point: the latch outputs never part by PART vdd")
+    tdec0 = first_crossing(ts, part, t_edge(k1), t_edge(k1) + T / 2)
+    tdw = [first_crossing(ts, part, t_edge(k), t_edge(k) + T / 2) for k in (k3, k4)]
+    if tdec0 is None or None in tdw:
+        raise BenchError("the latch outputs never part by PART vdd")
+    # the window's end, as an instant of clock k1
+    tdec = t_edge(k1) + max(t - t_edge(k) for t, k in zip(tdw, (k3, k4)))
     print(f"# stage 1 (noiseless): trip point bracketed in {lo * 1e3:+.4f} .. {hi * 1e3:+.4f} mV in one"
-          f" transient of {nclk} clocks, vx0 = {vx0 * 1e3:+.4f} mV; at vx0 the outputs part by {PART:g} vdd"
-          f" {(tdec - t_edge(k1)) * 1e9:.3f} ns after cmp_clk's source edge")
+          f" transient of {nclk} clocks, vx0 = {vx0 * 1e3:+.4f} mV; the outputs part by {PART:g} vdd"
+          f" {(tdec0 - t_edge(k1)) * 1e9:.3f} ns after cmp_clk's source edge at vx0, at most"
+          f" {(tdec - t_edge(k1)) * 1e9:.3f} ns at vx0 +/- {WIN_MV:g} mV")
     print(f"# sampling point: clock 2 {(ts2 - t_edge(k1)) * 1e9:.3f} ns, clock 3 {(ts3 - t_edge(k2)) * 1e9:.3f} ns"
           f" after cmp_clk's source edge; pair gm (a side) {gm2 * 1e6:.2f} / {gm3 * 1e6:.2f} uS, least"
           f" |vds|/vdsat {ratio2:.3f} / {ratio3:.3f}; tail at the edge {tail2:.4f} / {tail3:.4f} V;"
@@ -606,6 +626,7 @@ def main(argv):
     # stage 2
     kt = KB * (temp_c + 273.15)
     t0 = t_edge(0) - PRE
+    DT = round((ts2 - t_edge(k1)) / DT_PART, 12)
     n_win = int(math.ceil(((tdec - t_edge(k1)) + PRE + POST) / DT - 1e-9)) + 1
     sources = []
     if known_mv <= 0:
@@ -627,7 +648,7 @@ def main(argv):
             sources.append((label, group[0].d, group[0].s, amps))
         comp_path = os.path.join(d, "blk_noise_comp.spice")
         with open(comp_path, "w") as f:
-            f.write(noise_subckt(sub, sources, n_win, t0))
+            f.write(noise_subckt(sub, sources, n_win, t0, DT))
         inc2, subckt, levels = includes + [comp_path], "sar5_comp_noise", LEVELS
         amax = max(max(a) for *_, a in sources)
         print(f"# stage 2: {len(sources)} noise currents (a side of the pair, {len(fingers)} fingers, gamma 2/3;"
