@@ -9,6 +9,8 @@
 #   make lin / fft      DNL and INL a code / the spectrum, from the last model run at CORNER
 #   make flow           the stock OpenROAD flow on the controller (mk/flow.mk)
 #   make logic          the controller's bench around the model and its reset test
+#   make sleep CORNER=C parked with the clock running: total_ua and each supply, the wake conversion
+#   make park CORNER=C  each device's and kit cell's share of the parked current (clock stopped, running)
 #   make tmode CODE=N   test-mode trip point of code N against the normal-mode transition (NORMAL=1: normal only)
 #   make test           the measurement code's tests, then signoff run on each configuration
 #   make layout         draw the core, DRC, LVS, extraction, staircase on it at tt, layout PNG
@@ -23,7 +25,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim gates build typ corners tmode first power test pytest signoff clean
+.PHONY: all netlists cosim gates build typ corners tmode first power sleep park test pytest signoff clean
 .PHONY: blocks crossings steps sine decks layout layout-gds model lin fft
 all: build
 
@@ -97,6 +99,14 @@ first: build
 	signoff sim signoff/soarcode.toml first --corner $(CORNER)
 power: build
 	signoff sim signoff/soarcode.toml power --corner tt
+# parked with the clock running: the supplies' mean currents, then the wake conversion
+sleep: build
+	signoff sim signoff/soarcode.toml sleep --corner $(CORNER)
+# where the parked current goes, device by device and cell by cell (benches/park_leak.py),
+# the clock stopped after the park (park_leak) or running (park_clocked)
+park: build
+	signoff sim benches/targets.toml park_leak --corner $(CORNER)
+	signoff sim benches/targets.toml park_clocked --corner $(CORNER)
 
 # ---- block benches and converter runs outside CI (benches/targets.toml; records in runs/)
 RUNHDR = echo "\# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet -- . ':!runs' 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d); sar5_core as drawn and extracted (C only), blk_slice on the leaf schematic, blk_itop and blk_noise on the top switch and comparator as drawn alone"
@@ -146,8 +156,8 @@ lin:
 fft:
 	$(PYTHON) tools/fft.py $(MODELDIR)/sine.txt --csv build/fft_$(CORNER).csv
 # the generated converter decks, from their generator
-decks: benches/staircase.cir benches/steps.cir benches/sine.cir
-benches/staircase.cir benches/steps.cir benches/sine.cir: scripts/gen_conv_decks.py benches/stimuli.py tools/staircase.py tools/cost.py
+decks: benches/staircase.cir benches/steps.cir benches/sine.cir benches/sleep.cir
+benches/staircase.cir benches/steps.cir benches/sine.cir benches/sleep.cir: scripts/gen_conv_decks.py benches/stimuli.py tools/staircase.py tools/cost.py
 	$(PYTHON) $< $(basename $(notdir $@)) > $@
 
 # ---- layout: DRC (Magic full rules, KLayout deck), LVS, C-only extraction through signoff;
