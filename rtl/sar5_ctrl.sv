@@ -7,7 +7,7 @@
 // period that starts with the rising edge at which ph becomes n.
 //
 //   clock  trk_in  trk_top          s (normal mode)       cmp_clk (low half)
-//   c0     1       1                0                     0
+//   c0     1       1                0                     0  (trk_in rises)
 //   c1     1       1, falls at the  0                     0
 //                  falling edge     (sampling instant)
 //   c2     0       0                10000                 1  compare 0
@@ -30,17 +30,27 @@
 //   decisions (d[4] = compare 0 in c2, d[0] = compare 4 in c6), and
 //   tcmp = decision of compare 4 - ctz(tcode) (tcode = 0 uses compare 4),
 //   i.e. tcmp = d[ctz(tcode)].  In normal mode tcmp = 0.
-// - Park (reset or sleep): trk_top = trk_in = 1, cmp_clk = 0, s = 0,
-//   eoc = 0, ph = 0.  Reset clears d and tcmp; sleep holds them.
+// - Park (reset or sleep): trk_top = 1, trk_in = 0, cmp_clk = 0, s = 0,
+//   eoc = 0, ph = 0: the top plate and its replica held at vrefn, the
+//   input switches open and every bottom plate driven to vrefn, so the
+//   array holds no charge.  trk_in is low while parked because with it
+//   high every slice's local inverter (trkb low) and its driver's NOR
+//   leave an off PMOS with the whole supply across it: 1.2 uA of vdda at
+//   ff_hot in the extracted core, against 0.17 uA with trk_in low (the
+//   comparator's latch and the top switch's inverter are the rest).  It
+//   also keeps a later bootstrapped input switch's capacitor recharged
+//   while parked (design review R17).  Reset clears d and tcmp; sleep
+//   holds them.
 //   rst_n low acts at once on every flop; its release passes a two-flop
 //   synchroniser.  sleep passes a two-flop synchroniser and parks the
 //   sequencer at the rising edge at which the synchronised value is seen
 //   (a conversion under way is abandoned); trk_top closes half a clock
-//   earlier, so the top plate is clamped before the inputs track.
+//   earlier, so the top plate is clamped before the drivers take every
+//   bottom plate to vrefn.
 //
 // Start rule: with sleep low, when rst_n rises between two rising edges,
-// c0 begins at the 3rd rising edge after rst_n rises (trk_in falls at the
-// 5th, trk_top at the falling edge after the 4th).  The same holds when
+// c0 begins at the 3rd rising edge after rst_n rises (trk_in rises at the
+// 3rd and falls at the 5th, trk_top at the falling edge after the 4th).  The same holds when
 // sleep falls with rst_n high: c0 begins at the 3rd rising edge after it.
 // When sleep rises between edges, trk_top closes at the falling edge after
 // the 2nd rising edge and the rest parks at the 3rd.
@@ -78,8 +88,8 @@
 // Flops: 29 (reset sync 2, sleep sync 2, go 1, ph 3, trk_top 1, trk_in 1,
 // en 1, eoc 1, s 5, d 5, tcmp 1, tm 1, tq 5), and one integrated clock gate.
 // On clk: the four synchroniser flops; on gclk: the other 25.  trk_top is
-// the only falling-edge flop.  trk_top, trk_in and the sleep synchroniser
-// are asynchronously set, all other flops are asynchronously cleared.
+// the only falling-edge flop.  trk_top and the sleep synchroniser are
+// asynchronously set, all other flops are asynchronously cleared.
 
 module sar5_ctrl (
   input  logic       clk,      // 19.2 MHz, T = 52.08 ns
@@ -150,7 +160,7 @@ module sar5_ctrl (
     if (!rstn_i) begin
       go     <= 1'b0;
       ph     <= 3'd0;
-      trk_in <= 1'b1;
+      trk_in <= 1'b0;                  // parked: inputs open (see Park)
       en     <= 1'b0;
       s      <= 5'd0;
       eoc    <= 1'b0;
@@ -162,7 +172,7 @@ module sar5_ctrl (
       // Asleep: park; d, tcmp, tm and tq hold.
       go     <= 1'b0;
       ph     <= 3'd0;
-      trk_in <= 1'b1;
+      trk_in <= 1'b0;                  // parked: inputs open (see Park)
       en     <= 1'b0;
       s      <= 5'd0;
       eoc    <= 1'b0;

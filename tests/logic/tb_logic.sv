@@ -22,7 +22,7 @@
 //                trip point at Vin moves by 0.5 LSB (C + Cp)/C)
 //   sequence     per clock, the table of the header: trk_in, trk_top (falling-edge), s,
 //                cmp_clk (low half of c2..c6), eoc (c7 only); tmode and tcode latched at c0
-//   park         trk_top = trk_in = 1, cmp_clk = 0, s = 0, eoc = 0; sleep holds d and tcmp,
+//   park         trk_top = 1, trk_in = 0, cmp_clk = 0, s = 0, eoc = 0; sleep holds d and tcmp,
 //                reset clears them at once; sleep rising between edges: two more edges of
 //                the conversion, trk_top closed at the falling edge after the 2nd, park at
 //                the 3rd; c0 at the 3rd rising edge after rst_n rises or sleep falls
@@ -211,7 +211,7 @@ module tb_logic;
     logic e_top, e_in, e_ck, e_eoc;
     logic [4:0] e_s;
     if (parked) begin
-      e_top = 1'b1; e_in = 1'b1; e_s = 5'd0; e_ck = 1'b0; e_eoc = 1'b0;
+      e_top = 1'b1; e_in = 1'b0; e_s = 5'd0; e_ck = 1'b0; e_eoc = 1'b0;
     end else begin
       e_in  = (cur_ph <= 1);
       e_top = low ? (cur_ph == 0 || cur_ph == 7 || top_early) : (cur_ph <= 1);
@@ -284,9 +284,9 @@ module tb_logic;
         tcmp_exp = 1'b0;
         vrefn    = VREFN;
         #1;
-        check(trk_top === 1'b1 && trk_in === 1'b1 && s === 5'd0 && cmp_clk === 1'b0 &&
+        check(trk_top === 1'b1 && trk_in === 1'b0 && s === 5'd0 && cmp_clk === 1'b0 &&
               eoc === 1'b0 && d === 5'd0 && tcmp === 1'b0,
-              $sformatf("%s: 1 ns after rst_n falls, outputs %b, expected 110000000000000",
+              $sformatf("%s: 1 ns after rst_n falls, outputs %b, expected 100000000000000",
                         where_(1'b0), outs));
       end
       default: ;
@@ -504,9 +504,9 @@ module tb_logic;
     rst_n = 1'b0;
     #1;
     mon_on = 1'b1;
-    check(trk_top === 1'b1 && trk_in === 1'b1 && s === 5'd0 && cmp_clk === 1'b0 &&
+    check(trk_top === 1'b1 && trk_in === 1'b0 && s === 5'd0 && cmp_clk === 1'b0 &&
           eoc === 1'b0 && d === 5'd0 && tcmp === 1'b0,
-          $sformatf("power-up: 1 ns after rst_n falls, outputs %b, expected 110000000000000",
+          $sformatf("power-up: 1 ns after rst_n falls, outputs %b, expected 100000000000000",
                     outs));
     pend_item(0);
     @(posedge clk);

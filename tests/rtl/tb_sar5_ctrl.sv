@@ -152,7 +152,7 @@ module tb_sar5_ctrl;
 
   // Park values (reset or sleep), with d and tcmp as given.
   function automatic bit parked(input logic [4:0] d_exp, input logic tcmp_exp);
-    return trk_top === 1'b1 && trk_in === 1'b1 && s === 5'd0 &&
+    return trk_top === 1'b1 && trk_in === 1'b0 && s === 5'd0 &&
            cmp_clk === 1'b0 && eoc === 1'b0 && d === d_exp && tcmp === tcmp_exp;
   endfunction
 
@@ -223,7 +223,7 @@ module tb_sar5_ctrl;
       @(negedge clk); #(TQ); if (!parked(d_exp, tcmp_exp)) errs++;
       @(posedge clk);
     end
-    report(errs == 0, $sformatf("%s: parked for %0d clocks (trk_top=trk_in=1, s=0, cmp_clk=0, eoc=0, d=%0d tcmp=%b held), %0d bad samples",
+    report(errs == 0, $sformatf("%s: parked for %0d clocks (trk_top=1, trk_in=0, s=0, cmp_clk=0, eoc=0, d=%0d tcmp=%b held), %0d bad samples",
                                 name, n, d_exp, tcmp_exp, errs));
   endtask
 
@@ -289,7 +289,7 @@ module tb_sar5_ctrl;
     report(trk_top === 1'b0 && s === exp_s(6, 5'd9), "sleep: c6 reached, trk_top still open in its high half");
     @(negedge clk); #(TQ);
     report(trk_top === 1'b1 && trk_in === 1'b0,
-           "sleep: trk_top closes at the falling edge after the 2nd rising edge, before trk_in");
+           "sleep: trk_top closes at the falling edge after the 2nd rising edge; trk_in stays low");
     @(posedge clk); #(TQ);                     // 3rd edge: parked, no eoc
     report(parked(5'd26, 1'b0), $sformatf("sleep: parked at the 3rd rising edge after sleep rises, d=26 held (d=%0d eoc=%b)", d, eoc));
     @(posedge clk);
