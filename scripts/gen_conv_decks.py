@@ -257,10 +257,10 @@ def sine():
 # starts at 4 T). Sleep rises at 8.25 T, in c4 of conversion 0; by the controller's start rule
 # (rtl/sar5_ctrl.sv) trk_top closes at the falling edge after the second rising edge (10.5 T)
 # and the rest parks at the third (11 T). The currents are averaged over 16 whole clocks from
-# 12 T, one clock after the park, where the park is checked: trk_top and trk_in high, s4..s0, cmp_clk and eoc low at the
+# 12 T, one clock after the park, where the park is checked: trk_top high, trk_in, s4..s0, cmp_clk and eoc low at the
 # core's side of the interface buffers. Sleep falls at 28.25 T; the wake conversion's c0 starts
 # at the third rising edge after, 31 T, when Vin jumps from the park's level to the wake's
-# (1 ns edge): the input switches then track for the usual 1.5 T. Its code is read at 38.5 T
+# (1 ns edge), as trk_in rises: the input switches then track for the usual 1.5 T. Its code is read at 38.5 T
 # (eoc high, checked; eoc low one clock before, so that it is the first conversion and not a
 # late one) against the ideal code of the wake's level, a code centre.
 SLEEP_RISE, SLEEP_FALL = 8.25, 28.25
@@ -290,10 +290,11 @@ def sleep():
         "* `make gates`), the interface buffers, sar5_core (extracted where signoff has its layout).",
         "* Sleep rises at 8.25 T, in c4 of conversion 0, with the 19.2 MHz clock running throughout;",
         "* the converter parks at 11 T. The park is checked over the window 12 T .. 28 T (16 whole",
-        "* clocks) at the core's side of the interface buffers: trk_top and trk_in high, s4..s0,",
-        "* cmp_clk and eoc low. The mean currents of vdda, vddd, vrefp and vrefn over that window come",
-        "* from the transient; total_ua is the sum of their magnitudes (a reference that sinks",
-        "* current counts as drawn). Sleep falls at 28.25 T; the wake conversion starts at 31 T, when",
+        "* clocks) at the core's side of the interface buffers: trk_top high, trk_in, s4..s0,",
+        "* cmp_clk and eoc low (the park of rtl/sar5_ctrl.sv: top plate clamped, inputs open).",
+        "* The mean currents of vdda, vddd, vrefp and vrefn over that window come from the",
+        "* transient; total_ua is the sum of their magnitudes (a reference that sinks current",
+        "* counts as drawn). Sleep falls at 28.25 T; the wake conversion starts at 31 T, when",
         "* Vin jumps 25 codes up; its code, read at 38.5 T with eoc high (and low at 37.5 T), is held",
         "* against the ideal code of the wake's level, a code centre: wake_code_error = |code - ideal|.",
         "* A figure is printed only when the park and the wake's eoc are shown; otherwise park_ok or",
@@ -318,7 +319,7 @@ def sleep():
         "meas tran irn avg i(vrn) from=$&w0 to=$&w1",
         "* the park, shown over the whole window",
         "meas tran ptt min v(xdut.trk_top) from=$&w0 to=$&w1",
-        "meas tran pti min v(xdut.trk_in) from=$&w0 to=$&w1",
+        "meas tran pti max v(xdut.trk_in) from=$&w0 to=$&w1",
         "meas tran ps4 max v(xdut.s4) from=$&w0 to=$&w1",
         "meas tran ps3 max v(xdut.s3) from=$&w0 to=$&w1",
         "meas tran ps2 max v(xdut.s2) from=$&w0 to=$&w1",
@@ -337,7 +338,7 @@ def sleep():
         "let hi = 0.9*vdd",
         "let lo = 0.1*vdd",
         "let plow = (ps4 lt lo) * (ps3 lt lo) * (ps2 lt lo) * (ps1 lt lo) * (ps0 lt lo) * (pck lt lo) * (peoc lt lo)",
-        "let park_ok = (ptt gt hi) * (pti gt hi) * plow",
+        "let park_ok = (ptt gt hi) * (pti lt lo) * plow",
         "let wake_eoc_ok = (weoc gt hi) * (beoc lt lo)",
         "let vdda_ua = abs(ia)*1e6",
         "let vddd_ua = abs(id)*1e6",
@@ -352,7 +353,7 @@ def sleep():
         "let sirn = -irn*1e6",
         'echo "# simulated: sar5_adc gate-level (controller as kit cells on transistors), sar5_core as the netlist gives it;'
         ' sleep at 8.25 T mid-conversion, clock running, means over 12 T .. 28 T (16 clocks); wake at 31 T after a 0.47 V jump up"',
-        'echo "# park: trk_top min $&ptt V, trk_in min $&pti V, s4..s0 max $&ps4 $&ps3 $&ps2 $&ps1 $&ps0 V, cmp_clk max $&pck V, eoc max $&peoc V"',
+        'echo "# park: trk_top min $&ptt V, trk_in max $&pti V, s4..s0 max $&ps4 $&ps3 $&ps2 $&ps1 $&ps0 V, cmp_clk max $&pck V, eoc max $&peoc V"',
         'echo "# drawn (negative: sunk) uA: vdda $&sia, vddd $&sid, vrefp $&sirp, vrefn $&sirn"',
         'echo "# wake conversion: eoc $&beoc V at 37.5 T and $&weoc V at 38.5 T, code $&code, ideal %d"' % ideal,
         'echo "park_ok = $&park_ok"',
