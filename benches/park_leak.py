@@ -37,6 +37,10 @@ T_SLEEP = 8.25 * T          # sleep rises in c4 of conversion 0
 W0, W1 = 14 * T, 30 * T     # the window: 16 whole clocks from the third clock after the park
 VIN_LEVEL = 0.6 + 3.5 * stim.LSB    # conversion 0 and the park at a code centre (code 3)
 GATES = "src/sar5_adc_gates.spice"
+# The converter decks' step control on ngspice's default sparse solver, not KLU: with the
+# ammeters KLU took over 600 s of CPU for the first 0.2 us at ff_hot, the sparse solver 42 s
+# (the same deck, doc/failures.md F30).
+TRAN = f"option {stim.STEP}\n{stim.TRAN_CMD}"
 
 
 class BenchError(RuntimeError):
@@ -55,7 +59,7 @@ def logical_lines(text):
 
 
 def instrument(lines, subckt, nets, tag):
-    """Puts a 0 V source on each supply terminal of every instance in .subckt `subckt`.
+    """Puts a 0 V source on each supply terminal of every kit device or cell in .subckt `subckt`.
     Returns the new lines and a list of (ammeter, net, instance line)."""
     out, meters, inside, n = [], [], False, 0
     for line in lines:
@@ -72,6 +76,12 @@ def instrument(lines, subckt, nets, tag):
             k = 1
             while k < len(toks) and "=" not in toks[k] and not toks[k].lower().startswith("sky130_"):
                 k += 1
+            if k >= len(toks) or not toks[k].lower().startswith("sky130_"):
+                # an instance of the project's own subcircuit (sar5_core, sar5_ctrl in
+                # sar5_adc): its devices and cells carry their own ammeters, so metering it
+                # here too would count them twice
+                out.append(line)
+                continue
             term = [t.lower() for t in toks[1:k]]
             added = []
             for net in nets:
@@ -147,13 +157,13 @@ vsrc vsrc 0 {VIN_LEVEL:.7f}
 .control
 set num_threads=1
 save i(vdda) i(vddd) i(vrp) i(vrn) v(xdut.trk_top) v(xdut.trk_in) v(xdut.s4) v(xdut.s0) v(xdut.cmp_clk) {" ".join(f"i(v.{a})" for a, _, _ in meters)}
-{stim.TRAN.format(tstop=f"{W1 + 1e-9:.6e}")}
+{TRAN.format(tstop=f"{W1 + 1e-9:.6e}")}
 meas tran ia avg i(vdda) from={W0:.6e} to={W1:.6e}
 meas tran id avg i(vddd) from={W0:.6e} to={W1:.6e}
 meas tran irp avg i(vrp) from={W0:.6e} to={W1:.6e}
 meas tran irn avg i(vrn) from={W0:.6e} to={W1:.6e}
 meas tran ptt min v(xdut.trk_top) from={W0:.6e} to={W1:.6e}
-meas tran pti min v(xdut.trk_in) from={W0:.6e} to={W1:.6e}
+meas tran pti max v(xdut.trk_in) from={W0:.6e} to={W1:.6e}
 meas tran ps4 max v(xdut.s4) from={W0:.6e} to={W1:.6e}
 meas tran ps0 max v(xdut.s0) from={W0:.6e} to={W1:.6e}
 meas tran pck max v(xdut.cmp_clk) from={W0:.6e} to={W1:.6e}
@@ -176,8 +186,13 @@ echo "park $&ptt $&pti $&ps4 $&ps0 $&pck"
         f.write(log)
     if p.returncode != 0 or re.search(r"^Error|error:|XSPICE time is behind", log, re.M | re.I):
         raise BenchError("ngspice failed or reported an error: see park_leak.log")
-    sup, am, park, costl = {}, {}, None, None
-    for line in log.splitlines():
+    # The cost line comes from a shell that ngspice starts; ngspice's own output, piped, is
+    # written in blocks, so the line can land inside one of ngspice's lines: take it out.
+    cm = re.findall(r"# cost conversions=\d+ transients=\d+ cpu_s=[0-9.]+\n?", p.stdout)
+    costl = cm[0].strip() if len(cm) == 1 else None
+    out = re.sub(r"# cost conversions=\d+ transients=\d+ cpu_s=[0-9.]+\n?", "", p.stdout)
+    sup, am, park = {}, {}, None
+    for line in out.splitlines():
         t = line.split()
         if line.startswith("supply "):
             sup[t[1]] = float(t[2])
@@ -185,18 +200,17 @@ echo "park $&ptt $&pti $&ps4 $&ps0 $&pck"
             am[int(t[1])] = float(t[2])
         elif line.startswith("park "):
             park = [float(x) for x in t[1:]]
-        elif line.startswith("# cost "):
-            costl = line
     if len(sup) != 4 or len(am) != len(meters) or park is None or costl is None:
         raise BenchError("a reading is missing: see park_leak.log")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    # the park shown: trk_top and trk_in high, s and cmp_clk low through the whole window
-    if not (park[0] > 0.9 * vdd and park[1] > 0.9 * vdd and max(park[2:]) < 0.1 * vdd):
+    # the park shown (rtl/sar5_ctrl.sv, Park): trk_top high; trk_in, s and cmp_clk low through
+    # the whole window
+    if not (park[0] > 0.9 * vdd and max(park[1:]) < 0.1 * vdd):
         raise BenchError(f"the converter is not parked in the window: {park}")
     print(f"# simulated: sar5_adc gate-level on transistors, sar5_core extracted, corner "
           f"{os.environ.get('SIGNOFF_CORNER', '?')}; sleep at 8.25 T, parked from 11 T, clock {clock}"
           f"{' after 13.5 T' if clock == 'stopped' else ''}; means over 14 T .. 30 T (16 clocks)")
-    print(f"# park: trk_top min {park[0]:.3f} V, trk_in min {park[1]:.3f} V, s4 max {park[2]:.3f} V, "
+    print(f"# park: trk_top min {park[0]:.3f} V, trk_in max {park[1]:.3f} V, s4 max {park[2]:.3f} V, "
           f"s0 max {park[3]:.3f} V, cmp_clk max {park[4]:.3f} V")
     total = 0.0
     for net, src in (("vdda", "vdda"), ("vddd", "vddd"), ("vrefp", "vrefp"), ("vrefn", "vrefn")):

@@ -105,34 +105,34 @@ from the schematic or from the drawn core's C-only extraction.
      - closed
    * - R13
      - asleep, the 19.2 MHz clock still toggles every controller flop (11.9 uW at tt, the review's run); 1.31 uA on vdda at ff_hot with the clock stopped, not located
-     - the sleep bench and the locked sleep_current row (at most 3 uA at every corner, clock running, extracted core), with the first conversion after wake; a kit clock gate on every flop but the synchronisers
-     - the sleep bench in ``signoff run signoff/soarcode.toml`` (not built yet)
-     - open: closes in the sleep part (architecture, order of work, item 5); soarcode:spec:sleep_current stands in signoff/pending
+     - a kit clock gate (sky130_fd_sc_hd__dlclkp_1) ahead of every flop but the four synchroniser flops, its enable timed in the flow; the park with trk_in low (F24); the sleep bench (benches/sleep.cir) and the locked sleep_current row (at most 3 uA at every corner, clock running, extracted core) with the first conversion after wake; park_leak (each device's and kit cell's parked current); the planted fault of the sequencer's flops on the free-running clock
+     - the sleep bench in ``signoff run signoff/soarcode.toml``; ``make park`` (runs/sleep_leakage.txt); ``make flow``, ``make logic`` (runs/flow.txt, runs/logic.txt)
+     - closed on the extracted core: sleep_current 1.335 / 1.126 / 1.841 uA at tt / ss_cold / ff_hot, the wake conversion's code right at each (runs/sleep.txt; run H below reads the same); vdda at ff_hot with the clock stopped 0.160 uA against 1.315 before the park's change (runs/sleep_leakage.txt); the planted fault read 6.68 uA at tt and is caught in every sign-off run; the flow's slack rows met at slow and fast with the gate's own checks (runs/flow.txt)
    * - R14
      - the comparator's noise figure comes from .noise at a non-physical operating point (1.96 / 3.46 / 1.58 mV rms, an upper estimate)
-     - a time-domain noise bench: seeded sources sized from each device's 4kT gamma gm, many decisions at small fixed inputs, a Gaussian fit, a check that the input pair is saturated; the model takes its figure
-     - blk_noise inside the model bench
-     - open: closes in the sleep part (item 5); until then the model takes the .noise upper estimate, and the ENOB stretch goal is missed with it (signoff/pending)
+     - blk_noise in the time domain (benches/blk_noise.py): seeded trrandom current sources across the input pair's and latch devices' channels, each sized from its devices' 4kT gamma gm (4kT gds in triode) along the noiseless evaluation; 96 decisions at six fixed inputs about the trip point; a maximum-likelihood probit fit (tools/probit.py, with its tests); no figure when the input pair is not saturated at the sampling point; its known case (1 mV rms added at the input reads back within 10 %, tests/test_blk_noise.py)
+     - blk_noise inside the model bench (every model run in ``signoff run``); ``make pytest``
+     - closed: 0.284 / 0.125 / 0.327 mV rms at tt / ss_cold / ff_hot, nominal, against the plan's 0.5 mV budget (runs/noise.txt); the known case read 1.010 +/- 0.068 mV with 600 decisions and passes at 1200; the model's enob 4.844 / 4.837 / 4.846 bits nominal (runs/model_noise.txt), so the ENOB stretch goal is met and its pending entry went
    * - L6
      - the references' peak current and charge per conversion are unstated
-     - a transient at each corner through the benches' 50 Ohm; the datasheet states them
-     - the datasheet
-     - open: the sleep part (item 5)
+     - a transient at each corner through the benches' 50 Ohm (benches/extremes.py: each conversion's peak current and charge on vrefp and vrefn); the datasheet states them
+     - ``make extremes`` (runs/extremes.txt); the datasheet, References
+     - closed: worst peak 0.350 / 0.181 / 0.570 mA on vrefp and 0.601 / 0.411 / 1.108 mA on vrefn, worst charge 1.048 / 1.182 / 0.920 pC and 1.544 / 1.734 / 1.374 pC a conversion at tt / ss_cold / ff_hot
    * - L7
      - no absolute-maximum input is stated (at Vin 1.8 V the top plate goes to -0.30 V)
-     - the stated range tested at both ends, every device within 1.98 V, the next in-range conversion right
-     - a bench of the sleep part, and the bootstrapped switch's (item 6)
-     - open
+     - benches/extremes.py: conversions at 0.2 and 1.38 V, then in-range conversions; every core device's worst voltage between any two terminals, settled and at any instant, against the in-range conversions'
+     - ``make extremes`` (runs/extremes.txt); the datasheet, Absolute maximum ratings
+     - closed for the stated range 0.2 .. 1.38 V: it adds no device above 1.98 V at any corner and the next in-range conversions read right; open in range at ff_hot, where 12 devices already settle above 1.98 V (2.077 V, the slices' NAND stack: F28), for the bootstrapped switch's device-voltage bench
    * - L8
      - tmode and tcode enter flops at c0 without a synchroniser or a stated setup and hold
-     - the timing stated in the datasheet, or a synchroniser
-     - the flow's SDC and the datasheet
-     - open: the sleep part (item 5)
+     - tmode and tcode with input delays in the flow's SDC; flow/sta.tcl prints the setup and hold that each input needs at its pin against clk's rise, at slow and fast
+     - ``make flow`` (runs/flow.txt); the datasheet, Timing
+     - closed: stated in the datasheet (tcode needs 0.38 ns of setup and 0.99 ns of hold at slow; the worst of each pin in the datasheet's table)
    * - L9
      - the power bench's looser step control read one ff_hot conversion one code low in a copy; it checks no codes
-     - the power bench says that it checks no codes; it runs at tt only and its figure is power, not codes
+     - the power bench's header says that it checks no codes, that it runs at tt alone and that the codes are judged by the converter's other benches
      - benches/power.cir
-     - open: its header states the looser control and its measurement (runs/conversion_cpu.txt); the statement that it checks no codes comes with the sleep part (item 5)
+     - closed
 
 R1
 --
@@ -287,3 +287,59 @@ L1 .. L5
 L1: blk_comp reads the residue as top - ref at the start of the second and fifth
 comparisons against the first's. L3: the clock buffer's power is in vddd's figure (README).
 L2 is left as the rows stand: the code-16 row compares the first comparison in both modes.
+
+R13
+---
+rtl/sar5_ctrl.sv instantiates the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1)
+with GATE = go | ~slp_s2: it passes the clock while the converter runs and for the clock in
+which it parks, and stops it while parked. The four synchroniser flops (reset and sleep) stay
+on clk; cmp_clk = en & ~gclk. The flow times the gate's enable with the cell's own setup and
+hold checks (48.40 / 2.27 ns at slow, 50.74 / 0.73 ns at fast) and every slack row stays met
+(runs/flow.txt, after the park's change). The logic bench checks in every sleep and reset case
+that the gated clock stands still while parked: 54304 checks, 0 failed, no unknown output after
+reset (runs/logic.txt).
+
+With the clock stopped, park_leak (benches/park_leak.py, a 0 V ammeter on every supply
+terminal of a copy of the netlist) found the 1.31 uA of vdda at ff_hot in the twelve slices: with
+trk_in high while parked each slice's inverter and driver NOR held an off PMOS across the
+supply (F24). The controller now parks with trk_in low.
+
+The sleep bench raises sleep in c4 of a conversion with the clock running, takes the four
+supplies' means over 16 clocks from one clock after the park, then lets sleep fall and checks
+the wake conversion's code after a 0.47 V input step: total 1.335 / 1.126 / 1.841 uA at tt /
+ss_cold / ff_hot (vddd 1.332 / 1.124 / 1.680: the clock buffer, the gate's clock pin and the
+synchronisers; vdda 0.003 / 0.002 / 0.161), wake code error 0 at each (runs/sleep.txt). The
+planted fault tests/faults/ctrl_flop_on_free_clock.patch (the sequencer's register block on
+the free-running clock) leaves the parked outputs as they were and reads 6.68 uA at tt.
+
+R14
+---
+benches/blk_noise.py finds the comparator's trip point without noise (bisected clock by clock
+to 0.016 mV), reads each noise-carrying device's gm, gds and vds / vdsat along that
+evaluation, and fails with no figure when the input pair is not saturated at the sampling
+point (the instant the latch's PMOS reach their threshold). It then runs 97 clocks with
+seeded trrandom current sources across the pair's and latch's channels, shaped in time so
+that each carries 4 k T gamma gm(t) over the evaluation window, and fits a Gaussian to the
+fraction of decisions that come out high at six levels (tools/probit.py). Nominal at tt /
+ss_cold / ff_hot: 0.284 +/- 0.049, 0.125 +/- 0.024, 0.327 +/- 0.059 mV rms (runs/noise.txt;
+the pair's vds at least 2.4 times its vdsat); two mismatch seeds a corner move it within 1.6
+standard errors. The known case: 1 mV rms added in series with the input on the schematic
+with no device noise reads back within 10 % (tests/test_blk_noise.py, 1200 decisions; 600
+read 1.010 +/- 0.068 mV). What the bench leaves out (the tail's and the clock devices'
+noise, flicker noise, the array's kT/C) is listed in its header. The model takes the figure
+at each corner and seed: enob 4.844 / 4.837 / 4.846 bits nominal against 4.742 / 4.604 /
+4.780 with the .noise estimate (runs/model_noise.txt).
+
+L6 .. L9
+--------
+L6, L7: benches/extremes.py converts at 0.2 V and 1.38 V, the datasheet's absolute maximum
+input, between in-range conversions, on the extracted core at each corner; it prints every
+core device's worst voltage between any two terminals (settled and at any instant) and each
+conversion's peak current and charge on vrefp and vrefn through the benches' 50 Ohm
+(runs/extremes.txt). Codes right at each; no device above 1.98 V that the in-range
+conversions do not already have. Tried first: 1.45 V took the top plate to -0.045 V, and
+0.0 or 0.1 V put more than 1.98 V between plates and the drivers' gates at the edges. At
+ff_hot, within the range, the slices' NAND stack nodes already reach 2.077 V settled (F28).
+L8: the datasheet's Timing states what tmode, tcode, sleep and rst_n need at their pins
+against clk, from the routed flow at slow and fast (runs/flow.txt). L9: benches/power.cir's
+header.

@@ -26,39 +26,41 @@ the timing, the power split, the area and the plots. In short:
 
 | row | limit | figure (tt / ss_cold / ff_hot) | source | run |
 |---|---|---|---|---|
-| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | G |
-| function_corners | at most 1 code | 0 / 0 / 0 | extracted | G |
-| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | G |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.85 .. +0.58 / -0.83 .. +0.60 / -0.87 .. +0.56 | extracted | G |
-| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.141 / 0.160 / 0.126 | model | G |
-| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.130 / 0.129 / 0.145 | model | G |
-| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.743 / 4.603 / 4.781 | model | G |
-| enob_stretch | at least 4.8 bits | the same: missed at every corner (stretch, gates nothing) | model | G |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 / -0.033 / -0.010 | model, extracted | G |
-| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 35.5 (tt) | extracted, gate-level controller | G |
-| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 (tt) | extracted | G |
-| logic_bench: failed checks of 54229 | 0 | 0 | RTL and model | G |
-| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | G |
-| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | G |
-| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 4.238 / 0.402 | stock ORFS, routed | G |
-| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.835 / 0.133 | stock ORFS, routed | G |
-| sleep_current: sleep high, clock running | at most 3 uA | not built yet: pending (signoff/pending) | - | - |
+| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | H |
+| function_corners | at most 1 code | 0 / 0 / 0 | extracted | H |
+| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | H |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.84 .. +0.57 / -0.83 .. +0.60 / -0.87 .. +0.56 | extracted | H |
+| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.063 / 0.032 / 0.076 | model | H |
+| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.047 / 0.031 / 0.063 | model | H |
+| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.844 / 4.837 / 4.846 | model | H |
+| enob_stretch | at least 4.8 bits | the same: met at every corner (stretch, gates nothing) | model | H |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 / -0.002 / +0.006 | model, extracted | H |
+| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 37.8 (tt) | extracted, gate-level controller | H |
+| sleep_current: sleep high, clock running, the four supplies over 16 clocks after the park | at most 3 uA | 1.335 / 1.126 / 1.841 uA; the wake conversion right at each | extracted, gate-level controller | H |
+| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 (tt) | extracted | H |
+| logic_bench: failed checks of 54304 | 0 | 0 | RTL and model | H |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | H |
+| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | H |
+| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 4.280 / 0.209 | stock ORFS, routed | H |
+| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.827 / 0.105 | stock ORFS, routed | H |
 
-Run G (2026-12-26): `.ci/run` on a clean clone of commit 2249ac6 (empty HOME, CI=true), whose
+Run H (2026-12-26): `.ci/run` on a clean clone of commit f349502 (empty HOME, CI=true), whose
 `make test` runs `signoff run signoff/soarcode.toml` and `signoff run signoff/sar5_core.toml`
 whole: the drawn core's C-only extraction with the kit's sky130_fd_sc_hd cells as their SPICE
-netlists, the model on block runs of it, the controller's RTL and its flow. Its verdict for the
-converter is `SIGNOFF OPEN`: 20 of 21 rows met and the sleep-current row pending (its bench
-comes later); every planted fault caught. Each figure is within its resolution of the
-landing's before this sign-off was made cheaper (runs/readme_figures.txt, before and after).
-The commits after 2249ac6 change documents and records only.
+netlists, the model on block runs of it (the comparator's noise from the time-domain bench),
+the controller's RTL with its kit clock gate, and its flow. Both verdicts are `SIGNOFF PASS`:
+21 of 21 rows met, the two stretch rows met, every planted fault caught. signoff prints "met
+on the schematic" for rows whose benches hold kit cells (they have no layout of their own
+here); sar5_core in those benches is the extraction. The commits after f349502 change
+documents, records and the park_leak bench (outside CI) only.
 
-CI repeats all of it on every landing and prints it, with the three planted faults of this
+CI repeats all of it on every landing and prints it, with the four planted faults of this
 configuration (tests/faults/), each aimed at a short row: the s1 and s0 interface buffers
 swapped (tmode_code1 reads +0.996 LSB: two searches at tt), one b3 unit drawn on the dummy
-(enob 4.13 / 4.08 / 4.14 bits: three model runs), tcmp's slot counted from the wrong end
-(logic_bench, 1792 failed checks). The fourth, in signoff/sar5_core.toml, moves an MSB unit to
-b3.
+(enob 4.146 .. 4.163 bits: three model runs), tcmp's slot counted from the wrong end
+(logic_bench, 1792 failed checks), and the sequencer's flops left on the free-running clock
+(sleep_current 6.671 / 5.604 / 8.927 uA: three sleep runs). The fifth, in
+signoff/sar5_core.toml, moves an MSB unit to b3.
 
 What it costs (runs/ci_budget.txt, made by scripts/ci_budget.py from run G's own run folders):
 `.ci/run` took 1322 s (22 min) on this machine's 8 cores, `make test` nearly all of it; the
@@ -66,7 +68,9 @@ sign-off's CPU in all was 138 CPU-minutes (limit 200, so that a 2-core machine f
 within CI's 120 minutes), against about 461 CPU-minutes of benches and 4928 s of `.ci/run`
 before. Every bench prints a cost line (conversions, transients, CPU) that the table reads.
 
-The drawn core alone, `signoff run signoff/sar5_core.toml` in run G (the circuits of commit 7b591c7, unchanged): `SIGNOFF PASS` (DRC, LVS, extraction, the trip16 row at three corners, and its planted layout fault caught at -1.06 LSB), 69 s.
+The drawn core alone, `signoff run signoff/sar5_core.toml` in run H (the circuits of commit
+7b591c7, unchanged): `SIGNOFF PASS` (DRC, LVS, extraction, the trip16 row at three corners,
+and its planted layout fault caught), 49 s.
 
 | sar5_core | figure |
 |---|---|
@@ -81,9 +85,9 @@ The drawn core alone, `signoff run signoff/sar5_core.toml` in run G (the circuit
 
 Only `SIGNOFF PASS` is signed off: the verdict is the last line of `signoff run`, and CI prints
 it for each configuration. signoff/pending holds what the specification asks for later: the
-sleep-current row (soarcode:spec:sleep_current, whose bench is not built yet, so the converter's
-verdict is `SIGNOFF OPEN`) and the bootstrapped input switch; and the ENOB stretch goal, missed
-with its figure (it gates nothing).
+bootstrapped input switch. Open findings outside the rows are in doc/design_review.rst (L7:
+within the input range at ff_hot, twelve devices settle at up to 2.077 V between two
+terminals, doc/failures.md F28).
 
 ## Use
 
@@ -96,10 +100,15 @@ with its figure (it gates nothing).
 
 Other targets: `make tmode CODE=N` (test-mode trip point of code N against the normal-mode
 transition; with NORMAL=1 the normal-mode transition alone), `make first` (CORNER=tt,
-ss_cold or ff_hot, ten samples), `make power`, and, outside CI, with their records in runs/:
+ss_cold or ff_hot, ten samples), `make power`, `make sleep CORNER=C` (the sleep row's bench:
+the four supplies parked with the clock running, then the wake conversion), and, outside CI,
+with their records in runs/: `make park CORNER=C` (each device's and kit cell's parked
+current, the clock stopped and running: runs/sleep_leakage.txt), `make extremes CORNER=C`
+(conversions at the absolute-maximum input's ends, every core device's terminal voltages,
+the references' peak current and charge: runs/extremes.txt),
 `make corners` (the staircase at tt, ss_cold and ff_hot, nominal and three fixed mismatch
-seeds each), `make blocks CORNER=C` (the block benches: comparator, noise, slices, settling,
-top switch, array), `make crossings` (each block bench at the six crossings of
+seeds each), `make blocks CORNER=C` (the block benches: comparator, noise in the time domain,
+slices, settling, top switch, array), `make crossings` (each block bench at the six crossings of
 benches/targets.toml), `make steps CORNER=C` (the step sequence of design review R10),
 `make sine CORNER=C` (one period of 128 conversions of the 581.25 kHz sine on transistors,
 against the model's codes for the same samples), `make model CORNER=C` (the model bench at a
@@ -132,11 +141,11 @@ verdict on its last line; only `SIGNOFF PASS` is signed off.
 | layout/sar5_core.tcl | Magic script that draws sar5_core from the block procs beside it (sar5_array.tcl, sar5_slice.tcl, sar5_topsw.tcl, sar5_comp.tcl) with the kit's device generators; doc/sar5_core.png (scripts/layout_png.py) |
 | src/sar5_adc_cosim.spice | the macro: core, kit buffers, clock buffer, controller through d_cosim on Icarus |
 | src/sar5_adc_gates.spice | the macro with the controller as its synthesised netlist (generated by `make gates`) |
-| rtl/sar5_ctrl.sv | the SAR controller, synthesisable SystemVerilog |
+| rtl/sar5_ctrl.sv | the SAR controller, synthesisable SystemVerilog, with one kit clock gate (sky130_fd_sc_hd__dlclkp_1) that stops its flops while parked |
 | model/ | sar5_model.sv, the real-number model of sar5_core (architecture section 6), and tb_model.sv, the controller's RTL driving it on the fine ramp and the sine |
 | flow/ | the stock OpenROAD-flow-scripts on the controller (run.sh, config.mk, the SDC, the post-CTS repair) and the flow bench (bench.py, sta.tcl) |
-| benches/ | staircase, steps and sine (typed out by scripts/gen_conv_decks.py), search.py (first, tmode: bisection steered by the converter's own codes, 11 conversions after the reset, in ngspice's control loop), stimuli.py (the sources, the macro instance, its pin loads and the step control that every converter deck shares), power, core_trip16, blk_* block benches, model.py (model and agree), logic.py; targets.toml for the runs outside CI |
-| tools/ | staircase.py (code error, missing codes, monotonicity), lin.py (DNL, INL, missing codes on a fine ramp), fft.py (SNDR, SFDR, ENOB), records.py (what they share), netcap.py (a net's extracted wiring capacitance), cost.py (the cost line every bench prints) |
+| benches/ | staircase, steps, sine and sleep (typed out by scripts/gen_conv_decks.py), search.py (first, tmode: bisection steered by the converter's own codes, 11 conversions after the reset, in ngspice's control loop), stimuli.py (the sources, the macro instance, its pin loads and the step control that every converter deck shares), power, core_trip16, blk_* block benches (blk_noise.py: the comparator's noise in the time domain), model.py (model and agree), logic.py, park_leak.py (the parked current device by device), extremes.py (the absolute-maximum input); targets.toml for the runs outside CI |
+| tools/ | staircase.py (code error, missing codes, monotonicity), lin.py (DNL, INL, missing codes on a fine ramp), fft.py (SNDR, SFDR, ENOB), probit.py (the noise bench's Gaussian fit to its decisions), records.py (what they share), netcap.py (a net's extracted wiring capacitance), cost.py (the cost line every bench prints) |
 | tests/ | pytest cases of the tools, the flow bench's readers, the searches (on an ideal bench-side quantizer, tests/cases/ideal_quantizer.spice) and the cost table, the controller's Icarus benches (tests/rtl/, tests/logic/), the model's ideal parameters (tests/cases/), planted faults (tests/faults/) |
 | signoff/ | the two sign-off configurations (soarcode: the converter; sar5_core: the drawn core alone), the locked limits, the pending list |
 | runs/ | records of the targets outside CI, each naming its commit and source |

@@ -1,16 +1,17 @@
 # sar5 datasheet: 5-bit 2.4 MS/s SAR ADC hard macro on SKY130
 
-The rows' figures come from run G, `.ci/run` on a clean clone of commit 2249ac6 (2026-12-26),
-which runs the sign-off whole on the circuits and core drawing of commit 7b591c7 (unchanged
-since) with the benches of that commit: searches by bisection, the converter decks' cheaper
-step control and the cheaper model bench, each shown to move no figure beyond its resolution
-(runs/search_control.txt, runs/conversion_cpu.txt, runs/model_cost.txt; before and after:
-runs/readme_figures.txt). The model's parameter table and the plots are from the earlier runs
-B and C (commit c730cf7), named where they stand. Every figure below names the run that made it and its source: **extracted** (the drawn core's C-only extraction,
-kit cells as their SPICE netlists), **model** (model/sar5_model.sv on block runs of the
-extracted core at the same corner and seed, driven by the controller's RTL) or **RTL / flow**.
-Only `signoff run` ending `SIGNOFF PASS` signs a configuration off; the rows' sign-off is
-`signoff run signoff/soarcode.toml` as CI runs it.
+The rows' figures come from run H, `.ci/run` on a clean clone of commit f349502 (2026-12-26),
+which runs the sign-off whole: both configurations end `SIGNOFF PASS`, every row met and
+every planted fault caught. The circuits are those of commit 7b591c7 (the drawn core,
+unchanged since), with the controller of commit 61331cc (its kit clock gate and the park with
+trk_in low) and the time-domain noise bench of commit e54aca7. Every figure below names the
+run that made it and its source: **extracted** (the drawn core's C-only extraction, kit cells
+as their SPICE netlists), **model** (model/sar5_model.sv on block runs of the extracted core
+at the same corner and seed, driven by the controller's RTL) or **RTL / flow**. Only `signoff
+run` ending `SIGNOFF PASS` signs a configuration off; the rows' sign-off is `signoff run
+signoff/soarcode.toml` as CI runs it. signoff prints "met on the schematic" for rows whose
+benches include kit cells, which have no layout of their own here; sar5_core in them is the
+extraction.
 
 ## What it is
 
@@ -29,20 +30,22 @@ sar5 converts one baseband channel (I or Q) of an 868/915 MHz IEEE 802.15.4 BPSK
   matched switch on the same edge, so the kick and the switches' injection are common mode.
 - SAR controller: synthesisable SystemVerilog (rtl/sar5_ctrl.sv) on sky130_fd_sc_hd, with
   asynchronous reset (synchronised release), sleep and a test mode that holds the DAC at
-  tcode and brings the chosen comparison out on tcmp.
+  tcode and brings the chosen comparison out on tcmp. One kit clock gate
+  (sky130_fd_sc_hd__dlclkp_1) stops the clock of every flop but the four synchroniser flops
+  while the converter is parked.
 - No feedback amplifier and no self-biased block: there is no stability or start-up case.
 
 ## Pins
 
 | pin | dir | what |
 |---|---|---|
-| vin | in, analog | input, 0.6 .. 1.2 V, from a source of up to 1 kOhm (the benches' source) |
+| vin | in, analog | input, 0.6 .. 1.2 V, from a source of up to 1 kOhm (the benches' source); absolute maximum 0.2 .. 1.38 V (below) |
 | vrefp, vrefn | in, analog | references, 1.2 V and 0.6 V (the benches drive each through 50 Ohm) |
 | clk | in | 19.2 MHz, 50 % duty; enters through a sky130_fd_sc_hd__clkbuf_2 on vddd |
 | rst_n | in | asynchronous reset, active low; its release is synchronised (two flops) |
-| sleep | in | asynchronous, synchronised (two flops); parks the converter, d and tcmp hold |
-| tmode | in | test mode, latched at the start of c0 |
-| tcode[4:0] | in | the DAC code in test mode, latched at the start of c0 |
+| sleep | in | asynchronous, synchronised (two flops); parks the converter (Sleep, below): d and tcmp hold, the controller's clock stops behind its clock gate |
+| tmode | in | test mode, latched at the start of c0; setup and hold at the pin in Timing |
+| tcode[4:0] | in | the DAC code in test mode, latched at the start of c0; setup and hold at the pin in Timing |
 | d[4:0] | out | the code, d[4] the MSB; valid while eoc is high |
 | eoc | out | end of conversion: high during c7, one clock in eight |
 | tcmp | out | test mode: the decision of comparison 4 - ctz(tcode) (tcode = 0: comparison 4); 0 in normal mode |
@@ -57,7 +60,7 @@ becomes n (rtl/sar5_ctrl.sv, its header).
 
 | clock | trk_in | trk_top | DAC (normal mode) | comparator | out |
 |---|---|---|---|---|---|
-| c0 | 1 (tracking) | 1 | 00000 | reset | tmode, tcode latched |
+| c0 | 1 (tracking; rises at c0's start) | 1 | 00000 | reset | tmode, tcode latched |
 | c1 | 1 | 1, falls at c1's falling edge: the sampling instant | 00000 | reset | |
 | c2 | 0 | 0 | 10000 | compares in the low half | |
 | c3 | 0 | 0 | b4 1000 | compares | |
@@ -67,10 +70,27 @@ becomes n (rtl/sar5_ctrl.sv, its header).
 | c7 | 0 | 0, closes at c7's falling edge | b4 .. b0 | reset | d valid, eoc = 1 |
 
 Each decision is taken at the rising edge that ends its comparison (26 ns of evaluation).
-After reset (or sleep) is released, c0 begins at the third rising edge.
+After reset (or sleep) is released, c0 begins at the third rising edge. While parked (reset
+or sleep) trk_top is high, trk_in low, the DAC at 00000 and the comparator in reset: the top
+plate is clamped to Vrefn, the input switches open and every bottom plate at Vrefn. The
+comparator's clock comes from the gated clock, so its edges follow clk's by the clock gate's
+delay.
 The input is sampled 1.5 T after c0 starts, with the input lag of the plates (2.2 .. 2.5 ns
 at tt, blk_lag) and the top plate's own tracking error behind it: on a 1 mV/ns input the
 model's sample is Vin about 3.4 ns earlier (tests/cases/model_ideal.params, a 2 ns lag).
+
+What the inputs need at their pins against clk's rising edge at the clk pin, from the routed
+controller (`make flow`, flow/sta.tcl: the SDC's drivers, loads, 5 % derate and uncertainty;
+runs/flow.txt, the run after the park's change on commit 61331cc). Setup is before the edge
+(negative: the input may come that long after it), hold after it. sleep and rst_n pass
+two-flop synchronisers, so their figures say only at which edge they are first seen.
+
+| pin | setup / hold, slow Liberty (ss 1.60 V 100 C) | setup / hold, fast Liberty (ff 1.95 V -40 C) |
+|---|---|---|
+| tmode | 0.98 / 0.23 ns | 0.37 / 0.14 ns |
+| tcode[4:0] | 0.38 / 0.99 ns | 0.14 / 0.43 ns |
+| sleep | -0.86 / 1.51 ns | -0.17 / 0.58 ns |
+| rst_n (release: recovery / removal) | -1.11 / 2.11 ns | -0.23 / 0.75 ns |
 
 ## Rows of the specification
 
@@ -79,49 +99,50 @@ Limits are the specification's (the locked limits file); corners tt (1.8 V, 27 C
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | G |
-| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | G |
-| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | G |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples | -1 .. +1 LSB | -0.85 .. +0.58 | -0.83 .. +0.60 | -0.87 .. +0.56 | extracted | G |
-| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.141 | 0.160 | 0.126 | model | G |
-| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.130 | 0.129 | 0.145 | model | G |
-| dnl / inl at the nominal seed (printed, no row) | | 0.094 / 0.070 | 0.157 / 0.157 | 0.080 / 0.078 | model | G |
-| missing codes on the fine ramp (printed, no row) | | 0 | 0 | 0 | model | G |
-| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal | at least 4.5 bits | 4.743 | 4.603 | 4.781 | model | G |
-| enob_stretch (gates nothing) | at least 4.8 bits | missed | missed | missed | model | G |
-| SNDR / SFDR, nominal (printed, no row) | | 30.31 / 44.63 dB | 29.47 / 49.20 dB | 30.54 / 44.39 dB | model | G |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 | -0.033 | -0.010 | model and extracted | G |
-| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 35.5 uW | | | extracted, gate-level controller | G |
-| power_stretch (gates nothing) | at most 100 uW | 35.5 uW, met | | | the same | G |
-| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | | | extracted | G |
-| logic_bench: failed checks (of 54229) | 0 | 0 | | | RTL and model | G |
-| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | G |
-| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | G |
-| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | G |
-| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.238 / 0.402 ns | | | stock ORFS, routed extraction | G |
-| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.835 / 0.133 ns | | | the same | G |
-| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | -0.032 | -0.050 | extracted core alone | G |
+| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | H |
+| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | H |
+| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | H |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples | -1 .. +1 LSB | -0.84 .. +0.57 | -0.83 .. +0.60 | -0.87 .. +0.56 | extracted | H |
+| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.063 | 0.032 | 0.076 | model | H |
+| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.047 | 0.031 | 0.063 | model | H |
+| dnl / inl at the nominal seed (printed, no row) | | 0.047 / 0.043 | 0.016 / 0.016 | 0.032 / 0.045 | model | H |
+| missing codes on the fine ramp (printed, no row) | | 0 | 0 | 0 | model | H |
+| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal | at least 4.5 bits | 4.844 | 4.837 | 4.846 | model | H |
+| enob_stretch (gates nothing) | at least 4.8 bits | met | met | met | model | H |
+| SNDR / SFDR, nominal (printed, no row) | | 30.92 / 41.37 dB | 30.88 / 39.12 dB | 30.93 / 42.96 dB | model | H |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 | -0.002 | +0.006 | model and extracted | H |
+| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 37.8 uW | | | extracted, gate-level controller | H |
+| power_stretch (gates nothing) | at most 100 uW | 37.8 uW, met | | | the same | H |
+| sleep_current: sleep high, 19.2 MHz clock running, the four supplies' mean currents over 16 clocks after the park | at most 3 uA | 1.335 uA | 1.126 uA | 1.841 uA | extracted, gate-level controller | H |
+| the wake conversion after sleep (printed by the sleep bench, no row): code error | | 0 | 0 | 0 | the same | H |
+| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | | | extracted | H |
+| logic_bench: failed checks (of 54304) | 0 | 0 | | | RTL and model | H |
+| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | H |
+| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | H |
+| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | H |
+| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.280 / 0.209 ns | | | stock ORFS, routed extraction | H |
+| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.827 / 0.105 ns | | | the same | H |
+| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | -0.032 | -0.050 | extracted core alone | H |
 
-Spread of the model's figures over the 10 seeds (run G): dnl 0.077 .. 0.141 / 0.109 .. 0.160 /
-0.063 .. 0.126 LSB at tt / ss_cold / ff_hot. Part of the DNL is the code-density method's own
-spread under the comparator's noise: at 64 points an LSB and 0.2 LSB rms of noise about 0.06
-LSB rms a code (tools/lin.py, its header).
+The fine ramp's DNL and INL come in steps of 1/64 LSB (64 points an LSB); with the
+comparator's noise at 0.13 .. 0.33 mV rms (0.007 .. 0.017 LSB) most codes read within one
+step of ideal (tools/lin.py, its header, on the method's own spread).
 
 Runs:
-- G: `.ci/run` on a clean clone of commit 2249ac6, 2026-12-26, 8 cores, empty HOME, CI=true:
-  `signoff run signoff/soarcode.toml` (SIGNOFF OPEN: 20 of 21 rows met, sleep_current pending
-  until its bench is built; its three planted faults caught) and `signoff run
-  signoff/sar5_core.toml` (SIGNOFF PASS: DRC with the KLayout deck and Magic's full rules, 0
-  errors; netgen LVS matched; its planted fault caught at -1.06 LSB). 1322 s in all, 138
+- H: `.ci/run` on a clean clone of commit f349502, 2026-12-26, 8 cores, empty HOME, CI=true:
+  `signoff run signoff/soarcode.toml` (SIGNOFF PASS: 21 of 21 rows met, the two stretch rows
+  met; its four planted faults caught: the s1 and s0 buffers swapped at tmode_code1 +0.996
+  LSB, a b3 unit on the dummy at enob 4.146 .. 4.163 bits, tcmp's slot counted from the wrong
+  end at 1792 failed logic checks, the sequencer's flops on the free-running clock at
+  sleep_current 6.671 / 5.604 / 8.927 uA) and `signoff run signoff/sar5_core.toml` (SIGNOFF
+  PASS: DRC with the KLayout deck and Magic's full rules, 0 errors; netgen LVS matched; its
+  planted fault caught). 1865 s in all, with other runs sharing the machine; 149.1
   CPU-minutes of sign-off (runs/ci_budget.txt).
-- B: `signoff sim signoff/soarcode.toml model --corner C`, nominal and 10 seeds, on commit
-  c730cf7 in a clean clone (runs/model.txt), 2026-12-25: the plots and their records.
-- C: `signoff sim signoff/soarcode.toml agree --corner C` on commit c730cf7, one clean clone a
-  corner (runs/agree.txt), 2026-12-25: the parameter table below.
-- Earlier runs of the same circuits (runs A, D, E, F of the landing before, commits 7b591c7
-  and c730cf7) read the same figures within their resolution (runs/readme_figures.txt).
+- G: `.ci/run` on a clean clone of commit 2249ac6, 2026-12-26, the landing before (no clock
+  gate, noise from .noise): the figures it made are in runs/readme_figures.txt.
+- Sleep at each corner one at a time (runs/sleep.txt, commit 0b63f46) read what run H read.
 
-CI (.ci/run) repeats run G on every landing.
+CI (.ci/run) repeats run H on every landing.
 
 ## The model and its parameters
 
@@ -140,57 +161,127 @@ made afresh in every run by benches/model.py:
 | blk_comp | extracted core | trip points of the first and second comparisons, offset at Vx, kick residue after one and four comparisons, decision times at 0.05 and 0.5 LSB |
 | blk_lag | extracted core | each plate's delay behind a ramping source, tau_k(V) at 0.6 .. 1.2 V (R2) |
 | blk_itop | sar5_topsw, drawn and extracted alone | the top switch's current law I(Vtop) (R10, R11) |
-| blk_noise | sar5_comp, drawn and extracted alone | input-referred noise from .noise at the balanced point: an upper estimate (the latch devices conduct there and add their noise) |
+| blk_noise | sar5_comp, drawn and extracted alone | input-referred noise in the time domain (benches/blk_noise.py): seeded noise sources across the input pair's and latch devices' channels, each sized from 4kT gamma gm along the noiseless evaluation, 96 decisions at six fixed inputs, a Gaussian fitted to the fraction high; no figure unless the pair is saturated at its sampling point |
 
-The parameters at the nominal seed of each corner (run C's block runs, runs/agree.txt):
+The parameters at the nominal seed of each corner (run H's model runs, their model.params):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | weights w4, w3, w2, w1, w0, wd (Cu) | 15.990 8.002 4.000 2.004 1.000 1.004 | 15.992 8.003 4.001 2.004 1.000 1.001 | 15.987 8.002 4.000 2.004 1.000 1.007 |
 | Cp / C | 0.0258 | 0.0232 | 0.0292 |
 | Cu (lone kit MIM, 5 x 5 um drawn) | 53.05 fF | 61.35 fF | 45.48 fF |
-| offset at Vx, first / later comparisons | -0.505 / -0.431 mV | -0.321 / -0.393 mV | -0.683 / -0.755 mV |
-| kick residue after one / four comparisons | -0.003 / 0.001 mV | -0.001 / -0.003 mV | 0.001 / -0.001 mV |
-| noise, .noise upper estimate | 1.96 mV rms | 3.46 mV rms | 1.58 mV rms |
-| decision time at 0.05 / 0.5 LSB | 2.93 / 2.29 ns | 5.69 / 4.42 ns | 1.99 / 1.67 ns |
-| input lag tau_k, b4 at 0.6 .. 1.2 V (blk_lag) | 2.17 .. 2.49 ns | see the run | see the run |
+| offset at Vx, first / later comparisons | -0.592 / -0.451 mV | -0.339 / -0.339 mV | -0.699 / -0.700 mV |
+| kick residue after one / four comparisons | 0.001 / 0.001 mV | 0.000 / -0.003 mV | 0.001 / 0.007 mV |
+| noise, input-referred, time domain (blk_noise; +/- the fit's standard error) | 0.284 +/- 0.049 mV rms | 0.125 +/- 0.024 mV rms | 0.327 +/- 0.059 mV rms |
+| decision time at 0.05 / 0.5 LSB | 2.94 / 2.29 ns | 5.66 / 4.41 ns | 1.99 / 1.67 ns |
+| input lag tau_k, b4 at 0.6 .. 1.2 V (blk_lag) | 2.17 .. 2.49 ns | 2.45 .. 3.32 ns | 1.99 .. 2.11 ns |
+
+The noise bench's own figures at each corner's nominal run (blk_noise in run H, the same as
+runs/noise.txt): sampling point 1.66 / 3.21 / 1.20 ns after cmp_clk's source edge, the pair's
+gm 152 / 96 / 184 uS a side there, its least vds 2.78 / 3.91 / 2.41 times vdsat (saturated),
+offset 0.89 / 0.60 / 1.15 mV (the comparator alone, inputs held). Two mismatch seeds a corner
+move the noise within 1.6 of the fit's standard errors (runs/noise.txt). Its known case, a
+1 mV rms source added at the input of the schematic with no device noise, reads back within
+10 % (tests/test_blk_noise.py in `make test`). Left out, as its header says: the tail's and
+the clock devices' noise, flicker noise, the array's kT/C. Before, the .noise estimate at the
+balanced point read 1.96 / 3.46 / 1.58 mV rms and the model's enob 4.742 / 4.604 / 4.780
+bits (runs/model_noise.txt).
 
 ## Power
 
-The total from run G (35.529 uW); the split from `signoff sim signoff/soarcode.toml power
---corner tt --samples 0` on commit 526c7bd, 2026-12-26 (vdda 10.611, vddd 21.369, vrefp 2.313,
-vrefn 1.236 uW, the same total), extracted core (the power bench's netlist: the extracted core, the controller as its synthesised sky130_fd_sc_hd
-netlist on transistors, interface and clock buffers), tt, 1.8 V, 27 C, 2.4 MS/s on the
-581.25 kHz sine, mean over eight conversions (limit 150 uW; stretch 100 uW):
+From run H's power bench (benches/power.cir; its log gives the split): the extracted core,
+the controller as its synthesised sky130_fd_sc_hd netlist on transistors with its clock gate,
+the interface and clock buffers; tt, 1.8 V, 27 C, 2.4 MS/s on the 581.25 kHz sine, mean over
+eight conversions (limit 150 uW; stretch 100 uW). The bench checks no codes.
 
 | supply | uW |
 |---|---|
-| vdda (core, interface buffers) | 10.6 |
-| vddd (controller, clock buffer, output buffers) | 21.4 |
-| vrefp | 2.3 |
-| vrefn | 1.2 |
-| total | 35.5 |
+| vdda (core, interface buffers) | 10.73 |
+| vddd (controller, clock buffer, output buffers) | 23.58 |
+| vrefp | 2.31 |
+| vrefn | 1.22 |
+| total | 37.83 |
 
-The controller as routed by the flow (with its clock tree) is not in this figure: the power
-bench runs the synthesised netlist before placement.
+Run G read 35.53 uW before the clock gate (vddd 21.37 uW); with the gate and the controller
+synthesised anew, vddd reads 2.2 uW more while converting. The controller as routed by the flow
+(with its clock tree) is not in this figure: the power bench runs the synthesised netlist
+before placement.
+
+## Sleep
+
+sleep passes a two-flop synchroniser. When sleep rises between two rising edges of clk,
+trk_top closes at the falling edge after the second rising edge and the rest parks at the
+third; a conversion under way is abandoned, and d and tcmp keep the last complete conversion's
+values. Parked, the top plate is clamped to Vrefn, the input switches are open, every bottom
+plate is at Vrefn, the comparator is in reset, and the kit clock gate holds the clock of 25 of
+the controller's 29 flops; clk still reaches the clock buffer, the gate's clock pin and the
+four synchroniser flops. When sleep falls, c0 begins at the third rising edge; the first
+conversion tracks for the usual 1.5 clocks and is right after a 0.47 V input step taken at
+its c0 (the sleep bench's wake conversion, every corner).
+
+Sleep current with clk running at 19.2 MHz (the sleep_current row; run H, the same as
+runs/sleep.txt), the mean of each supply over 16 clocks from one clock after the park:
+
+| corner | total | vdda | vddd | vrefp | vrefn |
+|---|---|---|---|---|---|
+| tt | 1.335 uA | 0.003 uA | 1.332 uA | 0.00001 uA | 0.0003 uA |
+| ss_cold | 1.126 uA | 0.002 uA | 1.124 uA | 0.00001 uA | 0.0002 uA |
+| ff_hot | 1.841 uA | 0.161 uA | 1.680 uA | 0.00003 uA | 0.0004 uA |
+
+Nearly all of it is the clock's reach into vddd. With clk stopped once parked, the parked
+macro's current at ff_hot is 0.177 uA (vdda 0.160, the comparator's latch and the top
+switch's inverter; vddd 0.017; runs/sleep_leakage.txt). Stopping clk while parked was
+simulated for the leakage only, not for the wake: clk must run for the synchronisers to see
+sleep fall.
+
+## References
+
+vrefp and vrefn each deliver a charge at every bit decision. From benches/extremes.py
+(`make extremes`, runs/extremes.txt, commit 2416912, the extracted core through the benches'
+50 Ohm a reference), worst over seven conversions at 0.2 .. 1.38 V, in range and at the ends:
+
+| corner | vrefp peak | vrefp charge a conversion | vrefn peak | vrefn charge a conversion |
+|---|---|---|---|---|
+| tt | 0.350 mA | 1.048 pC | 0.601 mA | 1.544 pC |
+| ss_cold | 0.181 mA | 1.182 pC | 0.411 mA | 1.734 pC |
+| ff_hot | 0.570 mA | 0.920 pC | 1.108 mA | 1.374 pC |
+
+Charge is drawn from vrefp and, at most codes, returned into vrefn (a reference that sinks
+current counts as drawn in the power figures): a reference buffer must source and sink. At
+2.4 MS/s, 1.73 pC a conversion is 4.2 uA of mean current.
+
+## Absolute maximum ratings
+
+| item | rating | basis |
+|---|---|---|
+| vdda, vddd | 1.62 .. 1.98 V in operation | the specification's corners; 1.8 V devices of sky130A |
+| vin | 0.2 .. 1.38 V, converted to code 0 and code 31 | benches/extremes.py at tt, ss_cold and ff_hot (runs/extremes.txt): the codes at the ends and the next in-range conversions right, and no core device with more than 1.98 V between two terminals that the in-range conversions do not already have |
+| vrefp, vrefn | 1.2 V and 0.6 V | the only levels simulated |
+
+Wider inputs were tried: at 1.45 V the top plate dipped to -0.045 V, and at 0.0 or 0.1 V
+more than 1.98 V stood between plates and the drivers' gates at the edges (runs/extremes.txt
+header). Within the input range at ff_hot, twelve devices already settle above 1.98 V between
+two terminals (2.077 V settled, 2.113 V at an edge: the slices' NAND stack node, below vss
+while tracking; doc/failures.md F28); this is open for the bootstrapped input switch's part,
+whose device-voltage bench fails on any breach at ff_hot. The power-up order of vdda, the
+references and vin is not characterised in this release.
 
 ## Area
 
 | part | um2 | source |
 |---|---|---|
 | sar5_core (array, twelve slices, top switch, comparator) | 14315 (106.7 x 134.2 um) | drawn (layout/sar5_core.tcl), signoff's sar5_core.area_um2; the plan's budget is 10000 um2 and the array alone is 8055 um2 |
-| sar5_ctrl, as placed and routed by the stock flow | 4093 (die, 64 x 64 um); 203 cells, 1810 um2 of cells (runs/flow.txt) | flow bench (ORFS finish report) |
+| sar5_ctrl, as placed and routed by the stock flow | 4326 (die); 217 cells, 2052 um2 of cells (runs/flow.txt, the run after the park's change) | flow bench (ORFS finish report) |
 
 The macro's top level (core, controller and the kit buffers between them, placed together) is
 not drawn in this release.
 
 ## Plots
 
-Made by scripts/datasheet_plots.py from the records of run B at tt, nominal (the fine ramp,
-its lin.csv, and the sine's spectrum by tools/fft.py --csv); the layout by
-scripts/layout_png.py. Each plot names its run at its foot. The transfer plot shows the
-model's fine ramp; the script also takes a transistor staircase record (--staircase), which
-was not given for this release's plot.
+Made by scripts/datasheet_plots.py from the records of run H at tt: the model's nominal run
+(the fine ramp, its lin.csv, and the sine's spectrum by tools/fft.py --csv) and, on the
+transfer plot, the staircase on the extracted core; the layout by scripts/layout_png.py. Each
+plot names its run at its foot.
 
 ![DNL and INL](sar5_dnl_inl.png)
 
@@ -202,8 +293,8 @@ was not given for this release's plot.
 
 ## Not in this release
 
-- The sleep-current row and the bootstrapped input switch of the specification come later
-  (signoff/pending).
-- The comparator's noise enters the model as the .noise upper estimate, 2.0 .. 3.5 mV rms by
-  corner against the 0.5 mV budget of the plan; a first-stage-only estimate was not made.
-  ENOB's stretch row (4.8 bits) is missed with it.
+- The bootstrapped input switch of the specification comes later (signoff/pending). With it
+  come the device-voltage bench at ff_hot (F28), the input lag's spread and the power-up
+  order.
+- The macro's top level is not drawn: the core is drawn and extracted, the controller is
+  placed and routed apart by the stock flow.

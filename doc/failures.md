@@ -287,15 +287,15 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 ## F24: parked with the input switches closed, the slices held an off PMOS across the supply
 - Seen in: benches/park_leak.py (`signoff sim benches/targets.toml park_leak --corner
   ff_hot`, the clock stopped after the park) on commit 794e06b, the park with trk_in high:
-  PARK_BEFORE_UA uA of vdda at ff_hot, nearly all of it in the twelve slices (runs/sleep_leakage.txt),
+  1.315 uA of vdda at ff_hot, nearly all of it in the twelve slices (runs/sleep_leakage.txt),
   the 1.31 uA that design review R13 had not located.
 - Cause: with trk_in high, each slice's local inverter (trkb low) and its driver's NOR each
   leave an off PMOS with the whole of vdda across it; at 85 C on the ff corner the twelve
   slices' off PMOS leak about a microampere.
 - Fix: the controller parks with trk_in low (rtl/sar5_ctrl.sv, Park): the input switches
   open and every bottom plate driven to vrefn, no device with the supply across it but the
-  comparator's latch and the top switch's inverter. park_leak at ff_hot on commit 0b63f46:
-  PARK_AFTER_UA uA of vdda (runs/sleep_leakage.txt); the sleep bench's vdda at ff_hot, clock
+  comparator's latch and the top switch's inverter. park_leak at ff_hot with the controller
+  of commit 0b63f46: 0.160 uA of vdda (runs/sleep_leakage.txt); the sleep bench's vdda at ff_hot, clock
   running, 0.161 uA (runs/sleep.txt). The first conversion after the park now tracks from
   c0 as every other conversion does (trk_in rises at c0); the wake conversion reads its code
   right at every corner (runs/sleep.txt).
@@ -360,3 +360,21 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   run of it starts, so two runs of one bench share it.
 - Fix: bench runs of one configuration are made one at a time; the figures in runs/ and the
   documents come from such runs.
+
+## F30: park_leak on KLU ran past its time-out
+- Seen in: `signoff sim benches/targets.toml park_leak --corner ff_hot` on commit f349502: the
+  command had not finished after 30 minutes. The same deck cut to its first 0.2 us took over
+  600 s of CPU on KLU (stopped there) and 42 s on ngspice's default sparse solver.
+- Cause: not found inside ngspice; what differs from the sleep bench, which runs the same
+  macro for 39 clocks in about 230 s on KLU, is the 362 zero-volt ammeters in series with the
+  devices' and cells' supply terminals.
+- Fix: park_leak takes the converter decks' step control on the default sparse solver
+  (benches/park_leak.py, TRAN). Its park check follows the park with trk_in low.
+- Then its run finished (199 s of CPU) and failed with "a reading is missing": the cost
+  line, printed by a shell that ngspice starts, landed inside one of ngspice's own lines
+  (ngspice writes its piped output in blocks, and this deck prints some 700 lines). The bench
+  now finds the cost line anywhere in the output and takes it out before reading the rest.
+- Then it failed its own sum check: vdda's ammeters added to 0.319 uA against the supply's
+  0.160 uA (on commit 794e06b, 2.629 against 1.315). The ammeters of sar5_adc had been put on
+  the core's and the controller's own instances as well as on their devices and cells, so
+  each current was counted twice. Only kit devices and cells now carry ammeters.
