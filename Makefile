@@ -183,16 +183,23 @@ layout: build
 	signoff sim signoff/soarcode.toml staircase --corner tt
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/sar5_core.gds doc/sar5_core.png 700
 
-# ---- tests: measurement code, then sign-off on each configuration; each signoff run's CPU (all
-#      its children) goes to build/signoff/NAME.cpu, which scripts/ci_budget.py tabulates
+# ---- tests: measurement code and the controller's Icarus tests, and beside them the sign-off on
+#      each configuration; each signoff run's CPU (all its children) goes to
+#      build/signoff/NAME.cpu, which scripts/ci_budget.py tabulates. The tests (about 1.5 min
+#      of one core) run in the background while the sign-off runs, their log printed after it;
+#      make test fails when either fails.
 pytest:
 	$(PYTHON) -m pytest -q tests
-test: build pytest rtl-test gates-test
-	@for c in $(CONFIGS); do \
+test: build
+	@$(MAKE) --no-print-directory pytest rtl-test gates-test PYTHON="$(PYTHON)" > build/tests.log 2>&1 & tp=$$!; \
+	rs=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; s=$$(date +%s); \
 	  $(PYTHON) scripts/ci_budget.py timed build/signoff/$$(basename $$c .toml).cpu signoff run $$c; rc=$$?; \
 	  echo "== signoff run $$c: wall time $$(( $$(date +%s) - s )) s, CPU $$(cat build/signoff/$$(basename $$c .toml).cpu), exit $$rc"; \
-	  [ $$rc -eq 0 ] || exit $$rc; done
+	  [ $$rc -eq 0 ] || { rs=$$rc; break; }; done; \
+	wait $$tp; rt=$$?; \
+	echo "== make pytest rtl-test gates-test (run beside the sign-off): exit $$rt"; cat build/tests.log; \
+	[ $$rt -eq 0 ] || exit $$rt; exit $$rs
 
 clean:
 	rm -rf build

@@ -27,7 +27,10 @@ every run makes its own parameters.
   python3 benches/model.py model    the fine ramp (64 points an LSB) through tools/lin.py and
                                     the 4096-sample sine through tools/fft.py: prints
                                     dnl_max_lsb, inl_max_lsb, missing_codes, enob_bits,
-                                    sndr_db, sfdr_db
+                                    sndr_db, sfdr_db; at a mismatch sample (SIGNOFF_SEED set)
+                                    the fine ramp's three only, as the rows that take samples
+                                    (dnl, inl) read them and ENOB's rows are nominal (the
+                                    sine is 30 % of a run's CPU)
   python3 benches/model.py agree    the model's 15 -> 16 transition (T16 of the fine ramp)
                                     minus the transistors' (benches/search.py's normal-mode
                                     search at code 16, the whole converter as in the first and
@@ -330,6 +333,15 @@ def main():
         csv = os.path.join(run_dir(), "lin.csv")
         lin, lin_text = tool(["tools/lin.py", ramp, "--csv", csv])
         need(lin, ("dnl_max_lsb", "inl_max_lsb", "missing_codes"), "tools/lin.py")
+        if what == "model" and seed():
+            # a mismatch sample: the rows that take a seed (dnl, inl) read the fine ramp; ENOB's
+            # rows run at the nominal seed, so the 4096-sample sine is not run here
+            print(f"# model on the fine ramp ({ramp}); the sine is run at the nominal seed only")
+            for k in ("dnl_max_lsb", "inl_max_lsb", "missing_codes"):
+                print(f"{k} = {lin[k]:g}")
+            print(cpu_line())
+            print(cost.line(0, block_transients()))
+            return
         if what == "model":
             sine = model_run(params, "sine")
             fft, fft_text = tool(["tools/fft.py", sine])

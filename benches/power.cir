@@ -1,13 +1,19 @@
 sar5 power: mean supply and reference power at 2.4 MS/s on the 581.25 kHz sine, -0.5 dBFS
 * Whole converter on transistors with the controller as its synthesised sky130_fd_sc_hd
-* netlist (src/sar5_adc_gates.spice, made by `make gates`). Power = the sum of |mean power|
-* of vdda, vddd, vrefp and vrefn over eight conversions after one warm-up conversion; a
-* reference that sinks current counts as drawn power.
+* netlist (src/sar5_adc_gates.spice, made by `make gates`). One half of the power bench:
+* benches/power.py runs this deck twice at once, with half = 0 and half = 1, and takes the
+* mean of the two. Power = the sum of |mean power| of vdda, vddd, vrefp and vrefn over four
+* conversions after one warm-up conversion; a reference that sinks current counts as drawn
+* power. Half 1's sine leads half 0's by four conversions (32 T, 348.75 degrees of the
+* 581.25 kHz sine), so its warm-up converts half 0's fourth sample and its four conversions
+* are the next four samples of the same sine: the two halves are the eight conversions one
+* after the other, each with the sample before it (the top plate keeps a memory of it).
 * Sources: Vin, a sine about 0.9 V of amplitude 0.3 V at -0.5 dBFS, through 1 kOhm; vrefp,
 * vrefn through 50 Ohm; clk and the digital inputs as {vdd} pulses, 0.5 ns edges, 50 Ohm.
 .include src/sar5_core.spice
 .include src/sar5_adc_gates.spice
 .param T=52.083333n tconv={8*T} tstart={4*T}
+.param half=0
 * It checks no codes: its looser step control below read one conversion one code low at
 * ff_hot in a copy (design review, lesser items of the drawn-core landing). It runs at tt
 * alone and its figure is power; the codes are judged by the staircase, first, tmode and
@@ -26,8 +32,9 @@ vrp vrp0 0 1.2
 rrp vrp0 vrefp 50
 vrn vrn0 0 0.6
 rrn vrn0 vrefn 50
-* 581.25 kHz = 31/128 of 2.4 MS/s; 0.3 V * 10^(-0.5/20) = 0.28321 V
-vsrc vsrc 0 sin(0.9 0.28321 581.25k 0 0 0)
+* 581.25 kHz = 31/128 of 2.4 MS/s; 0.3 V * 10^(-0.5/20) = 0.28321 V; half 1 leads by 32 T:
+* 360 x 31/128 x 4 = 348.75 degrees
+vsrc vsrc 0 sin(0.9 0.28321 581.25k 0 0 {half*348.75})
 rsrc vsrc vin 1k
 
 vclk clk0 0 pulse(0 {vdd} 0 0.5n 0.5n {T/2 - 0.5n} {T})
@@ -60,7 +67,7 @@ set num_threads=1
 save i(vdda) i(vddd) i(vrp) i(vrn) v(vdda) v(eoc) v(d4) v(d0)
 let tt = 52.083333e-9
 let t1 = 4*tt + 8*tt
-let t2 = t1 + 8*8*tt
+let t2 = t1 + 4*8*tt
 let tstop = t2 + tt
 tran 0.5n $&tstop
 meas tran vddv find v(vdda) at=1n
@@ -73,7 +80,7 @@ let vddd_uw = abs(vddv*id)*1e6
 let vrefp_uw = abs(1.2*irp)*1e6
 let vrefn_uw = abs(0.6*irn)*1e6
 let total_uw = vdda_uw + vddd_uw + vrefp_uw + vrefn_uw
-echo "# simulated: sar5_adc gate-level variant on transistors, eight conversions of the sine"
+echo "# simulated: sar5_adc gate-level variant on transistors, four conversions of the sine (one half)"
 echo "vdda_uw = $&vdda_uw"
 echo "vddd_uw = $&vddd_uw"
 echo "vrefp_uw = $&vrefp_uw"
@@ -82,7 +89,7 @@ echo "total_uw = $&total_uw"
 * the run's cost (tools/cost.py's line, read by scripts/ci_budget.py): ngspice 45's own rusage
 * keywords print wall time here (totalcputime prints "Total elapsed time", time prints "Total
 * analysis time", both of the clock) or nothing (cputime, totcputime), so a child of ngspice's
-* shell command reads ngspice's own CPU from /proc; nine conversions (the warm-up and eight)
-shell python3 -c "import os; st = lambda p: open('/proc/%d/stat' % p).read().rsplit(') ', 1); a = st(os.getppid()); n = a if a[0].endswith('(ngspice') else st(int(a[1].split()[1])); assert n[0].endswith('(ngspice'); f = n[1].split(); print('# cost conversions=9 transients=1 cpu_s=%.1f' % ((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK')))"
+* shell command reads ngspice's own CPU from /proc; five conversions (the warm-up and four)
+shell python3 -c "import os; st = lambda p: open('/proc/%d/stat' % p).read().rsplit(') ', 1); a = st(os.getppid()); n = a if a[0].endswith('(ngspice') else st(int(a[1].split()[1])); assert n[0].endswith('(ngspice'); f = n[1].split(); print('# cost conversions=5 transients=1 cpu_s=%.1f' % ((int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

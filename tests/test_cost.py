@@ -15,7 +15,7 @@ import ci_budget  # noqa: E402
 
 # every plain deck of the sign-off, with the conversions and transients its line must state
 DECKS = {"benches/staircase.cir": (65, 1), "benches/steps.cir": (6, 1), "benches/sine.cir": (129, 1),
-         "benches/power.cir": (9, 1), "benches/core_trip16.cir": (0, 9),
+         "benches/power.cir": (5, 1), "benches/core_trip16.cir": (0, 9),
          "benches/sleep.cir": (2, 1)}
 
 
