@@ -160,7 +160,7 @@ sine: build
 	    $(SINEDIR).model_sine/spec/model_sine/$(CORNER)/command.log \
 	  || echo "FAILED: no comparison; see build/sine.log and build/model_sine.log"; } > runs/sine_$(CORNER).txt; \
 	tail -4 runs/sine_$(CORNER).txt; exit $$rc
-# the model at a corner, nominal (SAMPLES=N: N mismatch seeds too): the fine ramp and the sine
+# the model at a corner, nominal (SAMPLES=N: N mismatch seeds too, each on the fine ramp alone): the fine ramp and the sine
 SAMPLES ?= 0
 MODELDIR = build/signoff/soarcode.sim.model/spec/model/$(CORNER)
 model: build

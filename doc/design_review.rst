@@ -47,7 +47,7 @@ from the schematic or from the drawn core's C-only extraction.
      - CI time far over 30 minutes with 9-step bisections
      - runs/ci_budget.txt (scripts/ci_budget.py from the sign-off's own run folders: each bench's runs, conversions, transients and CPU, before and after); each search bisected in one ngspice run steered by the converter's own codes, 11 conversions after the reset (benches/search.py; its known cases on an ideal bench-side quantizer in tests/test_search.py); the converter decks' step control cut by a profile (runs/conversion_cpu.txt, runs/search_control.txt); the model run at 41 % of its CPU (runs/model_cost.txt); faults on rows of one corner or no samples; CI prints each signoff run's wall time and CPU and the cost table
      - .ci/run
-     - closed: .ci/run on a clean clone of commit 2249ac6 took 1322 s on 8 cores (4928 s before), the sign-off's CPU 138 CPU-minutes in all against 200 (about 461 before); a search 11 conversions and about 100 s of CPU (39 and 410 s before), a staircase about 430 s (770), a model run about 67 s in the sign-off (122); every figure of the results table within its resolution (runs/readme_figures.txt)
+     - closed: .ci/run on a clean clone of commit 2249ac6 took 1322 s on 8 cores (4928 s before), the sign-off's CPU 138 CPU-minutes in all against 200 (about 461 before); a search 11 conversions and about 100 s of CPU (39 and 410 s before), a staircase about 430 s (770), a model run about 67 s in the sign-off (122); every figure of the results table within its resolution (runs/readme_figures.txt); with the sleep bench and its fault, the .ci/run of commit f2abca8 took 1405 s and 136.8 CPU-minutes after the wall time of two runs over 30 minutes was cut (doc/failures.md F31)
    * - R7
      - 4096-sample sine holds only 128 distinct phases
      - tools/fft.py states the phases it holds (128, each 32 times, on the model's record) and requires at least 64; tests/test_fft.py reads a sine of known SNDR (a 3rd harmonic 30 dB down: 30.00 dB) and an ideal 5-bit sine against a direct time-domain computation, both on that same phase set
@@ -107,7 +107,7 @@ from the schematic or from the drawn core's C-only extraction.
      - asleep, the 19.2 MHz clock still toggles every controller flop (11.9 uW at tt, the review's run); 1.31 uA on vdda at ff_hot with the clock stopped, not located
      - a kit clock gate (sky130_fd_sc_hd__dlclkp_1) ahead of every flop but the four synchroniser flops, its enable timed in the flow; the park with trk_in low (F24); the sleep bench (benches/sleep.cir) and the locked sleep_current row (at most 3 uA at every corner, clock running, extracted core) with the first conversion after wake; park_leak (each device's and kit cell's parked current); the planted fault of the sequencer's flops on the free-running clock
      - the sleep bench in ``signoff run signoff/soarcode.toml``; ``make park`` (runs/sleep_leakage.txt); ``make flow``, ``make logic`` (runs/flow.txt, runs/logic.txt)
-     - closed on the extracted core: sleep_current 1.335 / 1.126 / 1.841 uA at tt / ss_cold / ff_hot, the wake conversion's code right at each (runs/sleep.txt; run H below reads the same); vdda at ff_hot with the clock stopped 0.160 uA against 1.315 before the park's change (runs/sleep_leakage.txt); the planted fault read 6.68 uA at tt and is caught in every sign-off run; the flow's slack rows met at slow and fast with the gate's own checks (runs/flow.txt)
+     - closed on the extracted core: sleep_current 1.331 / 1.124 / 1.928 uA at tt / ss_cold / ff_hot, the wake conversion's code right at each (runs/sleep.txt: the .ci/run of commit f2abca8; the bench's earlier timing read 1.335 / 1.126 / 1.841); vdda at ff_hot with the clock stopped 0.160 uA against 1.315 before the park's change (runs/sleep_leakage.txt); the planted fault reads 6.63 / 5.58 / 8.99 uA and is caught in every sign-off run; the flow's slack rows met at slow and fast with the gate's own checks (runs/flow.txt)
    * - R14
      - the comparator's noise figure comes from .noise at a non-physical operating point (1.96 / 3.46 / 1.58 mV rms, an upper estimate)
      - blk_noise in the time domain (benches/blk_noise.py): seeded trrandom current sources across the input pair's and latch devices' channels, each sized from its devices' 4kT gamma gm (4kT gds in triode) along the noiseless evaluation; 96 decisions at six fixed inputs about the trip point; a maximum-likelihood probit fit (tools/probit.py, with its tests); no figure when the input pair is not saturated at the sampling point; its known case (1 mV rms added at the input reads back within 10 %, tests/test_blk_noise.py)
@@ -304,13 +304,15 @@ terminal of a copy of the netlist) found the 1.31 uA of vdda at ff_hot in the tw
 trk_in high while parked each slice's inverter and driver NOR held an off PMOS across the
 supply (F24). The controller now parks with trk_in low.
 
-The sleep bench raises sleep in c4 of a conversion with the clock running, takes the four
-supplies' means over 16 clocks from one clock after the park, then lets sleep fall and checks
-the wake conversion's code after a 0.47 V input step: total 1.335 / 1.126 / 1.841 uA at tt /
-ss_cold / ff_hot (vddd 1.332 / 1.124 / 1.680: the clock buffer, the gate's clock pin and the
-synchronisers; vdda 0.003 / 0.002 / 0.161), wake code error 0 at each (runs/sleep.txt). The
-planted fault tests/faults/ctrl_flop_on_free_clock.patch (the sequencer's register block on
-the free-running clock) leaves the parked outputs as they were and reads 6.68 uA at tt.
+The sleep bench raises sleep in c1 of a conversion with the clock running (the park abandons
+the SAR cycle), takes the four supplies' means over 16 clocks from one clock after the park,
+then lets sleep fall and checks the wake conversion's code after a 0.47 V input step; its
+figures are withheld unless that code is within 1 code. In the .ci/run of commit f2abca8:
+total 1.331 / 1.124 / 1.928 uA at tt / ss_cold / ff_hot (vddd 1.328 / 1.122 / 1.672: the
+clock buffer, the gate's clock pin and the synchronisers; vdda 0.003 / 0.002 / 0.256), wake
+code error 0 at each (runs/sleep.txt). The planted fault
+tests/faults/ctrl_flop_on_free_clock.patch (the sequencer's register block on the
+free-running clock) leaves the parked outputs as they were and reads 6.63 / 5.58 / 8.99 uA.
 
 R14
 ---

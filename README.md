@@ -26,49 +26,55 @@ the timing, the power split, the area and the plots. In short:
 
 | row | limit | figure (tt / ss_cold / ff_hot) | source | run |
 |---|---|---|---|---|
-| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | H |
-| function_corners | at most 1 code | 0 / 0 / 0 | extracted | H |
-| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | H |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.84 .. +0.57 / -0.83 .. +0.60 / -0.87 .. +0.56 | extracted | H |
-| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.063 / 0.032 / 0.076 | model | H |
-| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.047 / 0.031 / 0.063 | model | H |
-| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.844 / 4.837 / 4.846 | model | H |
-| enob_stretch | at least 4.8 bits | the same: met at every corner (stretch, gates nothing) | model | H |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 / -0.002 / +0.006 | model, extracted | H |
-| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 37.8 (tt) | extracted, gate-level controller | H |
-| sleep_current: sleep high, clock running, the four supplies over 16 clocks after the park | at most 3 uA | 1.335 / 1.126 / 1.841 uA; the wake conversion right at each | extracted, gate-level controller | H |
-| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 (tt) | extracted | H |
-| logic_bench: failed checks of 54304 | 0 | 0 | RTL and model | H |
-| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | H |
-| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | H |
-| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 4.280 / 0.209 | stock ORFS, routed | H |
-| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.827 / 0.105 | stock ORFS, routed | H |
+| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | J |
+| function_corners | at most 1 code | 0 / 0 / 0 | extracted | J |
+| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | J |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.84 .. +0.57 / -0.83 .. +0.60 / -0.87 .. +0.56 | extracted | J |
+| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.063 / 0.032 / 0.076 | model | J |
+| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.047 / 0.031 / 0.063 | model | J |
+| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.844 / 4.837 / 4.846 | model | J |
+| enob_stretch | at least 4.8 bits | the same: met at every corner (stretch, gates nothing) | model | J |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 / -0.002 / +0.006 | model, extracted | J |
+| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 37.8 (tt) | extracted, gate-level controller | J |
+| sleep_current: sleep high, clock running, the four supplies over 16 clocks after the park | at most 3 uA | 1.331 / 1.124 / 1.928 uA; the wake conversion right at each | extracted, gate-level controller | J |
+| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 (tt) | extracted | J |
+| logic_bench: failed checks of 54304 | 0 | 0 | RTL and model | J |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | J |
+| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | J |
+| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 4.280 / 0.209 | stock ORFS, routed | J |
+| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.827 / 0.105 | stock ORFS, routed | J |
 
-Run H (2026-12-26): `.ci/run` on a clean clone of commit f349502 (empty HOME, CI=true), whose
-`make test` runs `signoff run signoff/soarcode.toml` and `signoff run signoff/sar5_core.toml`
+Run J (2026-12-26): `.ci/run` on a clean clone of commit f2abca8 (empty HOME, CI=true), whose
+`make test` runs `signoff run signoff/sar5_core.toml` and `signoff run signoff/soarcode.toml`
 whole: the drawn core's C-only extraction with the kit's sky130_fd_sc_hd cells as their SPICE
 netlists, the model on block runs of it (the comparator's noise from the time-domain bench),
 the controller's RTL with its kit clock gate, and its flow. Both verdicts are `SIGNOFF PASS`:
 21 of 21 rows met, the two stretch rows met, every planted fault caught. signoff prints "met
 on the schematic" for rows whose benches hold kit cells (they have no layout of their own
-here); sar5_core in those benches is the extraction. The commits after f349502 change
-documents, records and the park_leak bench (outside CI) only.
+here); sar5_core in those benches is the extraction. The commits after f2abca8 change
+documents and records only. Runs H and I (clean clones of f349502 and 5a98044, before the
+sign-off's wall time was cut: doc/failures.md F31) read the same figures but power (37.8319
+uW in one run of eight conversions) and sleep_current (1.335 / 1.126 / 1.841 uA, the sleep
+bench's earlier timing: runs/sleep.txt).
 
 CI repeats all of it on every landing and prints it, with the four planted faults of this
 configuration (tests/faults/), each aimed at a short row: the s1 and s0 interface buffers
 swapped (tmode_code1 reads +0.996 LSB: two searches at tt), one b3 unit drawn on the dummy
 (enob 4.146 .. 4.163 bits: three model runs), tcmp's slot counted from the wrong end
 (logic_bench, 1792 failed checks), and the sequencer's flops left on the free-running clock
-(sleep_current 6.671 / 5.604 / 8.927 uA: three sleep runs). The fifth, in
+(sleep_current 6.631 / 5.583 / 8.994 uA: three sleep runs). The fifth, in
 signoff/sar5_core.toml, moves an MSB unit to b3.
 
-What it costs (runs/ci_budget.txt, made by scripts/ci_budget.py from run G's own run folders):
-`.ci/run` took 1322 s (22 min) on this machine's 8 cores, `make test` nearly all of it; the
-sign-off's CPU in all was 138 CPU-minutes (limit 200, so that a 2-core machine finishes
+What it costs (runs/ci_budget.txt, made by scripts/ci_budget.py from run J's own run folders):
+`.ci/run` took 1405 s (23 min) on this machine's 8 cores, `make test` nearly all of it; the
+sign-off's CPU in all was 136.8 CPU-minutes (limit 200, so that a 2-core machine finishes
 within CI's 120 minutes), against about 461 CPU-minutes of benches and 4928 s of `.ci/run`
-before. Every bench prints a cost line (conversions, transients, CPU) that the table reads.
+before the sign-off was made cheaper. The sleep bench and its planted fault take 20.7 of them;
+the power bench runs its eight conversions as two halves at once, so that it no longer sets
+the end of the run (F31). Every bench prints a cost line (conversions, transients, CPU) that
+the table reads.
 
-The drawn core alone, `signoff run signoff/sar5_core.toml` in run H (the circuits of commit
+The drawn core alone, `signoff run signoff/sar5_core.toml` in run J (the circuits of commit
 7b591c7, unchanged): `SIGNOFF PASS` (DRC, LVS, extraction, the trip16 row at three corners,
 and its planted layout fault caught), 49 s.
 
@@ -93,14 +99,16 @@ terminals, doc/failures.md F28).
 
     make typ     # the whole converter on transistors at tt, 1.8 V, 27 C, controller through d_cosim,
                  # on a staircase of half-LSB steps: prints code_error_max, missing_codes, nonmonotonic
-    make test    # the measurement code's tests, the controller's Icarus tests, then signoff run
-                 # on each configuration in signoff/: about 21 min on this machine's 8 cores
-                 # (138 CPU-minutes; about 70 min on 2 cores by that count, not run there); each
-                 # signoff run's CPU goes to build/signoff/NAME.cpu
+    make test    # signoff run on each configuration in signoff/, with the measurement code's
+                 # tests and the controller's Icarus tests beside it (their log printed after):
+                 # about 23 min on this machine's 8 cores (137 CPU-minutes; about 70 min on 2
+                 # cores by that count, not run there); each signoff run's CPU goes to
+                 # build/signoff/NAME.cpu
 
 Other targets: `make tmode CODE=N` (test-mode trip point of code N against the normal-mode
 transition; with NORMAL=1 the normal-mode transition alone), `make first` (CORNER=tt,
-ss_cold or ff_hot, ten samples), `make power`, `make sleep CORNER=C` (the sleep row's bench:
+ss_cold or ff_hot, ten samples), `make power` (benches/power.py: the two halves of
+benches/power.cir at once), `make sleep CORNER=C` (the sleep row's bench:
 the four supplies parked with the clock running, then the wake conversion), and, outside CI,
 with their records in runs/: `make park CORNER=C` (each device's and kit cell's parked
 current, the clock stopped and running: runs/sleep_leakage.txt), `make extremes CORNER=C`
@@ -112,7 +120,7 @@ slices, settling, top switch, array), `make crossings` (each block bench at the 
 benches/targets.toml), `make steps CORNER=C` (the step sequence of design review R10),
 `make sine CORNER=C` (one period of 128 conversions of the 581.25 kHz sine on transistors,
 against the model's codes for the same samples), `make model CORNER=C` (the model bench at a
-corner; SAMPLES=N adds N mismatch seeds), `make lin` and `make fft` (DNL and INL a code, and the
+corner; SAMPLES=N adds N mismatch seeds, each on the fine ramp alone), `make lin` and `make fft` (DNL and INL a code, and the
 spectrum, from the last model run at CORNER), `make logic` (the controller's bench around the
 model and its reset test), `make flow` (the stock OpenROAD flow on the controller, six figures)
 and `make layout` (draw, DRC, LVS and extraction through signoff, the staircase on the
@@ -144,7 +152,7 @@ verdict on its last line; only `SIGNOFF PASS` is signed off.
 | rtl/sar5_ctrl.sv | the SAR controller, synthesisable SystemVerilog, with one kit clock gate (sky130_fd_sc_hd__dlclkp_1) that stops its flops while parked |
 | model/ | sar5_model.sv, the real-number model of sar5_core (architecture section 6), and tb_model.sv, the controller's RTL driving it on the fine ramp and the sine |
 | flow/ | the stock OpenROAD-flow-scripts on the controller (run.sh, config.mk, the SDC, the post-CTS repair) and the flow bench (bench.py, sta.tcl) |
-| benches/ | staircase, steps, sine and sleep (typed out by scripts/gen_conv_decks.py), search.py (first, tmode: bisection steered by the converter's own codes, 11 conversions after the reset, in ngspice's control loop), stimuli.py (the sources, the macro instance, its pin loads and the step control that every converter deck shares), power, core_trip16, blk_* block benches (blk_noise.py: the comparator's noise in the time domain), model.py (model and agree), logic.py, park_leak.py (the parked current device by device), extremes.py (the absolute-maximum input); targets.toml for the runs outside CI |
+| benches/ | staircase, steps, sine and sleep (typed out by scripts/gen_conv_decks.py), search.py (first, tmode: bisection steered by the converter's own codes, 11 conversions after the reset, in ngspice's control loop), stimuli.py (the sources, the macro instance, its pin loads and the step control that every converter deck shares), power.py with power.cir (its two halves at once), core_trip16, blk_* block benches (blk_noise.py: the comparator's noise in the time domain), model.py (model and agree), logic.py, park_leak.py (the parked current device by device), extremes.py (the absolute-maximum input); targets.toml for the runs outside CI |
 | tools/ | staircase.py (code error, missing codes, monotonicity), lin.py (DNL, INL, missing codes on a fine ramp), fft.py (SNDR, SFDR, ENOB), probit.py (the noise bench's Gaussian fit to its decisions), records.py (what they share), netcap.py (a net's extracted wiring capacitance), cost.py (the cost line every bench prints) |
 | tests/ | pytest cases of the tools, the flow bench's readers, the searches (on an ideal bench-side quantizer, tests/cases/ideal_quantizer.spice) and the cost table, the controller's Icarus benches (tests/rtl/, tests/logic/), the model's ideal parameters (tests/cases/), planted faults (tests/faults/) |
 | signoff/ | the two sign-off configurations (soarcode: the converter; sar5_core: the drawn core alone), the locked limits, the pending list |

@@ -1,6 +1,6 @@
 # sar5 datasheet: 5-bit 2.4 MS/s SAR ADC hard macro on SKY130
 
-The rows' figures come from run H, `.ci/run` on a clean clone of commit f349502 (2026-12-26),
+The rows' figures come from run J, `.ci/run` on a clean clone of commit f2abca8 (2026-12-26),
 which runs the sign-off whole: both configurations end `SIGNOFF PASS`, every row met and
 every planted fault caught. The circuits are those of commit 7b591c7 (the drawn core,
 unchanged since), with the controller of commit 61331cc (its kit clock gate and the park with
@@ -75,6 +75,7 @@ or sleep) trk_top is high, trk_in low, the DAC at 00000 and the comparator in re
 plate is clamped to Vrefn, the input switches open and every bottom plate at Vrefn. The
 comparator's clock comes from the gated clock, so its edges follow clk's by the clock gate's
 delay.
+
 The input is sampled 1.5 T after c0 starts, with the input lag of the plates (2.2 .. 2.5 ns
 at tt, blk_lag) and the top plate's own tracking error behind it: on a 1 mV/ns input the
 model's sample is Vin about 3.4 ns earlier (tests/cases/model_ideal.params, a 2 ns lag).
@@ -99,50 +100,53 @@ Limits are the specification's (the locked limits file); corners tt (1.8 V, 27 C
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | H |
-| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | H |
-| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | H |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples | -1 .. +1 LSB | -0.84 .. +0.57 | -0.83 .. +0.60 | -0.87 .. +0.56 | extracted | H |
-| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.063 | 0.032 | 0.076 | model | H |
-| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.047 | 0.031 | 0.063 | model | H |
-| dnl / inl at the nominal seed (printed, no row) | | 0.047 / 0.043 | 0.016 / 0.016 | 0.032 / 0.045 | model | H |
-| missing codes on the fine ramp (printed, no row) | | 0 | 0 | 0 | model | H |
-| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal | at least 4.5 bits | 4.844 | 4.837 | 4.846 | model | H |
-| enob_stretch (gates nothing) | at least 4.8 bits | met | met | met | model | H |
-| SNDR / SFDR, nominal (printed, no row) | | 30.92 / 41.37 dB | 30.88 / 39.12 dB | 30.93 / 42.96 dB | model | H |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 | -0.002 | +0.006 | model and extracted | H |
-| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 37.8 uW | | | extracted, gate-level controller | H |
-| power_stretch (gates nothing) | at most 100 uW | 37.8 uW, met | | | the same | H |
-| sleep_current: sleep high, 19.2 MHz clock running, the four supplies' mean currents over 16 clocks after the park | at most 3 uA | 1.335 uA | 1.126 uA | 1.841 uA | extracted, gate-level controller | H |
-| the wake conversion after sleep (printed by the sleep bench, no row): code error | | 0 | 0 | 0 | the same | H |
-| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | | | extracted | H |
-| logic_bench: failed checks (of 54304) | 0 | 0 | | | RTL and model | H |
-| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | H |
-| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | H |
-| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | H |
-| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.280 / 0.209 ns | | | stock ORFS, routed extraction | H |
-| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.827 / 0.105 ns | | | the same | H |
-| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | -0.032 | -0.050 | extracted core alone | H |
+| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | J |
+| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | J |
+| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | J |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples | -1 .. +1 LSB | -0.84 .. +0.57 | -0.83 .. +0.60 | -0.87 .. +0.56 | extracted | J |
+| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.063 | 0.032 | 0.076 | model | J |
+| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.047 | 0.031 | 0.063 | model | J |
+| dnl / inl at the nominal seed (printed, no row) | | 0.047 / 0.043 | 0.016 / 0.016 | 0.032 / 0.045 | model | J |
+| missing codes on the fine ramp (printed, no row) | | 0 | 0 | 0 | model | J |
+| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal | at least 4.5 bits | 4.844 | 4.837 | 4.846 | model | J |
+| enob_stretch (gates nothing) | at least 4.8 bits | met | met | met | model | J |
+| SNDR / SFDR, nominal (printed, no row) | | 30.92 / 41.37 dB | 30.88 / 39.12 dB | 30.93 / 42.96 dB | model | J |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 | -0.002 | +0.006 | model and extracted | J |
+| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 37.8 uW | | | extracted, gate-level controller | J |
+| power_stretch (gates nothing) | at most 100 uW | 37.8 uW, met | | | the same | J |
+| sleep_current: sleep high, 19.2 MHz clock running, the four supplies' mean currents over 16 clocks after the park | at most 3 uA | 1.331 uA | 1.124 uA | 1.928 uA | extracted, gate-level controller | J |
+| the wake conversion after sleep (printed by the sleep bench, no row): code error | | 0 | 0 | 0 | the same | J |
+| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | | | extracted | J |
+| logic_bench: failed checks (of 54304) | 0 | 0 | | | RTL and model | J |
+| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | J |
+| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | J |
+| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | J |
+| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.280 / 0.209 ns | | | stock ORFS, routed extraction | J |
+| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.827 / 0.105 ns | | | the same | J |
+| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | -0.032 | -0.050 | extracted core alone | J |
 
 The fine ramp's DNL and INL come in steps of 1/64 LSB (64 points an LSB); with the
 comparator's noise at 0.13 .. 0.33 mV rms (0.007 .. 0.017 LSB) most codes read within one
 step of ideal (tools/lin.py, its header, on the method's own spread).
 
 Runs:
-- H: `.ci/run` on a clean clone of commit f349502, 2026-12-26, 8 cores, empty HOME, CI=true:
-  `signoff run signoff/soarcode.toml` (SIGNOFF PASS: 21 of 21 rows met, the two stretch rows
-  met; its four planted faults caught: the s1 and s0 buffers swapped at tmode_code1 +0.996
-  LSB, a b3 unit on the dummy at enob 4.146 .. 4.163 bits, tcmp's slot counted from the wrong
-  end at 1792 failed logic checks, the sequencer's flops on the free-running clock at
-  sleep_current 6.671 / 5.604 / 8.927 uA) and `signoff run signoff/sar5_core.toml` (SIGNOFF
-  PASS: DRC with the KLayout deck and Magic's full rules, 0 errors; netgen LVS matched; its
-  planted fault caught). 1865 s in all, with other runs sharing the machine; 149.1
-  CPU-minutes of sign-off (runs/ci_budget.txt).
+- J: `.ci/run` on a clean clone of commit f2abca8, 2026-12-26, 8 cores, empty HOME, CI=true,
+  nothing else running: `signoff run signoff/soarcode.toml` (SIGNOFF PASS: 21 of 21 rows
+  met, the two stretch rows met; its four planted faults caught: the s1 and s0 buffers
+  swapped at tmode_code1 +0.996 LSB, a b3 unit on the dummy at enob 4.146 .. 4.163 bits,
+  tcmp's slot counted from the wrong end at 1792 failed logic checks, the sequencer's flops on
+  the free-running clock at sleep_current 6.631 / 5.583 / 8.994 uA) and `signoff run
+  signoff/sar5_core.toml` (SIGNOFF PASS: DRC with the KLayout deck and Magic's full rules, 0
+  errors; netgen LVS matched; its planted fault caught). 1405 s in all, 136.8 CPU-minutes of
+  sign-off (runs/ci_budget.txt).
+- H: `.ci/run` on a clean clone of commit f349502, 2026-12-26 (other runs sharing the machine):
+  the same figures but power (37.8319 uW, the eight conversions in one run) and sleep_current
+  (1.335 / 1.126 / 1.841 uA, the sleep bench's earlier timing; runs/sleep.txt); the plots and
+  the model's parameter table below, which run J repeats digit for digit.
 - G: `.ci/run` on a clean clone of commit 2249ac6, 2026-12-26, the landing before (no clock
   gate, noise from .noise): the figures it made are in runs/readme_figures.txt.
-- Sleep at each corner one at a time (runs/sleep.txt, commit 0b63f46) read what run H read.
 
-CI (.ci/run) repeats run H on every landing.
+CI (.ci/run) repeats run J on every landing.
 
 ## The model and its parameters
 
@@ -189,21 +193,23 @@ bits (runs/model_noise.txt).
 
 ## Power
 
-From run H's power bench (benches/power.cir; its log gives the split): the extracted core,
-the controller as its synthesised sky130_fd_sc_hd netlist on transistors with its clock gate,
-the interface and clock buffers; tt, 1.8 V, 27 C, 2.4 MS/s on the 581.25 kHz sine, mean over
-eight conversions (limit 150 uW; stretch 100 uW). The bench checks no codes.
+From run J's power bench (benches/power.py running benches/power.cir's two halves at once;
+its log gives the split): the extracted core, the controller as its synthesised
+sky130_fd_sc_hd netlist on transistors with its clock gate, the interface and clock buffers;
+tt, 1.8 V, 27 C, 2.4 MS/s on the 581.25 kHz sine, mean over eight conversions (two halves of
+four, 37.585 and 38.102 uW; limit 150 uW; stretch 100 uW). The bench checks no codes.
 
 | supply | uW |
 |---|---|
-| vdda (core, interface buffers) | 10.73 |
-| vddd (controller, clock buffer, output buffers) | 23.58 |
+| vdda (core, interface buffers) | 10.72 |
+| vddd (controller, clock buffer, output buffers) | 23.60 |
 | vrefp | 2.31 |
 | vrefn | 1.22 |
-| total | 37.83 |
+| total | 37.84 |
 
 Run G read 35.53 uW before the clock gate (vddd 21.37 uW); with the gate and the controller
-synthesised anew, vddd reads 2.2 uW more while converting. The controller as routed by the flow
+synthesised anew, vddd reads 2.2 uW more while converting. Run H, the eight conversions in one
+run, read 37.832 uW. The controller as routed by the flow
 (with its clock tree) is not in this figure: the power bench runs the synthesised netlist
 before placement.
 
@@ -219,16 +225,19 @@ four synchroniser flops. When sleep falls, c0 begins at the third rising edge; t
 conversion tracks for the usual 1.5 clocks and is right after a 0.47 V input step taken at
 its c0 (the sleep bench's wake conversion, every corner).
 
-Sleep current with clk running at 19.2 MHz (the sleep_current row; run H, the same as
-runs/sleep.txt), the mean of each supply over 16 clocks from one clock after the park:
+Sleep current with clk running at 19.2 MHz (the sleep_current row; run J, runs/sleep.txt), the
+mean of each supply over 16 clocks from one clock after the park (the bench raises sleep in
+c1 of a conversion, 4.25 clocks after reset is released at 0.25 T, and parks at 7 T):
 
 | corner | total | vdda | vddd | vrefp | vrefn |
 |---|---|---|---|---|---|
-| tt | 1.335 uA | 0.003 uA | 1.332 uA | 0.00001 uA | 0.0003 uA |
-| ss_cold | 1.126 uA | 0.002 uA | 1.124 uA | 0.00001 uA | 0.0002 uA |
-| ff_hot | 1.841 uA | 0.161 uA | 1.680 uA | 0.00003 uA | 0.0004 uA |
+| tt | 1.331 uA | 0.003 uA | 1.328 uA | 0.00001 uA | 0.0003 uA |
+| ss_cold | 1.124 uA | 0.002 uA | 1.122 uA | 0.00001 uA | 0.0002 uA |
+| ff_hot | 1.928 uA | 0.256 uA | 1.672 uA | 0.00003 uA | 0.0004 uA |
 
-Nearly all of it is the clock's reach into vddd. With clk stopped once parked, the parked
+Nearly all of it is the clock's reach into vddd. vdda's part at ff_hot depends on the
+comparator's last decision, which its output latch holds while parked: about 0.27 uA with it
+low and 0.17 uA with it high in the same deck (runs/sleep.txt); the bench parks with it low. With clk stopped once parked, the parked
 macro's current at ff_hot is 0.177 uA (vdda 0.160, the comparator's latch and the top
 switch's inverter; vddd 0.017; runs/sleep_leakage.txt). Stopping clk while parked was
 simulated for the leakage only, not for the wake: clk must run for the synchronisers to see

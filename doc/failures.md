@@ -280,8 +280,9 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   19.2 MHz.
 - Fix: one kit clock gate (sky130_fd_sc_hd__dlclkp_1) in the RTL, enabled by go | ~slp_s2,
   ahead of 25 of the 29 flops; only the two reset and two sleep synchroniser flops stay on
-  clk. The sleep bench reads 1.335 uA at tt with the clock running (runs/sleep.txt), and a
-  patched copy with the sequencer's register block on the free-running clock reads 6.68 uA
+  clk. The sleep bench reads 1.331 uA at tt with the clock running (runs/sleep.txt, the
+  .ci/run of commit f2abca8), and a patched copy with the sequencer's register block on the
+  free-running clock reads 6.63 / 5.58 / 8.99 uA at tt / ss_cold / ff_hot
   (tests/faults/ctrl_flop_on_free_clock.patch, the sign-off's fault on sleep_current).
 
 ## F24: parked with the input switches closed, the slices held an off PMOS across the supply
@@ -295,8 +296,9 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 - Fix: the controller parks with trk_in low (rtl/sar5_ctrl.sv, Park): the input switches
   open and every bottom plate driven to vrefn, no device with the supply across it but the
   comparator's latch and the top switch's inverter. park_leak at ff_hot with the controller
-  of commit 0b63f46: 0.160 uA of vdda (runs/sleep_leakage.txt); the sleep bench's vdda at ff_hot, clock
-  running, 0.161 uA (runs/sleep.txt). The first conversion after the park now tracks from
+  of commit 0b63f46: 0.160 uA of vdda (runs/sleep_leakage.txt); the sleep bench's vdda at
+  ff_hot, clock running, 0.161 uA, and 0.256 uA in its later timing, where the park holds
+  the comparator's last decision low (about 0.1 uA more at ff_hot: runs/sleep.txt). The first conversion after the park now tracks from
   c0 as every other conversion does (trk_in rises at c0); the wake conversion reads its code
   right at every corner (runs/sleep.txt).
 
@@ -378,3 +380,30 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   0.160 uA (on commit 794e06b, 2.629 against 1.315). The ammeters of sar5_adc had been put on
   the core's and the controller's own instances as well as on their devices and cells, so
   each current was counted twice. Only kit devices and cells now carry ammeters.
+
+## F31: with the sleep bench, .ci/run took over 30 minutes
+- Seen in: `.ci/run` on clean clones of commits f349502 (run H, 1865 s, other runs sharing the
+  machine) and 5a98044 (run I, 1943 s, nothing else running; `signoff run
+  signoff/soarcode.toml` 1799 s, 168.5 CPU-minutes of sign-off in all); runs/ci_budget.txt
+  before it read 1322 s.
+- Cause: not the CPU (under 200 CPU-minutes) but the end of the run, where few processes are
+  left. signoff starts the benches in the order of the locked rows, so the power bench and the
+  three sleep runs start last, some 14 minutes in, and the power bench's one ngspice process
+  (nine conversions of the gate-level controller, 370 s) ended the spec stage 3.6 minutes
+  after every other bench. Then the faults: each fault's rows run two at a time, so the sleep
+  fault's three corners ran in two rounds of about 4.7 minutes each, 9.5 minutes in which the
+  other faults had long finished. A sleep run costs 45 s of the netlist's setup (the
+  controller's 2600 kit transistors), about 11 s a clock of conversion and 1.4 s a parked
+  clock (cut runs of the tt deck).
+- Tried: a looser step control for the sleep deck (the power bench's trtol 7 and chgtol
+  10 fC) cut a run to 71 s but read the wake conversion one code off at tt and the current
+  6 % high; trtol 7 alone read 6.6 % high. Not taken.
+- Fix (commit f2abca8): the power bench runs its eight conversions as two halves of four at
+  once (benches/power.py: 37.8434 uW against 37.8319 in one run, 175 s of wall time against
+  some 300 to 410 s); the sleep deck releases reset a clock earlier and raises sleep in c1
+  (the park at 7 T still abandons the SAR cycle), 217 s a run at tt against 277 s; the
+  model bench runs the 4096-sample sine at the nominal seeds only, which the ENOB rows take
+  (a sample run 45 s against 68 s); the pytest and Icarus tests run beside the sign-off.
+  Run J (.ci/run on a clean clone of f2abca8): 1405 s, the sign-off 1346 s, 136.8
+  CPU-minutes (runs/ci_budget.txt), every figure as before but sleep_current, whose window
+  now starts 4 T after reset earlier (runs/sleep.txt).
