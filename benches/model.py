@@ -333,23 +333,20 @@ def main():
         csv = os.path.join(run_dir(), "lin.csv")
         lin, lin_text = tool(["tools/lin.py", ramp, "--csv", csv])
         need(lin, ("dnl_max_lsb", "inl_max_lsb", "missing_codes"), "tools/lin.py")
-        if what == "model" and seed():
-            # a mismatch sample: the rows that take a seed (dnl, inl) read the fine ramp; ENOB's
-            # rows run at the nominal seed, so the 4096-sample sine is not run here
-            print(f"# model on the fine ramp ({ramp}); the sine is run at the nominal seed only")
-            for k in ("dnl_max_lsb", "inl_max_lsb", "missing_codes"):
-                print(f"{k} = {lin[k]:g}")
-            print(cpu_line())
-            print(cost.line(0, block_transients()))
-            return
         if what == "model":
-            sine = model_run(params, "sine")
-            fft, fft_text = tool(["tools/fft.py", sine])
-            need(fft, ("sndr_db", "sfdr_db", "enob_bits"), "tools/fft.py")
-            print(f"# model on the fine ramp ({ramp}) and the 4096-sample sine ({sine})")
+            fft = {}
+            if seed():
+                # a mismatch sample: the rows that take a seed (dnl, inl) read the fine ramp;
+                # ENOB's rows run at the nominal seed, so the 4096-sample sine is not run here
+                print(f"# model on the fine ramp ({ramp}); the sine is run at the nominal seed only")
+            else:
+                sine = model_run(params, "sine")
+                fft, fft_text = tool(["tools/fft.py", sine])
+                need(fft, ("sndr_db", "sfdr_db", "enob_bits"), "tools/fft.py")
+                print(f"# model on the fine ramp ({ramp}) and the 4096-sample sine ({sine})")
             for k in ("dnl_max_lsb", "inl_max_lsb", "missing_codes"):
                 print(f"{k} = {lin[k]:g}")
-            for k in ("enob_bits", "sndr_db", "sfdr_db"):
+            for k in ("enob_bits", "sndr_db", "sfdr_db") if fft else ():
                 print(f"{k} = {fft[k]:.4f}")
             print(cpu_line())
             print(cost.line(0, block_transients()))
