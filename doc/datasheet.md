@@ -138,7 +138,10 @@ Runs:
   the free-running clock at sleep_current 6.631 / 5.583 / 8.994 uA) and `signoff run
   signoff/sar5_core.toml` (SIGNOFF PASS: DRC with the KLayout deck and Magic's full rules, 0
   errors; netgen LVS matched; its planted fault caught). 1405 s in all, 136.8 CPU-minutes of
-  sign-off (runs/ci_budget.txt).
+  sign-off.
+- L: `.ci/run` on a clean clone of commit 60fa34c (the model bench's printing made one path),
+  2026-12-26, nothing else running: every figure of run J again, both verdicts SIGNOFF PASS;
+  1571 s, 146.2 CPU-minutes (runs/ci_budget.txt).
 - H: `.ci/run` on a clean clone of commit f349502, 2026-12-26 (other runs sharing the machine):
   the same figures but power (37.8319 uW, the eight conversions in one run) and sleep_current
   (1.335 / 1.126 / 1.841 uA, the sleep bench's earlier timing; runs/sleep.txt); the plots and

@@ -405,5 +405,6 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   model bench runs the 4096-sample sine at the nominal seeds only, which the ENOB rows take
   (a sample run 45 s against 68 s); the pytest and Icarus tests run beside the sign-off.
   Run J (.ci/run on a clean clone of f2abca8): 1405 s, the sign-off 1346 s, 136.8
-  CPU-minutes (runs/ci_budget.txt), every figure as before but sleep_current, whose window
-  now starts 4 T after reset earlier (runs/sleep.txt).
+  CPU-minutes, every figure as before but sleep_current, whose window now starts 4 T earlier
+  after reset (runs/sleep.txt); run L on 60fa34c, the same benches: 1571 s, 146.2
+  CPU-minutes (runs/ci_budget.txt), the machine's speed varying from run to run.
