@@ -57,6 +57,8 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import cost  # noqa: E402  (the run's cost line, which scripts/ci_budget.py reads)
 import kitcells  # noqa: E402  (the kit's model of the controller's clock gate)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import stimuli as stim  # noqa: E402  (log_failure: a block run's log that voids it)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
 LSB = 0.6 / 32
 PLATES = ("b4", "b3", "b2", "b1", "b0", "bd")
@@ -182,6 +184,9 @@ def block_run(name):
             rc = run_child(name, ["ngspice", "-b", path], cwd=d, stdout=f, stderr=subprocess.STDOUT)
         if rc != 0:
             raise BenchError(f"ngspice exited {rc} on {name} (see {log})")
+        bad = stim.log_failure(open(log, errors="replace").read())
+        if bad:
+            raise BenchError(f"{name}: {bad} (see {log})")
     figs = {}
     for line in open(log, errors="replace"):
         m = FIGURE.match(line.strip())

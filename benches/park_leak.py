@@ -184,7 +184,7 @@ echo "park $&ptt $&pti $&ps4 $&ps0 $&pck"
     log = p.stdout + p.stderr
     with open(os.path.join(run, "park_leak.log"), "w") as f:
         f.write(log)
-    if p.returncode != 0 or re.search(r"^Error|error:|XSPICE time is behind", log, re.M | re.I):
+    if p.returncode != 0 or stim.log_failure(log):
         raise BenchError("ngspice failed or reported an error: see park_leak.log")
     # The cost line comes from a shell that ngspice starts; ngspice's own output, piped, is
     # written in blocks, so the line can land inside one of ngspice's lines: take it out.

@@ -24,6 +24,8 @@ import sys
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import cost  # noqa: E402  (the run's cost line)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import stimuli as stim  # noqa: E402  (log_failure)
 
 DECK = "benches/power.cir"
 GATES = "src/sar5_adc_gates.spice"
@@ -89,8 +91,9 @@ def main():
             rc = p.wait()
             log.close()
             text = open(log.name).read()
-            if rc != 0 or re.search(r"^Error|error:", text, re.M | re.I):
-                raise BenchError(f"half {half}: ngspice failed or reported an error: see {log.name}")
+            bad = stim.log_failure(text)
+            if rc != 0 or bad:
+                raise BenchError(f"half {half}: ngspice exited {rc}{', ' + bad if bad else ''}: see {log.name}")
             got = {}
             for line in text.splitlines():
                 m = FIGURE.match(line.strip())

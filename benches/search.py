@@ -265,6 +265,9 @@ def run(k, mode, code, tag, bench):
     if rc != 0:
         raise SearchError(f"ngspice exited {rc} on {path}")
     log_text = open(log_path, errors="replace").read()
+    bad = stim.log_failure(log_text)
+    if bad:
+        raise SearchError(f"{tag}.log: {bad}")
     if bench.cosim:
         for words in COSIM_FAILED:
             if words in log_text:

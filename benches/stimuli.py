@@ -9,10 +9,15 @@
                       (format it with tstop); TRAN_STEERED the same for the searches, which
                       pause and resume their transient
 
+  log_failure(text)   the first line of an ngspice log that voids its run (an error, a
+                      time step too small, or d_cosim's "XSPICE time is behind vtime", which
+                      signoff's own log check does not catch: doc/failures.md F21), or None
+
 The decks typed out by scripts/gen_conv_decks.py (staircase, steps, sine) and the transition
 searches of benches/search.py take them from here, so that the converter sees the same
 sources and loads in each. Each deck adds its own includes, Vin source, saves and readings.
 """
+import re
 
 VREFN, VREFP = 0.6, 1.2
 LSB = (VREFP - VREFN) / 32
@@ -89,3 +94,15 @@ def macro(subckt="sar5_adc"):
     return f"xdut {PINS} {subckt}\n" + \
         "* the next stage: each output pin loads 5 fF (a kit gate input and a short wire)\n" + \
         "".join(f"{c} {p} 0 5f\n" for p, c in LOADS)
+
+
+LOG_FAILED = re.compile(r"^\s*Error\b|\berror:|XSPICE time is behind vtime|timestep too small", re.I)
+
+
+def log_failure(text):
+    """The first line of an ngspice log that voids its run, or None: a command bench gives no
+    figure from such a run."""
+    for line in text.splitlines():
+        if LOG_FAILED.search(line):
+            return line.strip()
+    return None

@@ -15,6 +15,19 @@
 # the SoC's input pins ("sta: pin NAME setup_ns X (N paths) hold_ns Y (M paths)"), and
 # "sta: done" last; exits 1 on any error.
 
+# The worst slack of timing paths `ends`, each of which must end in a check of `role`; `what`
+# names them in an error. No path is an error too: a check that finds nothing is no figure.
+proc sar5_worst_slack {ends role what} {
+    set worst {}
+    foreach end $ends {
+        if {[$end check_role] ne $role} { error "$what: a path ends in a [$end check_role] check, not $role" }
+        set slack [sta::time_sta_ui [$end slack]]
+        if {$worst eq {} || $slack < $worst} { set worst $slack }
+    }
+    if {$worst eq {}} { error "$what: no $role path" }
+    return $worst
+}
+
 proc sar5_sta {} {
     foreach name {SAR5_ODB SAR5_LIB SAR5_RCX SAR5_CUTS SAR5_SDC SAR5_SPEF SAR5_REPORT} {
         if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
@@ -92,13 +105,7 @@ proc sar5_sta {} {
     close $report
     foreach {side role} {max setup min hold} {
         set ends [find_timing_paths -to $enable -path_delay $side -group_path_count 100 -endpoint_path_count 100]
-        set worst {}
-        foreach end $ends {
-            if {[$end check_role] ne $role} { error "[get_full_name $enable]: a $side path ends in a [$end check_role] check" }
-            set slack [sta::time_sta_ui [$end slack]]
-            if {$worst eq {} || $slack < $worst} { set worst $slack }
-        }
-        if {$worst eq {}} { error "no $role check at the clock gate's enable [get_full_name $enable]" }
+        set worst [sar5_worst_slack $ends $role "the clock gate's enable [get_full_name $enable]"]
         report_checks -to $enable -path_delay $side -fields {slew cap input_pins} -digits 4 >> $::env(SAR5_REPORT)
         puts [format "sta: gate_%s_slack_ns %.4f (%d paths)" $role $worst [llength $ends]]
     }
@@ -121,13 +128,7 @@ proc sar5_sta {} {
         set needed {}
         foreach side {max min} role $roles {
             set ends [find_timing_paths -from [get_ports $ports] -path_delay $side -group_path_count 100 -endpoint_path_count 100]
-            set worst {}
-            foreach end $ends {
-                if {[$end check_role] ne $role} { error "$name: a $side path ends in a [$end check_role] check, not $role" }
-                set slack [sta::time_sta_ui [$end slack]]
-                if {$worst eq {} || $slack < $worst} { set worst $slack }
-            }
-            if {$worst eq {}} { error "$name: no $role path from its pins" }
+            set worst [sar5_worst_slack $ends $role "$name's pins"]
             report_checks -from [get_ports $ports] -path_delay $side -fields {slew cap input_pins} -digits 4 >> $::env(SAR5_REPORT)
             lappend needed [expr {$side eq "max" ? $period - $worst : -$worst}] [llength $ends]
         }
