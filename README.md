@@ -60,7 +60,8 @@ uW in one run of eight conversions) and sleep_current (1.335 / 1.126 / 1.841 uA,
 bench's earlier timing: runs/sleep.txt).
 
 CI repeats all of it on every landing and prints it, with the four planted faults of this
-configuration (tests/faults/), each aimed at a short row: the s1 and s0 interface buffers
+configuration (tests/faults/), each aimed at a short row (run J's figures; the searches and
+the sleep runs on the extracted core, enob from the model): the s1 and s0 interface buffers
 swapped (tmode_code1 reads +0.996 LSB: two searches at tt), one b3 unit drawn on the dummy
 (enob 4.146 .. 4.163 bits: three model runs), tcmp's slot counted from the wrong end
 (logic_bench, 1792 failed checks), and the sequencer's flops left on the free-running clock

@@ -228,7 +228,8 @@ four synchroniser flops. When sleep falls, c0 begins at the third rising edge; t
 conversion tracks for the usual 1.5 clocks and is right after a 0.47 V input step taken at
 its c0 (the sleep bench's wake conversion, every corner).
 
-Sleep current with clk running at 19.2 MHz (the sleep_current row; run J, runs/sleep.txt), the
+Sleep current with clk running at 19.2 MHz (the sleep_current row; run J, runs/sleep.txt;
+extracted core, the controller as its kit cells on transistors), the
 mean of each supply over 16 clocks from one clock after the park (the bench raises sleep in
 c1 of a conversion, 4.25 clocks after reset is released at 0.25 T, and parks at 7 T):
 
@@ -240,9 +241,11 @@ c1 of a conversion, 4.25 clocks after reset is released at 0.25 T, and parks at 
 
 Nearly all of it is the clock's reach into vddd. vdda's part at ff_hot depends on the
 comparator's last decision, which its output latch holds while parked: about 0.27 uA with it
-low and 0.17 uA with it high in the same deck (runs/sleep.txt); the bench parks with it low. With clk stopped once parked, the parked
+low and 0.17 uA with it high in the same deck, extracted core (runs made by hand, recorded in
+runs/sleep.txt); the bench parks with it low. With clk stopped once parked, the parked
 macro's current at ff_hot is 0.177 uA (vdda 0.160, the comparator's latch and the top
-switch's inverter; vddd 0.017; runs/sleep_leakage.txt). Stopping clk while parked was
+switch's inverter; vddd 0.017; park_leak on the extracted core and the gate-level controller,
+runs/sleep_leakage.txt). Stopping clk while parked was
 simulated for the leakage only, not for the wake: clk must run for the synchronisers to see
 sleep fall.
 
@@ -267,7 +270,7 @@ current counts as drawn in the power figures): a reference buffer must source an
 | item | rating | basis |
 |---|---|---|
 | vdda, vddd | 1.62 .. 1.98 V in operation | the specification's corners; 1.8 V devices of sky130A |
-| vin | 0.2 .. 1.38 V, converted to code 0 and code 31 | benches/extremes.py at tt, ss_cold and ff_hot (runs/extremes.txt): the codes at the ends and the next in-range conversions right, and no core device with more than 1.98 V between two terminals that the in-range conversions do not already have |
+| vin | 0.2 .. 1.38 V, converted to code 0 and code 31 | benches/extremes.py on the extracted core at tt, ss_cold and ff_hot (runs/extremes.txt, commit 2416912): the codes at the ends and the next in-range conversions right, and no core device with more than 1.98 V between two terminals that the in-range conversions do not already have |
 | vrefp, vrefn | 1.2 V and 0.6 V | the only levels simulated |
 
 Wider inputs were tried: at 1.45 V the top plate dipped to -0.045 V, and at 0.0 or 0.1 V

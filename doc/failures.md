@@ -408,3 +408,14 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   CPU-minutes, every figure as before but sleep_current, whose window now starts 4 T earlier
   after reset (runs/sleep.txt); run L on 60fa34c, the same benches: 1571 s, 146.2
   CPU-minutes (runs/ci_budget.txt), the machine's speed varying from run to run.
+
+## F32: the sleep and park benches still checked the park with trk_in high
+- Seen in: the sleep bench's deck (benches/sleep.cir) and benches/park_leak.py after the
+  controller began to park with trk_in low (commit a87909c): both required trk_in high over
+  the window, so neither could print a figure (park_ok 0; park_leak's park check). Found by
+  reading the decks before the first run on that controller; the sleep run then under way
+  was stopped.
+- Cause: the controller's park changed in rtl/sar5_ctrl.sv; the two benches that check the
+  park were written against its header's earlier table and not changed with it.
+- Fix: both check trk_top high and trk_in, s, cmp_clk and eoc low (scripts/gen_conv_decks.py,
+  benches/park_leak.py), the park that rtl/sar5_ctrl.sv's header states.
