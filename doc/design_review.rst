@@ -47,7 +47,7 @@ from the schematic or from the drawn core's C-only extraction.
      - CI time far over 30 minutes with 9-step bisections
      - runs/ci_budget.txt (scripts/ci_budget.py from the sign-off's own run folders: each bench's runs, conversions, transients and CPU, before and after); each search bisected in one ngspice run steered by the converter's own codes, 11 conversions after the reset (benches/search.py; its known cases on an ideal bench-side quantizer in tests/test_search.py); the converter decks' step control cut by a profile (runs/conversion_cpu.txt, runs/search_control.txt); the model run at 41 % of its CPU (runs/model_cost.txt); faults on rows of one corner or no samples; CI prints each signoff run's wall time and CPU and the cost table
      - .ci/run
-     - closed: .ci/run on a clean clone of commit 2249ac6 took 1322 s on 8 cores (4928 s before), the sign-off's CPU 138 CPU-minutes in all against 200 (about 461 before); a search 11 conversions and about 100 s of CPU (39 and 410 s before), a staircase about 430 s (770), a model run about 67 s in the sign-off (122); every figure of the results table within its resolution (runs/readme_figures.txt); with the sleep bench and its fault, the .ci/runs of commits f2abca8 and 60fa34c took 1405 and 1571 s and 136.8 and 146.2 CPU-minutes after the wall time of two runs over 30 minutes was cut (doc/failures.md F31)
+     - closed: .ci/run on a clean clone of commit 2249ac6 took 1322 s on 8 cores (4928 s before), the sign-off's CPU 138 CPU-minutes in all against 200 (about 461 before); a search 11 conversions and about 100 s of CPU (39 and 410 s before), a staircase about 430 s (770), a model run about 67 s in the sign-off (122); every figure of the results table within its resolution (runs/readme_figures.txt); with the sleep bench and its fault, the .ci/runs of commits f2abca8, 60fa34c and 1582fd0 took 1405, 1571 and 1759 s and 136.8, 146.2 and 165.9 CPU-minutes after the wall time of two runs over 30 minutes was cut (doc/failures.md F31)
    * - R7
      - 4096-sample sine holds only 128 distinct phases
      - tools/fft.py states the phases it holds (128, each 32 times, on the model's record) and requires at least 64; tests/test_fft.py reads a sine of known SNDR (a 3rd harmonic 30 dB down: 30.00 dB) and an ideal 5-bit sine against a direct time-domain computation, both on that same phase set

@@ -51,9 +51,10 @@ netlists, the model on block runs of it (the comparator's noise from the time-do
 the controller's RTL with its kit clock gate, and its flow. Both verdicts are `SIGNOFF PASS`:
 21 of 21 rows met, the two stretch rows met, every planted fault caught. signoff prints "met
 on the schematic" for rows whose benches hold kit cells (they have no layout of their own
-here); sar5_core in those benches is the extraction. Run L, `.ci/run` on a clean clone of
-commit 60fa34c (the model bench's printing made one path; the code's last change), read every
-figure of run J again, both verdicts `SIGNOFF PASS`; the commits after it change documents and
+here); sar5_core in those benches is the extraction. Runs L and M, `.ci/run` on clean clones
+of commits 60fa34c and 1582fd0 (the model bench's printing made one path; one check of an
+ngspice log that voids a run; one slack procedure in the flow's timing), read every figure of
+run J again, both verdicts `SIGNOFF PASS`; the commits after 1582fd0 change documents and
 records only. Runs H and I (clean clones of f349502 and 5a98044, before the
 sign-off's wall time was cut: doc/failures.md F31) read the same figures but power (37.8319
 uW in one run of eight conversions) and sleep_current (1.335 / 1.126 / 1.841 uA, the sleep
@@ -68,12 +69,13 @@ swapped (tmode_code1 reads +0.996 LSB: two searches at tt), one b3 unit drawn on
 (sleep_current 6.631 / 5.583 / 8.994 uA: three sleep runs). The fifth, in
 signoff/sar5_core.toml, moves an MSB unit to b3.
 
-What it costs (runs/ci_budget.txt, made by scripts/ci_budget.py from run L's own run folders):
-`.ci/run` took 1571 s (26 min) on this machine's 8 cores, `make test` nearly all of it; the
-sign-off's CPU in all was 146.2 CPU-minutes (limit 200, so that a 2-core machine finishes
-within CI's 120 minutes); run J, the same benches, read 1405 s and 136.8 CPU-minutes (the
-machine's speed varies from run to run), against about 461 CPU-minutes of benches and 4928 s of `.ci/run`
-before the sign-off was made cheaper. The sleep bench and its planted fault take 23.9 of them;
+What it costs (runs/ci_budget.txt, made by scripts/ci_budget.py from run M's own run folders):
+`.ci/run` took 1759 s (29 min) on this machine's 8 cores, `make test` nearly all of it; the
+sign-off's CPU in all was 165.9 CPU-minutes (limit 200, so that a 2-core machine finishes
+within CI's 120 minutes); runs J and L, the same benches, read 1405 and 1571 s and 136.8 and
+146.2 CPU-minutes (the machine's speed varies from run to run: a bench's CPU a run in run M
+was 11 to 39 % above run J's), against about 461 CPU-minutes of benches and 4928 s of `.ci/run`
+before the sign-off was made cheaper. The sleep bench and its planted fault take 27.8 of them;
 the power bench runs its eight conversions as two halves at once, so that it no longer sets
 the end of the run (F31). Every bench prints a cost line (conversions, transients, CPU) that
 the table reads.
@@ -105,7 +107,7 @@ terminals, doc/failures.md F28).
                  # on a staircase of half-LSB steps: prints code_error_max, missing_codes, nonmonotonic
     make test    # signoff run on each configuration in signoff/, with the measurement code's
                  # tests and the controller's Icarus tests beside it (their log printed after):
-                 # 23 to 26 min on this machine's 8 cores (137 to 146 CPU-minutes; about 75 min
+                 # 23 to 29 min on this machine's 8 cores (137 to 166 CPU-minutes; about 85 min
                  # on 2 cores by that count, not run there); each signoff run's CPU goes to
                  # build/signoff/NAME.cpu
 

@@ -141,7 +141,11 @@ Runs:
   sign-off.
 - L: `.ci/run` on a clean clone of commit 60fa34c (the model bench's printing made one path),
   2026-12-26, nothing else running: every figure of run J again, both verdicts SIGNOFF PASS;
-  1571 s, 146.2 CPU-minutes (runs/ci_budget.txt).
+  1571 s, 146.2 CPU-minutes.
+- M: `.ci/run` on a clean clone of commit 1582fd0 (one check of an ngspice log that voids a
+  run, in every command bench; the flow's slack procedure), 2026-12-26, CI unset, nothing else
+  running: every figure of run J again, both verdicts SIGNOFF PASS; 1759 s, 165.9
+  CPU-minutes (runs/ci_budget.txt), the machine slower than in run J.
 - H: `.ci/run` on a clean clone of commit f349502, 2026-12-26 (other runs sharing the machine):
   the same figures but power (37.8319 uW, the eight conversions in one run) and sleep_current
   (1.335 / 1.126 / 1.841 uA, the sleep bench's earlier timing; runs/sleep.txt); the plots and

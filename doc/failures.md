@@ -406,8 +406,10 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   (a sample run 45 s against 68 s); the pytest and Icarus tests run beside the sign-off.
   Run J (.ci/run on a clean clone of f2abca8): 1405 s, the sign-off 1346 s, 136.8
   CPU-minutes, every figure as before but sleep_current, whose window now starts 4 T earlier
-  after reset (runs/sleep.txt); run L on 60fa34c, the same benches: 1571 s, 146.2
-  CPU-minutes (runs/ci_budget.txt), the machine's speed varying from run to run.
+  after reset (runs/sleep.txt); runs L and M on 60fa34c and 1582fd0, the same benches:
+  1571 and 1759 s, 146.2 and 165.9 CPU-minutes (runs/ci_budget.txt), with each bench's CPU
+  a run 11 to 39 % above run J's in run M: the machine's speed varies from run to run, and
+  run M had 41 s to spare against 30 minutes.
 
 ## F32: the sleep and park benches still checked the park with trk_in high
 - Seen in: the sleep bench's deck (benches/sleep.cir) and benches/park_leak.py after the
