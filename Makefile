@@ -21,7 +21,7 @@ PDK      ?= sky130A
 export PDK_ROOT PDK
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS    := sar5_array sar5_slice sar5_topsw sar5_comp
+CELLS    := sar5_array sar5_slice sar5_boot sar5_topsw sar5_comp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))

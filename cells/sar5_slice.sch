@@ -4,13 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {sar5_slice: one bit's bottom-plate switch. While trk is high the input TG puts vin on the
-bottom plate bp and both drivers are off; while trk is low the split-gate driver takes bp
-to vrefp (s = 1) or vrefn (s = 0). Parameter wt is the bit's weight in unit capacitors:
-the input TG and the drivers scale with it, so R*C_k is alike for every bit.
+T {sar5_slice: one bit's bottom-plate switch. While trk is high the input NMOS, its gate g held
+at vin plus about vdda by the bootstrap (sar5_boot), puts vin on the bottom plate bp and both
+drivers are off; while trk is low g is at vss and the split-gate driver takes bp to vrefp
+(s = 1) or vrefn (s = 0). Parameter wt is the bit's weight in unit capacitors: the input
+switch and the drivers scale with it, so R*C_k is alike for every bit.
 Junction areas: ad=as=W*0.29, pd=ps=2*(W+0.29).} -200 -760 0 0 0.3 0.3 {}
 C {code_shown.sym} -200 -560 0 0 {name=PARAMS only_toplevel=false value=".param wt=1"}
 C {iopin.sym} -160 -460 0 0 {name=p1 lab=vin}
+C {iopin.sym} -160 -490 0 0 {name=p9 lab=g}
 C {ipin.sym} -160 -430 0 0 {name=p2 lab=trk}
 C {ipin.sym} -160 -400 0 0 {name=p3 lab=s}
 C {iopin.sym} -160 -370 0 0 {name=p4 lab=bp}
@@ -19,46 +21,36 @@ C {iopin.sym} -160 -310 0 0 {name=p6 lab=vrefn}
 C {iopin.sym} -160 -280 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -160 -250 0 0 {name=p8 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MIP W="'max(1, wt/8)'" L=0.15 nf=1 mult=1
-ad="'max(1, wt/8)*0.29'" as="'max(1, wt/8)*0.29'" pd="'2*(max(1, wt/8)+0.29)'" ps="'2*(max(1, wt/8)+0.29)'"
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 80 -400 0 0 {name=l2 lab=trk}
 C {lab_pin.sym} 120 -370 0 0 {name=l3 lab=trkb}
 C {lab_pin.sym} 120 -400 0 0 {name=l4 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -280 0 0 {name=MIN W="'max(0.5, wt/16)'" L=0.15 nf=1 mult=1
-ad="'max(0.5, wt/16)*0.29'" as="'max(0.5, wt/16)*0.29'" pd="'2*(max(0.5, wt/16)+0.29)'" ps="'2*(max(0.5, wt/16)+0.29)'"
-nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -280 0 0 {name=MIN W=0.5 L=0.15 nf=1 mult=1
+ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -310 0 0 {name=l5 lab=trkb}
 C {lab_pin.sym} 80 -280 0 0 {name=l6 lab=trk}
 C {lab_pin.sym} 120 -250 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 120 -280 0 0 {name=l8 lab=vss}
-T {local trkb: scaled with wt, since it drives the input PMOS (2 um per unit, 64 um or about
-200 fF of gate in the replica's slice) and enables the drivers when trk falls} 160 -340 0 0 0.2 0.2 {}
+T {local trkb: it drives only the NAND's two gates now that the input switch is one NMOS on
+the bootstrap's g, so the inverter is at the minimum} 160 -340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=MSN W="'1.0*wt'" L=0.15 nf=1 mult=1
-ad="'1.0*wt*0.29'" as="'1.0*wt*0.29'"
-pd="'2*(1.0*wt+0.29)'" ps="'2*(1.0*wt+0.29)'"
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=MSN W="'max(0.5, 0.5*wt)'" L=0.15 nf=1 mult=1
+ad="'max(0.5, 0.5*wt)*0.29'" as="'max(0.5, 0.5*wt)*0.29'"
+pd="'2*(max(0.5, 0.5*wt)+0.29)'" ps="'2*(max(0.5, 0.5*wt)+0.29)'"
+nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l9 lab=vin}
-C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=trk}
+C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=g}
 C {lab_pin.sym} 420 -370 0 0 {name=l11 lab=bp}
 C {lab_pin.sym} 420 -400 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=MSP W="'2.0*wt'" L=0.35 nf=1 mult=1
-ad="'2.0*wt*0.29'" as="'2.0*wt*0.29'"
-pd="'2*(2.0*wt+0.29)'" ps="'2*(2.0*wt+0.29)'"
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -310 0 0 {name=l13 lab=vin}
-C {lab_pin.sym} 380 -280 0 0 {name=l14 lab=trkb}
-C {lab_pin.sym} 420 -250 0 0 {name=l15 lab=bp}
-C {lab_pin.sym} 420 -280 0 0 {name=l16 lab=vdda}
-T {input TG, low-Vt devices: NMOS 1 um and PMOS 2 um per unit capacitor (16 and 32 um for the
-MSB's 16 units). With standard-Vt devices the TG's dead zone at ss, -40 C, 1.62 V reached 250 kOhm
-at 0.9 V and the bottom plates no longer tracked (doc/failures.md F4). At a quarter of these
-widths the low-Vt TG peaked near 3.7 kOhm at 0.85 V and the array's input lag tau_eff spread
-2.8 ns over 0.6 .. 1.2 V against the 1 ns budget (blk_slice at ss_cold, F11); at these widths
-0.76 ns. The PMOS twice as wide evens out the dead zone; its L = 0.35 um is the kit's least for
-pfet_01v8_lvt. The same width per unit for every bit keeps R*C_k alike} 460 -420 0 0 0.2 0.2 {}
+T {input switch: one low-Vt NMOS, 0.5 um per unit capacitor (8 um for the MSB's 16 units), its
+gate at vin + 0.91 vdda while tracking (sar5_boot), so Vgs no longer follows vin: on the
+array's loads the effective input lag spread 0.001 ns over 0.6 .. 1.2 V at ss_cold in the
+bootstrap's first block runs, against 0.76 ns for the transmission gate that it replaces
+(doc/failures.md F11, F33). 1 um per unit gave the same spread with twice the bootstrap's
+load. The same width per unit for every bit keeps R*C_k alike; the weight-1 slices keep
+0.5 um, near the kit's least width for the device (0.42 um)} 460 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 700 -620 0 0 {name=MAP1 W=0.84 L=0.15 nf=1 mult=1
 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -74,18 +66,27 @@ C {lab_pin.sym} 870 -590 0 0 {name=l23 lab=pg}
 C {lab_pin.sym} 870 -620 0 0 {name=l24 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -500 0 0 {name=MAN1 W=0.84 L=0.15 nf=1 mult=1
 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -530 0 0 {name=l25 lab=pg}
+C {lab_pin.sym} 720 -530 0 0 {name=l25 lab=na}
 C {lab_pin.sym} 680 -500 0 0 {name=l26 lab=s}
-C {lab_pin.sym} 720 -470 0 0 {name=l27 lab=na}
+C {lab_pin.sym} 720 -470 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 720 -500 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 850 -500 0 0 {name=MAN2 W=0.84 L=0.15 nf=1 mult=1
 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 870 -530 0 0 {name=l29 lab=na}
+C {lab_pin.sym} 870 -530 0 0 {name=l29 lab=pg}
 C {lab_pin.sym} 830 -500 0 0 {name=l30 lab=trkb}
-C {lab_pin.sym} 870 -470 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 870 -470 0 0 {name=l31 lab=na}
 C {lab_pin.sym} 870 -500 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -500 0 0 {name=MAN3 W=0.42 L=0.15 nf=1 mult=1
+ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -530 0 0 {name=l57 lab=na}
+C {lab_pin.sym} 980 -500 0 0 {name=l58 lab=trk}
+C {lab_pin.sym} 1020 -470 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1020 -500 0 0 {name=l60 lab=vss}
 T {pg = NAND(s, trkb): the PMOS driver's gate, high (off) while trk is high;
-stacked NMOS 0.84 um so that pg falls in about 0.2 ns on the driver's gate} 700 -700 0 0 0.2 0.2 {}
+stacked NMOS 0.84 um so that pg falls in about 0.2 ns on the driver's gate. The trkb device
+is on top and MAN3 (gate trk, at the minimum) holds the stack node na at vss while tracking:
+with s and trkb both low it floated, trkb's fall pulled it 0.19 V below vss and the upper
+device held 2.17 V at ff_hot (doc/failures.md F28). In hold MAN3 is off and pg = NOT s.} 700 -760 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -620 0 0 {name=MOP1 W=0.84 L=0.15 nf=1 mult=1
 ad=0.244 as=0.244 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
