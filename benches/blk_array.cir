@@ -28,7 +28,9 @@ rrp vrp0 vrefp 50
 vrn vrn0 0 0.6
 rrn vrn0 vrefn 50
 vtt tt0 0 pwl(0 {vdd} {1.5*T} {vdd} {1.5*T+0.5n} 0)
-vti ti0 0 pwl(0 {vdd} {2*T} {vdd} {2*T+0.5n} 0)
+* trk_in is low until 5 ns: the operating point is then the hold state, in which the
+* bootstraps' capacitors charge (sar5_boot), and tracking starts at 5 ns, as after a hold
+vti ti0 0 pwl(0 0 5n 0 5.5n {vdd} {2*T} {vdd} {2*T+0.5n} 0)
 vs4 s40 0 pwl(0 0 {3*T} 0 {3*T+0.5n} {vdd} {4*T} {vdd} {4*T+0.5n} 0)
 vs3 s30 0 pwl(0 0 {5*T} 0 {5*T+0.5n} {vdd} {6*T} {vdd} {6*T+0.5n} 0)
 vs2 s20 0 pwl(0 0 {7*T} 0 {7*T+0.5n} {vdd} {8*T} {vdd} {8*T+0.5n} 0)

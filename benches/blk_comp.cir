@@ -5,9 +5,11 @@ sar5 block run: the comparator on its real floating loads, in the converter's cl
 * S = 00001 (code = 1: signoff sim ... --at code=1), cmp_clk high 26 ns from t1 + T.
 * Control nets from bench sources through kit buffers on vdda (real edges); Vin through 1 kOhm.
 * Timing: the converter's pattern from trk_top's fall on (t1; trk_in falls and the DAC state is
-* set 0.5 T later, cmp_clk rises T later), with t1 = 0.25 T where the converter has 1.5 T of
-* tracking: Vin is DC and every source flat until t1, so the operating point is that tracked
-* state (with t1 = 1.5 T: the same decisions at tt and ss_cold, vos_vx_mv within 0.001 mV).
+* set 0.5 T later, cmp_clk rises T later), with t1 = 1.5 T as in the converter: the operating
+* point is the hold state (trk_in low, the bootstraps' capacitors charged), tracking starts at
+* 5 ns and Vin is DC, so the plates and top have settled by t1. (Before the bootstrap, with
+* tracking as the operating point, t1 = 0.25 T and 1.5 T gave the same decisions at tt and
+* ss_cold, vos_vx_mv within 0.001 mV.)
 * Each decision is read where the controller takes it: 0.02 T before the rising clock edge
 * that ends its evaluation (t1 + 1.48 T for the first comparison, t1 + 2.48 T for the second).
 * Vin is set by alter (no new parse of the netlist).
@@ -50,7 +52,7 @@ sar5 block run: the comparator on its real floating loads, in the converter's cl
 * Run: make blocks CORNER=..., through signoff sim (benches/targets.toml), and inside the model
 * bench (benches/model.py).
 .include src/sar5_core.spice
-.param vinv=0.9 T=52.083333n code=16 t1={0.25*T}
+.param vinv=0.9 T=52.083333n code=16 t1={1.5*T}
 
 vdda vdda 0 {vdd}
 vss vss 0 0
@@ -60,11 +62,13 @@ vrp vrp0 0 1.2
 rrp vrp0 vrefp 50
 vrn vrn0 0 0.6
 rrn vrn0 vrefn 50
-* c0, c1 track (the operating point); trk_top falls at t1; trk_in falls and s4 rises at
+* c0, c1 track (from 5 ns); trk_top falls at t1; trk_in falls and s4 rises at
 * t1 + 0.5 T; cmp_clk is high for the first half of each clock from t1 + T on, five times, as
 * the controller drives it
 vtt tt0 0 pwl(0 {vdd} {t1} {vdd} {t1+0.5n} 0)
-vti ti0 0 pwl(0 {vdd} {t1+0.5*T} {vdd} {t1+0.5*T+0.5n} 0)
+* trk_in is low until 5 ns: the operating point is then the hold state, in which the
+* bootstraps' capacitors charge (sar5_boot), and tracking starts at 5 ns, as after a hold
+vti ti0 0 pwl(0 0 5n 0 5.5n {vdd} {t1+0.5*T} {vdd} {t1+0.5*T+0.5n} 0)
 * s4 for code 16, s0 for code 1
 vs4 s40 0 pwl(0 0 {t1+0.5*T} 0 {t1+0.5*T+0.5n} {vdd*floor(code/16)})
 vs0 s00 0 pwl(0 0 {t1+0.5*T} 0 {t1+0.5*T+0.5n} {vdd*(code - 16*floor(code/16))})

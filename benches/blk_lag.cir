@@ -1,7 +1,8 @@
 sar5 block run: each bottom plate's input lag over Vin, inside the core (design review R2)
-* Inside sar5_core, tracking throughout (trk_top and trk_in high, S = 00000, cmp_clk low), Vin
-* through its 1 kOhm source ramping from 0.55 to 1.25 V and back at 2 mV/ns (the sine's
-* steepest slope is 1.03 mV/ns). Each plate follows the source through a first-order lag,
+* Inside sar5_core, tracking throughout (trk_top high; trk_in high from 10 ns, after a hold in
+* which the bootstraps' capacitors charge; S = 00000, cmp_clk low), Vin through its 1 kOhm
+* source ramping from 0.55 to 1.25 V and back at 2 mV/ns from 40 ns (the sine's steepest slope
+* is 1.03 mV/ns). The readings start at 30 ns, after the plates have left the drivers' vrefn. Each plate follows the source through a first-order lag,
 *   tau_k(V) = R_k(V) C_k + R_src C,
 * so at a steady slope plate k crosses V tau_k(V) after the source does: tau_k is read as
 * that delay, on the way up and on the way down, at V = 0.6 .. 1.2 V, for the five bits and the
@@ -20,8 +21,8 @@ sar5 block run: each bottom plate's input lag over Vin, inside the core (design 
 .param T=52.083333n
 vdda vdda 0 {vdd}
 vss vss 0 0
-* 0.55 V for 20 ns, up to 1.25 V in 350 ns, 30 ns flat, down to 0.55 V in 350 ns
-vsrc vsrc 0 pwl(0 0.55 20n 0.55 370n 1.25 400n 1.25 750n 0.55)
+* 0.55 V for 40 ns, up to 1.25 V in 350 ns, 30 ns flat, down to 0.55 V in 350 ns
+vsrc vsrc 0 pwl(0 0.55 40n 0.55 390n 1.25 420n 1.25 770n 0.55)
 rsrc vsrc vin 1k
 vrp vrp0 0 1.2
 rrp vrp0 vrefp 50
@@ -32,7 +33,9 @@ vlo lo0 0 0
 rhi hi0 hi1 50
 rlo lo0 lo1 50
 xbtt hi1 vss vss vdda vdda trk_top sky130_fd_sc_hd__buf_2
-xbti hi1 vss vss vdda vdda trk_in  sky130_fd_sc_hd__buf_2
+vti ti0 0 pwl(0 0 10n 0 10.5n {vdd})
+rti ti0 ti1 50
+xbti ti1 vss vss vdda vdda trk_in  sky130_fd_sc_hd__buf_2
 xbs4 lo1 vss vss vdda vdda s4      sky130_fd_sc_hd__buf_2
 xbs3 lo1 vss vss vdda vdda s3      sky130_fd_sc_hd__buf_2
 xbs2 lo1 vss vss vdda vdda s2      sky130_fd_sc_hd__buf_2
@@ -46,7 +49,7 @@ xbcmp cmp vss vss vdda vdda cmpo sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(vsrc) v(xc.b4) v(xc.b3) v(xc.b2) v(xc.b1) v(xc.b0) v(xc.bd)
-tran 2n 750n
+tran 2n 770n
 let tmin = 1e9
 let tmax = 0
 let udmax = 0
@@ -58,10 +61,10 @@ foreach p b4 b3 b2 b1 b0 bd
   end
   foreach v 60 70 80 90 100 110 120
     let vv = $v/100
-    meas tran su when v(vsrc)=$&vv rise=1
-    meas tran pu when v(xc.$p)=$&vv rise=1
-    meas tran sd when v(vsrc)=$&vv fall=1
-    meas tran pd when v(xc.$p)=$&vv fall=1
+    meas tran su when v(vsrc)=$&vv rise=1 td=30n
+    meas tran pu when v(xc.$p)=$&vv rise=1 td=30n
+    meas tran sd when v(vsrc)=$&vv fall=1 td=30n
+    meas tran pd when v(xc.$p)=$&vv fall=1 td=30n
     let tu = pu - su
     let td = pd - sd
     let tau = (tu + td)/2*1e9

@@ -20,7 +20,9 @@ rrn vrn0 vrefn 50
 * trk_top high 0 .. 1.5 T, 8 .. 9.5 T, 16 .. 17.5 T; trk_in high 0 .. 2 T, 8 .. 10 T, 16 .. 18 T
 vtt tt0 0 pwl(0 {vdd} {1.5*T} {vdd} {1.5*T+0.5n} 0 {8*T} 0 {8*T+0.5n} {vdd} {9.5*T} {vdd}
 + {9.5*T+0.5n} 0 {16*T} 0 {16*T+0.5n} {vdd} {17.5*T} {vdd} {17.5*T+0.5n} 0)
-vti ti0 0 pwl(0 {vdd} {2*T} {vdd} {2*T+0.5n} 0 {8*T} 0 {8*T+0.5n} {vdd} {10*T} {vdd}
+* trk_in is low until 5 ns: the operating point is then the hold state, in which the
+* bootstraps' capacitors charge (sar5_boot), and tracking starts at 5 ns, as after a hold
+vti ti0 0 pwl(0 0 5n 0 5.5n {vdd} {2*T} {vdd} {2*T+0.5n} 0 {8*T} 0 {8*T+0.5n} {vdd} {10*T} {vdd}
 + {10*T+0.5n} 0 {16*T} 0 {16*T+0.5n} {vdd} {18*T} {vdd} {18*T+0.5n} 0)
 * S = 00000 in the first conversion, 11111 in the second (set at 10 T with trk_in's fall)
 vsx sx0 0 pwl(0 0 {10*T} 0 {10*T+0.5n} {vdd} {16*T} {vdd} {16*T+0.5n} 0)

@@ -17,7 +17,9 @@ vrn vrn0 0 0.6
 rrn vrn0 vrefn 50
 * c0, c1 track; trk_top falls at 1.5 T; trk_in falls and s4 rises at 2 T; cmp_clk 2.5 .. 3 T
 vtt tt0 0 pwl(0 {vdd} {1.5*T} {vdd} {1.5*T+0.5n} 0)
-vti ti0 0 pwl(0 {vdd} {2*T} {vdd} {2*T+0.5n} 0)
+* trk_in is low until 5 ns: the operating point is then the hold state, in which the
+* bootstraps' capacitors charge (sar5_boot), and tracking starts at 5 ns, as after a hold
+vti ti0 0 pwl(0 0 5n 0 5.5n {vdd} {2*T} {vdd} {2*T+0.5n} 0)
 vs4 s40 0 pwl(0 0 {2*T} 0 {2*T+0.5n} {vdd})
 vck ck0 0 pwl(0 0 {2.5*T} 0 {2.5*T+0.5n} {vdd} {3*T} {vdd} {3*T+0.5n} 0)
 vlo lo0 0 0

@@ -39,7 +39,7 @@ the bootstrap's g, so the inverter is at the minimum} 160 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=MSN W="'max(0.5, 0.5*wt)'" L=0.15 nf=1 mult=1
 ad="'max(0.5, 0.5*wt)*0.29'" as="'max(0.5, 0.5*wt)*0.29'"
 pd="'2*(max(0.5, 0.5*wt)+0.29)'" ps="'2*(max(0.5, 0.5*wt)+0.29)'"
-nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29/max(0.5, 0.5*wt)'" nrs="'0.29/max(0.5, 0.5*wt)'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l9 lab=vin}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=g}
 C {lab_pin.sym} 420 -370 0 0 {name=l11 lab=bp}
