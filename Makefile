@@ -111,7 +111,7 @@ park: build
 
 # ---- block benches and converter runs outside CI (benches/targets.toml; records in runs/)
 RUNHDR = echo "\# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet -- . ':!runs' 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d); sar5_core as drawn and extracted (C only), blk_slice on the leaf schematic, blk_itop and blk_noise on the top switch and comparator as drawn alone"
-BLOCKS  := blk_slice blk_lag blk_settle blk_topsw blk_itop blk_noise
+BLOCKS  := blk_slice blk_lag blk_settle blk_topsw blk_droop blk_itop blk_noise
 MBLOCKS := blk_comp blk_array
 CROSSINGS := x_ss_1v62_m40,x_ff_1v62_85,x_ss_1v62_85,x_ff_1v98_m40,x_ss_rc_low,x_ff_rc_high
 blocks: build

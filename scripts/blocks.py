@@ -26,7 +26,8 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$")
 
 # architecture section 4 (and R10): figure -> (limit on |value|, what it is)
 BUDGETS = {
-    "tau_spread_ns": (1.0, "input lag spread, ns (budget at ss_cold)"),
+    "tau_spread_ns": (0.3, "input lag spread, ns at ss_cold (the bootstrapped switch's 0.3 ns, architecture section 8; section 4's budget is 1 ns)"),
+    "droop_max_lsb": (0.05, "top plate's droop over c2 .. c7 through the off switches, LSB (at ff_hot)"),
     "settle_max_lsb": (0.02, "plate settling in 20 ns, LSB"),
     "top_err_up_mv": (1.875, "top plate at sampling after a full-scale step up, mV"),
     "top_err_dn_mv": (1.875, "top plate at sampling after a full-scale step down, mV"),

@@ -347,11 +347,12 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   can couple it below vss through the lower device's gate overlap, and nothing restores it
   until trk_in falls, while pg sits at vdda, so that the upper device has vdda and the dip
   across it.
-- Fix: not taken in this part. The absolute maximum input stated in the datasheet (0.2 ..
-  1.38 V) adds no device over 1.98 V beyond these (settled_over_added and edge_over_added 0
-  at every corner). The bootstrapped input switch's device-voltage bench, which fails on
-  any breach at ff_hot, is where the slices' drivers are redrawn (signoff/pending:
-  bootstrapped_input_switch).
+- Fix (commit c4bfddd, with the bootstrapped input switch): the NAND's trkb device is now the
+  upper one and a third NMOS, gate trk, at the minimum width, holds the stack node na at vss
+  while tracking (cells/sar5_slice.sch). In hold it is off and pg = NOT s as before. In the
+  bootstrap's first block run at ff_hot, before the fix, the same stack node fell to -0.19 V
+  at trkb's fall and the upper device held 2.17 V; the device-voltage bench reads the fixed
+  slice (runs/devices.txt).
 
 ## F29: two model runs at once lost one run's folder
 - Seen in: two `make model` runs started together (tt and ss_cold, each with its own output
@@ -421,3 +422,27 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   park were written against its header's earlier table and not changed with it.
 - Fix: both check trk_top high and trk_in, s, cmp_clk and eoc low (scripts/gen_conv_decks.py,
   benches/park_leak.py), the park that rtl/sar5_ctrl.sv's header states.
+
+## F33: the new input switch's on-resistance read 5 times too high
+- Seen in: the first blk_slice run of the slices on their bootstrap (ff_hot, commit
+  c4bfddd's schematics): ron_w16 613 ohm and ron_w1 2066 ohm, about 515 ohm plus a part that
+  scaled with the width, where the weight-16 switch (8 um) should read 1/16 of the weight-1
+  switch's.
+- Cause: the input NMOS kept the transmission gate's fixed nrd = nrs = 0.58 squares for
+  every weight. The kit's model adds nrd and nrs times the diffusion's sheet resistance in
+  series, so a fixed count of squares put the same resistance behind every width.
+- Fix: nrd = nrs = 0.29 um / W, as the other cells count them (cells/sar5_slice.sch). Then
+  119 ohm for weight 16 and 2068 ohm for weight 1 at 0.6 V, ff_hot.
+
+## F34: with tracking as the operating point, the bootstrap's capacitor has no charge
+- Seen in: reading the block benches against the bootstrap (sar5_boot) before their first run
+  on it: blk_array, blk_comp, blk_settle, blk_topsw, blk_lag and core_trip16 started with
+  trk_in high at t = 0. In a DC operating point the capacitor is open, so its charge, and g's
+  level, are whatever the off devices leave; the switches would then track on a gate near
+  vdda instead of Vin + 0.91 vdda.
+- Cause: the benches were written when the input switch was a transmission gate on trk_in,
+  for which tracking is a valid operating point.
+- Fix: each bench holds trk_in low until 5 ns (10 ns in blk_lag), so the operating point is
+  the hold state, in which the capacitor is charged to vdda; tracking starts then, as after a
+  hold. blk_comp's trk_top falls at 1.5 T instead of 0.25 T, so the plates have the
+  converter's tracking time (the two gave the same decisions before the bootstrap).
