@@ -5,6 +5,8 @@
 #   make crossings      each block bench once at the six crossings (runs/crossings.txt)
 #   make steps CORNER=C the step sequence of design review R10 (runs/steps_C.txt)
 #   make extremes      conversions at the ends of the absolute-maximum input, every corner (runs/extremes.txt)
+#   make devices CORNER=C  every core device's terminal voltages against design review R16 (runs/devices.txt;
+#                       SCHEMATIC=1: sar5_core from its schematic)
 #   make sine CORNER=C  one period of the sine on transistors, 128 codes, against the model's (runs/sine_C.txt)
 #   make model CORNER=C the model bench at a corner (SAMPLES=N: with N mismatch seeds)
 #   make lin / fft      DNL and INL a code / the spectrum, from the last model run at CORNER
@@ -27,7 +29,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists cosim gates build typ corners tmode first power sleep park test pytest signoff clean
-.PHONY: blocks crossings steps sine decks layout layout-gds model lin fft extremes
+.PHONY: blocks crossings steps sine decks layout layout-gds model lin fft extremes devices
 all: build
 
 include mk/logic.mk
@@ -147,6 +149,24 @@ extremes: build
 	  grep -hE '^(# simulated|# cost|conversion |terminal |over |[a-z_]+ = )' $(EXTDIR)/$$c/command.log >> build/extremes.txt \
 	  || echo "FAILED: no figures; see build/extremes_$$c.log" >> build/extremes.txt; done; \
 	cp build/extremes.txt runs/extremes.txt; grep -E '^(##|code_error|settled_over|edge_over|vref)' runs/extremes.txt; exit $$rc
+# every core device's terminal voltages over a full-scale sine and at both ends of the
+# absolute-maximum input, judged by design review R16 (benches/devices.py; runs/devices.txt):
+# sar5_core as drawn and extracted, or with SCHEMATIC=1 its schematic (signoff sim --schematic)
+DEVDIR = build/signoff/targets.sim.devices/spec/devices/$(CORNER)
+ifdef SCHEMATIC
+DEVFLAG = --schematic
+DEVCORE = sar5_core from its schematic (signoff sim --schematic)
+else
+DEVCORE = sar5_core as drawn and extracted (C only)
+endif
+devices: build
+	@mkdir -p runs
+	rc=0; signoff sim benches/targets.toml devices --corner $(CORNER) $(DEVFLAG) > build/devices.log 2>&1 || rc=1; \
+	{ echo "# make devices CORNER=$(CORNER)$(if $(SCHEMATIC), SCHEMATIC=1): benches/devices.py through signoff sim benches/targets.toml, $(DEVCORE)"; \
+	  echo "# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet -- . ':!runs' 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d); bench exit $$rc"; \
+	  grep -hE '^(# simulated|# rule|# cost|# no |conversion |device |kit output |well |closest|breach|[a-z_]+ = )' $(DEVDIR)/command.log \
+	  || echo "FAILED: no figures; see build/devices.log"; } > build/devices.txt; \
+	cp build/devices.txt runs/devices.txt; grep -vE '^(device|conversion) ' runs/devices.txt; exit $$rc
 # one period on transistors (benches/sine.cir) and the model's codes for the same samples
 SINEDIR = build/signoff/targets.sim
 sine: build

@@ -4,7 +4,8 @@ voltages, the next in-range conversion, and the references' peak current and cha
 
 A signoff command bench (benches/targets.toml, `make extremes CORNER=C`, outside CI; records
 in runs/extremes.txt). It runs from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER and
-SIGNOFF_NETLIST set; SIGNOFF_NETLIST holds sar5_core as drawn and extracted (C only).
+SIGNOFF_NETLIST set; SIGNOFF_NETLIST holds sar5_core as drawn and extracted (C only), or its
+schematic where the configuration gives no layout (benches/coredevs.py reads either).
 
 What is simulated: the whole converter on transistors, sar5_adc with the controller through
 d_cosim (benches/search.py's signoff_bench), the sources and loads of benches/stimuli.py and
@@ -42,16 +43,15 @@ It exits non-zero with no figure when the run fails, eoc is low at a reading, or
 measurement is missing.
 """
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import stimuli as stim  # noqa: E402
-import search  # noqa: E402  (the converter as signoff gives it, with the controller linked)
 import cost  # noqa: E402
+import coredevs as cd  # noqa: E402  (the core's devices, nets and the ngspice run)
+from coredevs import BenchError, MIM, node  # noqa: E402
 
 VREFN, LSB, T = stim.VREFN, stim.LSB, stim.T
 T0 = 4 * T
@@ -68,60 +68,10 @@ LEVELS = [VREFN + 0.5 * LSB, VREFN + 31.5 * LSB, VIN_MIN, VREFN + 30.5 * LSB, VI
 IN_RANGE = (0, 1, 6, 7)
 WARMUP = VREFN + 16.5 * LSB
 RECORD = "extremes.txt"
-MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?$")
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-# the core's ports, in the order of src/sar5_core.spice, and the nets they take inside the
-# macro: a port of sar5_adc is a pin of the bench; the others are the macro's internal nets
-CORE_PORTS = ("vin vrefp vrefn trk_top trk_in s4 s3 s2 s1 s0 cmp_clk cmp vdda vss").split()
-PINS = set("vin vrefp vrefn vdda vss".split())
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def ideal(v):
     return min(31, max(0, int((v - VREFN) // LSB)))
-
-
-def core_devices(netlist):
-    """The devices of sar5_core in the netlist: (name, model, terminal nets)."""
-    text = open(netlist).read()
-    low = text.lower()
-    i = low.find(".subckt sar5_core ")
-    if i < 0:
-        raise BenchError("SIGNOFF_NETLIST holds no sar5_core")
-    j = low.find(".ends", i)
-    lines, body = [], text[i:j].splitlines()
-    for line in body:                      # join continuation lines
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    ports = lines[0].split()[2:]
-    if [p.lower() for p in ports] != list(CORE_PORTS):
-        raise BenchError(f"sar5_core's ports are {' '.join(ports)}")
-    devs = []
-    for line in lines[1:]:
-        f = line.split()
-        if not f or not f[0].lower().startswith("x"):
-            continue
-        if len(f) >= 6 and MOS.match(f[5].lower()):
-            devs.append((f[0].lower(), f[5].lower(), [n.lower() for n in f[1:5]]))   # d g s b
-        elif len(f) >= 4 and f[3].lower() == MIM:
-            devs.append((f[0].lower(), MIM, [n.lower() for n in f[1:3]]))
-    if not any(m != MIM for _, m, _ in devs):
-        raise BenchError("no MOS device found in sar5_core")
-    return devs
-
-
-def node(net):
-    """The bench's name for a net of the core instance inside the macro instance."""
-    if net in PINS:
-        return net
-    if net in CORE_PORTS:
-        return f"xdut.{net}"
-    return f"xdut.xcore.{net}"
 
 
 def pairs_of(devs):
@@ -248,31 +198,16 @@ def rule_pairs(pairs_of_dev, kinds):
 
 
 def main():
-    for v in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if v not in os.environ:
-            sys.exit(f"extremes.py: {v} is not set (run it as a signoff bench)")
     try:
-        bench = search.signoff_bench()
-        devs = core_devices(os.environ["SIGNOFF_NETLIST"])
+        bench, devs = cd.converter("extremes.py")
         pairs = pairs_of(devs)
-        path = os.path.join(bench.run_dir, "extremes.cir")
-        with open(path, "w") as f:
-            f.write(deck(bench, pairs))
-        logp = os.path.join(bench.run_dir, "extremes.log")
-        with open(logp, "w") as f:
-            rc = subprocess.call(["ngspice", "-b", path], cwd=bench.run_dir, stdout=f, stderr=subprocess.STDOUT)
-        log = open(logp, errors="replace").read()
-        if rc != 0:
-            raise BenchError(f"ngspice exited {rc} (see {logp})")
-        for bad in search.COSIM_FAILED + ("XSPICE time is behind vtime", "Error:", "error:"):
-            if bad in log:
-                raise BenchError(f"ngspice printed '{bad}' (see {logp})")
+        cd.run_deck(bench, "extremes", deck(bench, pairs))
         rec = os.path.join(bench.run_dir, RECORD)
         if not os.path.exists(rec):
             raise BenchError(f"no record {rec}")
         readings, worst = parse(open(rec).read(), pairs)
         corner = os.environ.get("SIGNOFF_CORNER", "?")
-        print(f"# simulated: sar5_adc (cosim) on transistors at {corner}, sar5_core extracted "
+        print(f"# simulated: sar5_adc (cosim) on transistors at {corner}, sar5_core {cd.drawn(devs)} "
               f"({sum(1 for d in devs if d[1] != MIM)} MOS, {sum(1 for d in devs if d[1] == MIM)} MIM),"
               f" {len(LEVELS)} conversions after a warm-up; vrefp and vrefn through 50 Ohm")
         cerr, pkp, pkn, qpm, qnm = 0, 0.0, 0.0, 0.0, 0.0
