@@ -25,7 +25,7 @@ its transient command (KLU, chgtol 0.5 fC, 5 ns cap). Vin is an ideal source thr
                             1 ns edges (the sine is faded out over the same nanosecond)
 ngspice saves every core net and every MOS device's own threshold vth (but where gate-bulk is
 fixed: the gate on the bulk's net or both on rails), and writes them to a binary raw file in
-the run folder (some 50 MB on the schematic core), which tools/stress.py measures. The codes
+the run folder (64 MB on the schematic core), which tools/stress.py measures. The codes
 are read from d[4:0] at 7.5 T into each conversion.
 
 It prints, a line each:

@@ -421,3 +421,49 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   park were written against its header's earlier table and not changed with it.
 - Fix: both check trk_top high and trk_in, s, cmp_clk and eoc low (scripts/gen_conv_decks.py,
   benches/park_leak.py), the park that rtl/sar5_ctrl.sv's header states.
+
+## F60: at ff_hot the schematic core's weakly held nodes stay past 1.98 V for up to 2.5 ns
+- Seen in: `make devices CORNER=ff_hot SCHEMATIC=1` on commit 2cbac61 (runs/devices.txt: the
+  device-voltage bench on the core's schematic with the two bootstraps, 17 conversions): 30
+  breaches of the bench's rule (design review R16), each an excursion over 1.98 V + 0.5 mV
+  longer than 1 ns, none settled (the worst settled pair 1.9802 V, gate-bulk over 1.98 V only
+  with the channel on, junctions 3.17 V and the bootstrap's well 3.17 V against 5.5 V). The
+  kit's buffers that drive the core's logic ports stay past a rail for at most 0.24 ns after
+  an edge in the same run, the run's first edge (0.3 ns) excepted.
+- Causes, as read from the waveforms of that run (no fix was tried):
+  1. the comparator's output latch: the stack nodes m1 and m2 between its series PMOS
+     (xcmp.xmlp1/xmlp2, xmlp3/xmlp4) float while evaluation takes outp or outn high, and are
+     coupled up to 18 mV above vdda, where they stay over the rule for 2.2 and 2.5 ns
+     (xcmp.xmlp2 and xmlp4 drain-source, 3.5 T into conversion 5, of the sine, in range, and
+     into conversion 15, of 1.38 V);
+  2. the MSB and next slices' driver gates: when trk_top closes after the conversion of 0.2 V
+     (7.5 T into conversion 13), the array's kick through the 8 um drivers' overlap pushes ng,
+     held by the NOR's two series 0.84 um PMOS, 3.8 mV above vdda for 1.97 ns (xs4.xmon1,
+     xmon2, xmop2) and 2.3 mV for 1.16 ns in xs3; after the conversion of 1.38 V the NAND's pg dips 0.9 mV below vss
+     for 1.29 ns (xs4);
+  3. the bits' bootstrap while the switches are open: the bench's 1 ns steps of Vin down to
+     the absolute maximum's low end (0.56 V, 3.25 T into conversion 12) and from its high end
+     (0.77 V, conversion 15) couple through the seven off switches' overlap into gi, which
+     the cascode MNC-MND holds low, 1.2 and 3.5 mV below vss for 1.01 to 1.04 ns (xbi.xmc2,
+     xmp, xmxu, xmxd, xmnc, xmnd);
+  4. trk_top, from the kit's buffer, 2.2 mV over vdda for 1.03 ns at the run's first edge
+     after the operating point (xtsw.xmin gate-source).
+- Fix: not taken in this part. Each is some millivolts past the supply, held longer than an
+  edge; the bench judges them as R16 states the rule, and the designers of the comparator,
+  the slices and the bootstrap decide between holding these nodes (a keeper or a reset
+  device) and a rule that weighs the excursion's size as well as its length. The final
+  figures come from the extracted core once it is redrawn.
+
+## F61: the device bench's first choice of devices for vth left logic-driven gates unread
+- Seen in: the device bench's first run on the schematic core at ff_hot, before commit
+  2cbac61: 36 breaches, 6 of them gate-bulk with the channel state not read (xs4.xmdp,
+  xs4.xmdn, xs3.xmdn, xtsw.xmin, xtsw.xmtn, xtsw.xmrn), whose gates were on vdda or vss.
+- Cause: vth was saved only for the devices whose gate or bulk net reaches a capacitor plate
+  or a well off vdda through device channels (24 devices: the bootstraps, the input switches,
+  the comparator's input pair). A logic net also passes a rail by millivolts after its edges,
+  so a device on it passes 1.98 V gate-bulk with its channel on, and without vth the bench
+  counted it as off.
+- Fix: vth is saved for every MOS whose gate-bulk voltage the netlist does not fix (193 of
+  223 on the schematic core, 30 with the gate on a rail and the bulk on a rail or the gate on
+  its bulk's net); the raw file grew from 29 to 64 MB. The recorded run (F60) reads those six
+  devices' channels on whenever their gate-bulk is over.
