@@ -2,8 +2,8 @@
 # Run from the folder that is to hold the cells (make layout-gds runs it in build/layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #         ../../layout/sar5_core.tcl
-# It sources the block procs beside it (sar5_array.tcl, sar5_slice.tcl, sar5_topsw.tcl,
-# sar5_comp.tcl), draws every block with the kit's device generators, places them, wires
+# It sources the block procs beside it (sar5_array.tcl, sar5_slice.tcl, sar5_boot.tcl,
+# sar5_topsw.tcl, sar5_comp.tcl), draws every block with the kit's device generators, places them, wires
 # them with plain boxes and vias (no router), labels the core's ports and writes
 # sar5_core.gds. Every coordinate is in um on the 0.005 um grid, about the array's centre
 # line x = 0 (the array's own origin).
@@ -17,21 +17,32 @@
 #              down on met4 at x = -1 / +1 to the top switch pair, sar5_topsw, centred
 #   slice row  six slices left, outermost b4 (16, 8, 4, 2, 1 and the dummy's 1), and the
 #              replica's six slices right as their mirror image; the rails and buses (vss,
-#              vrefn, vin, trk, vrefp, vdda) join by abutment and cross the 9 um gap in the
-#              middle, except vin: the replica's slices take vrefn as their input
+#              vrefn, vin, g, trk, vrefp, vdda) join by abutment and cross the 9 um gap in the
+#              middle, except vin and g: the replica's slices take vrefn as their input and
+#              their own bootstrap's gate (gr; the bits' is gi)
+#   s tracks   below the bits' slices, five met2 tracks take s4 .. s0 left, past the
+#              bootstrap, to met3 lines down to the bottom edge
 #   comparator sar5_comp, flipped so that inn sits under top (left) and inp under ref,
 #              top and ref reaching its inputs on met4 over the slice row's gap
+#   bootstraps sar5_boot beside the comparator, below the s tracks: the bits' (on vin, xbi)
+#              left under the bits' slices, the replica's (on vrefn, xbr) right as its mirror
+#              image. Their pins rise on met3 straight into the inner slices' buses (vss, in,
+#              trk, g, vdda), clear of the slices' own met3 (bp, s) and of the s lines, so gi
+#              and gr are each a 9.7 um riser and the six slices' g bus, mirror images, far
+#              from top and ref
 # Ports: vin vrefp vrefn trk_in vdda vss on the slice row's buses at its left end;
-#   trk_top on a met4 strap at the left edge; s4 .. s0 on met3 at the bottom edge below their
-#   slices; cmp_clk and cmp on the comparator's met3 pins at the bottom edge.
+#   trk_top on a met4 strap at the left edge; s4 .. s0 on met3 at the bottom edge left of the
+#   bits' bootstrap; cmp_clk and cmp on the comparator's met3 pins at the bottom edge.
 
 set here [file dirname [file normalize [info script]]]
-foreach f {sar5_array sar5_slice sar5_topsw sar5_comp} { source [file join $here $f.tcl] }
+foreach f {sar5_array sar5_slice sar5_boot sar5_topsw sar5_comp} { source [file join $here $f.tcl] }
 
 proc draw_sar5_core {} {
+    global sar5_slice_y
     # ---- the blocks
     draw_sar5_array
     foreach wt {16 8 4 2 1} { draw_sar5_slice $wt }
+    draw_sar5_boot
     draw_sar5_topsw
     draw_sar5_comp
 
@@ -83,20 +94,30 @@ proc draw_sar5_core {} {
     lassign [apply $size sar5_comp] wC hC
     lassign [apply $size sar5_slice_w1] - hS
     set GAP 4.5                             ;# half of the slice row's middle gap
-    set BP 2.0                              ;# a slice's bp pin, from its left edge (met3, top)
-    set SP 3.2                              ;# its s pin, from its left edge (met3, bottom)
+    set BP $sar5_slice_y(bp)                ;# a slice's bp pin, from its left edge (met3, top)
+    set SP $sar5_slice_y(s)                 ;# its s pin, from its left edge (met3, bottom)
+    # the slices' buses and rails, from the row's bottom
+    foreach n {vss vrefn vin g trk vrefp vdda} { set Y($n) $sar5_slice_y($n) }
     set yT1 -18.2                           ;# the top switch's top edge
     set yT0 [expr {$yT1 - $hT}]
     set yR1 [expr {$yT0 - 0.8}]             ;# the slice row's top edge
     set yR0 [expr {$yR1 - $hS}]
     set yC1 [expr {$yR0 - 1.2}]             ;# the comparator's top edge
     set yC0 [expr {$yC1 - $hC}]
+    lassign [apply $size sar5_boot] wB hB
+    set yB1 [expr {$yR0 - 4.9}]             ;# the bootstraps' top edge, below the s tracks
+    set yB0 [expr {$yB1 - $hB}]
+    # the bits' bootstrap 1.35 um left of the comparator (0.5 um from its vss riser)
+    set xB1 [expr {-$wC / 2 - 1.35}]
+    set xB0 [expr {$xB1 - $wB}]
 
     # ---- placement
     apply $place sar5_array xarr 0 0
     apply $place sar5_topsw xtsw [expr {-$wT / 2}] $yT0
     # the comparator's origin is its centre line, 8.95 um below its top edge
     apply $place sar5_comp xcmp 0 [expr {$yC1 - 8.95}] 1
+    apply $place sar5_boot xbi $xB0 $yB0
+    apply $place sar5_boot xbr [expr {-$xB0}] $yB0 1
     # slices from the gap outward: the dummy's, b0, b1, b2, b3, b4; the replica mirrored
     set x [expr {-$GAP}]
     foreach {b wt} {bd 1 b0 1 b1 2 b2 4 b3 8 b4 16} {
@@ -145,8 +166,11 @@ proc draw_sar5_core {} {
     # ---- the slice row's buses across the middle gap (vin stops: the replica's input is
     #      vrefn) and out past both ends; y from the row's bottom
     set xE [expr {$xRL - 1.5}]
-    foreach {lay y0 y1 both} {m1 0 0.48 1  m2 0.70 1.00 1  m2 5.00 5.30 1  m2 17.59 17.89 1
-                              m1 18.10 18.58 1  m2 1.14 1.44 0} {
+    foreach {lay y0 y1 both} [list m1 0 0.48 1  m2 0.70 1.00 1 \
+            m2 [expr {$Y(trk) - 0.15}] [expr {$Y(trk) + 0.15}] 1 \
+            m2 [expr {$Y(vrefp) - 0.15}] [expr {$Y(vrefp) + 0.15}] 1 \
+            m1 [expr {$Y(vdda) - 0.24}] [expr {$Y(vdda) + 0.24}] 1 \
+            m2 1.14 1.44 0  m2 [expr {$Y(g) - 0.15}] [expr {$Y(g) + 0.15}] 0] {
         set a [expr {$yR0 + $y0}]; set b [expr {$yR0 + $y1}]
         apply $rect $lay $xE $a $xRL $b
         apply $rect $lay [expr {-$xRL}] $a [expr {-$xE}] $b
@@ -157,10 +181,21 @@ proc draw_sar5_core {} {
     apply $v23 $xj [expr {$yR0 + 0.85}]
     apply $v23 $xj [expr {$yR0 + 1.29}]
     apply $rect m3 [expr {$xj - 0.25}] [expr {$yR0 + 0.6}] [expr {$xj + 0.25}] [expr {$yR0 + 1.54}]
-    # s pins: the bits' down to the bottom edge (ports), the dummy's and the replica's to vss
-    foreach b {b4 b3 b2 b1 b0} {
+    # s pins: the bits' down to a met2 track each below the row (s0 highest), left to a met3
+    # line past the bootstrap's left edge (1.34 um from its capm, capm.11) and down to the
+    # bottom edge (ports); the dummy's and the replica's to vss
+    set k 0
+    foreach b {b0 b1 b2 b3 b4} {
         set xs [expr {$SX($b) + $SP}]
-        apply $rect m3 [expr {$xs - 0.165}] $yC0 [expr {$xs + 0.165}] [expr {$yR0 + 0.33}]
+        set yt [expr {$yR0 - 1.0 - 0.8 * $k}]
+        set xb [expr {$xB0 - 0.5 - 0.8 * $k}]
+        apply $rect m3 [expr {$xs - 0.2}] [expr {$yt - 0.25}] [expr {$xs + 0.2}] [expr {$yR0 + 0.33}]
+        apply $rect m2 [expr {$xb - 0.25}] [expr {$yt - 0.2}] [expr {$xs + 0.25}] [expr {$yt + 0.2}]
+        apply $v23 $xs $yt
+        apply $v23 $xb $yt
+        apply $rect m3 [expr {$xb - 0.2}] $yC0 [expr {$xb + 0.2}] [expr {$yt + 0.25}]
+        set SB($b) $xb
+        incr k
     }
     foreach b {b4 b3 b2 b1 b0 bd} {
         foreach xs [list [expr {$SX($b) + $SP}] [expr {-$SX($b) - $SP}]] {
@@ -176,9 +211,9 @@ proc draw_sar5_core {} {
     apply $rect m1 -3.70 [expr {$yT0 + 7.40}] $xl [expr {$yT0 + 7.88}]
     apply $v12 -3.45 [expr {$yT0 + 7.64}]
     apply $v23 -3.45 [expr {$yT0 + 7.64}]
-    apply $rect m3 -3.70 [expr {$yR0 + 18.10}] -3.20 [expr {$yT0 + 7.89}]
-    apply $v23 -3.45 [expr {$yR0 + 18.34}]
-    apply $v12 -3.45 [expr {$yR0 + 18.34}]
+    apply $rect m3 -3.70 [expr {$yR0 + $Y(vdda) - 0.25}] -3.20 [expr {$yT0 + 7.89}]
+    apply $v23 -3.45 [expr {$yR0 + $Y(vdda)}]
+    apply $v12 -3.45 [expr {$yR0 + $Y(vdda)}]
     apply $rect m1 $xr $yT0 3.45 [expr {$yT0 + 0.48}]
     apply $v12 3.2 [expr {$yT0 + 0.24}]
     apply $v23 3.2 [expr {$yT0 + 0.24}]
@@ -203,9 +238,38 @@ proc draw_sar5_core {} {
     set yCd [expr {$yC1 - 0.6}]                ;# its top vdda rail's centre
     apply $v12 4.0 $yCd
     apply $v23 4.0 $yCd
-    apply $rect m3 3.75 $yCd 4.25 [expr {$yR0 + 18.34}]
-    apply $v23 4.0 [expr {$yR0 + 18.34}]
-    apply $v12 4.0 [expr {$yR0 + 18.34}]
+    apply $rect m3 3.75 $yCd 4.25 [expr {$yR0 + $Y(vdda)}]
+    apply $v23 4.0 [expr {$yR0 + $Y(vdda)}]
+    apply $v12 4.0 [expr {$yR0 + $Y(vdda)}]
+
+    # ---- the bootstraps: each pin (met3, the cell's top edge) straight up to its bus in the
+    #      slice row: vss and vdda rails (met1), in to vin (the replica's vin bus is vrefn), g
+    #      and trk; the replica's the mirror image. Every riser must miss the slices' own met3
+    #      (bp from 4.1 um up, s below 8.1 um) and the s lines' drops by 0.3 um
+    set pins {vss 23.50 vss  in 24.30 vin  trk 25.10 trk  g 25.90 g  vdda 26.70 vdda}
+    foreach {p px bus} $pins {
+        set xr [expr {$xB0 + $px}]
+        set yb [expr {$yR0 + $Y($bus)}]
+        foreach b {b4 b3 b2 b1 b0 bd} {
+            # s from the row's bottom up; bp from 4.1 um up, met only by the risers that go higher
+            foreach {lo hi met} [list [expr {$SX($b) + $SP - 0.165}] [expr {$SX($b) + $SP + 0.165}] 1 \
+                    [expr {$SX($b) + $BP - 0.165}] [expr {$SX($b) + $BP + 0.165}] [expr {$Y($bus) > 4.0}]] {
+                if {$met && $xr + 0.25 > $lo - 0.3 && $xr - 0.25 < $hi + 0.3} {
+                    error "sar5_core: the bootstrap's $p riser at x $xr meets slice $b's met3"
+                }
+            }
+        }
+        foreach m {1 -1} {
+            set x [expr {$m * $xr}]
+            apply $rect m3 [expr {$x - 0.2}] [expr {$yB1 - 0.33}] [expr {$x + 0.2}] [expr {$yb + 0.2}]
+            if {$bus in {vss vdda}} {
+                apply $v23 $x $yb
+                apply $v12 $x $yb
+            } else {
+                apply $v23c $x $yb
+            }
+        }
+    }
 
     foreach {lay x0 y0 x1 y1} $R {
         box values [apply $u $x0] [apply $u $y0] [apply $u $x1] [apply $u $y1]
@@ -217,18 +281,18 @@ proc draw_sar5_core {} {
     set sy [expr {$yC0}]
     foreach {name lay x0 y0 x1 y1} [list \
         vin m2 $xE [expr {$yR0 + 1.14}] [expr {$xE + 0.5}] [expr {$yR0 + 1.44}] \
-        vrefp m2 $xE [expr {$yR0 + 17.59}] [expr {$xE + 0.5}] [expr {$yR0 + 17.89}] \
+        vrefp m2 $xE [expr {$yR0 + $Y(vrefp) - 0.15}] [expr {$xE + 0.5}] [expr {$yR0 + $Y(vrefp) + 0.15}] \
         vrefn m2 $xE [expr {$yR0 + 0.70}] [expr {$xE + 0.5}] [expr {$yR0 + 1.00}] \
         trk_top m4 $xE [expr {$yk - 0.3}] [expr {$xE + 0.6}] [expr {$yk + 0.3}] \
-        trk_in m2 $xE [expr {$yR0 + 5.00}] [expr {$xE + 0.5}] [expr {$yR0 + 5.30}] \
-        s4 m3 [expr {$SX(b4) + $SP - 0.165}] $sy [expr {$SX(b4) + $SP + 0.165}] [expr {$sy + 0.33}] \
-        s3 m3 [expr {$SX(b3) + $SP - 0.165}] $sy [expr {$SX(b3) + $SP + 0.165}] [expr {$sy + 0.33}] \
-        s2 m3 [expr {$SX(b2) + $SP - 0.165}] $sy [expr {$SX(b2) + $SP + 0.165}] [expr {$sy + 0.33}] \
-        s1 m3 [expr {$SX(b1) + $SP - 0.165}] $sy [expr {$SX(b1) + $SP + 0.165}] [expr {$sy + 0.33}] \
-        s0 m3 [expr {$SX(b0) + $SP - 0.165}] $sy [expr {$SX(b0) + $SP + 0.165}] [expr {$sy + 0.33}] \
+        trk_in m2 $xE [expr {$yR0 + $Y(trk) - 0.15}] [expr {$xE + 0.5}] [expr {$yR0 + $Y(trk) + 0.15}] \
+        s4 m3 [expr {$SB(b4) - 0.2}] $sy [expr {$SB(b4) + 0.2}] [expr {$sy + 0.33}] \
+        s3 m3 [expr {$SB(b3) - 0.2}] $sy [expr {$SB(b3) + 0.2}] [expr {$sy + 0.33}] \
+        s2 m3 [expr {$SB(b2) - 0.2}] $sy [expr {$SB(b2) + 0.2}] [expr {$sy + 0.33}] \
+        s1 m3 [expr {$SB(b1) - 0.2}] $sy [expr {$SB(b1) + 0.2}] [expr {$sy + 0.33}] \
+        s0 m3 [expr {$SB(b0) - 0.2}] $sy [expr {$SB(b0) + 0.2}] [expr {$sy + 0.33}] \
         cmp_clk m3 0.48 $yC0 0.82 [expr {$yC0 + 0.33}] \
         cmp m3 -4.79 $yC0 -4.45 [expr {$yC0 + 0.33}] \
-        vdda m1 $xE [expr {$yR0 + 18.10}] [expr {$xE + 0.5}] [expr {$yR0 + 18.58}] \
+        vdda m1 $xE [expr {$yR0 + $Y(vdda) - 0.24}] [expr {$xE + 0.5}] [expr {$yR0 + $Y(vdda) + 0.24}] \
         vss m1 $xE [expr {$yR0 + 0.0}] [expr {$xE + 0.5}] [expr {$yR0 + 0.48}]] {
         box values [apply $u $x0] [apply $u $y0] [apply $u $x1] [apply $u $y1]
         label $name c $lay

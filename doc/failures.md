@@ -421,3 +421,14 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   park were written against its header's earlier table and not changed with it.
 - Fix: both check trk_top high and trk_in, s, cmp_clk and eoc low (scripts/gen_conv_decks.py,
   benches/park_leak.py), the park that rtl/sar5_ctrl.sv's header states.
+
+## F40: the bootstrap's first drawing broke the n-well spacing inside its own ct well
+- Seen in: `signoff run signoff/sar5_core.toml --only drc,lvs` on the first drawing of
+  sar5_boot (layout/sar5_boot.tcl): LVS matched; Magic and KLayout both flagged nwell.2a
+  (1.27 um) four times, and Magic hvi.5 eight times, all at the bootstrap's PMOS row, y 0.3 um
+  below its diffusion, in both copies.
+- Cause: the kit's PMOS cells carry an n-well of their own that reaches 0.5 um past the
+  diffusion, down to 7.90 um; the well painted over the row began at 8.22, so below it the
+  generators' wells of MC2, MXU and MP stood apart with 0.21 um notches between them.
+- Fix: both of the cell's wells (vdda's under MIP, ct's under MC2, MXU, MP) are painted from
+  7.90; DRC clean, LVS unchanged.
