@@ -29,7 +29,8 @@
 #              image. Their pins rise on met3 straight into the inner slices' buses (vss, in,
 #              trk, g, vdda), clear of the slices' own met3 (bp, s) and of the s lines, so gi
 #              and gr are each a 9.7 um riser and the six slices' g bus, mirror images, far
-#              from top and ref
+#              from top and ref (C-only extraction: 30.19 and 30.09 fF of wiring, 0.004 fF
+#              from gi to top)
 # Ports: vin vrefp vrefn trk_in vdda vss on the slice row's buses at its left end;
 #   trk_top on a met4 strap at the left edge; s4 .. s0 on met3 at the bottom edge left of the
 #   bits' bootstrap; cmp_clk and cmp on the comparator's met3 pins at the bottom edge.
@@ -182,8 +183,9 @@ proc draw_sar5_core {} {
     apply $v23 $xj [expr {$yR0 + 1.29}]
     apply $rect m3 [expr {$xj - 0.25}] [expr {$yR0 + 0.6}] [expr {$xj + 0.25}] [expr {$yR0 + 1.54}]
     # s pins: the bits' down to a met2 track each below the row (s0 highest), left to a met3
-    # line past the bootstrap's left edge (1.34 um from its capm, capm.11) and down to the
-    # bottom edge (ports); the dummy's and the replica's to vss
+    # line past the bootstrap's left edge (s0's 0.55 um from its capacitor's plate and 2.3 um
+    # from its capm, capm.11 asks 1.34) and down to the bottom edge (ports), where they switch
+    # far from the comparator; the dummy's and the replica's to vss
     set k 0
     foreach b {b0 b1 b2 b3 b4} {
         set xs [expr {$SX($b) + $SP}]
