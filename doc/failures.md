@@ -447,6 +447,17 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   hold. blk_comp's trk_top falls at 1.5 T instead of 0.25 T, so the plates have the
   converter's tracking time (the two gave the same decisions before the bootstrap).
 
+## F40: the bootstrap's first drawing broke the n-well spacing inside its own ct well
+- Seen in: `signoff run signoff/sar5_core.toml --only drc,lvs` on the first drawing of
+  sar5_boot (layout/sar5_boot.tcl): LVS matched; Magic and KLayout both flagged nwell.2a
+  (1.27 um) four times, and Magic hvi.5 eight times, all at the bootstrap's PMOS row, y 0.3 um
+  below its diffusion, in both copies.
+- Cause: the kit's PMOS cells carry an n-well of their own that reaches 0.5 um past the
+  diffusion, down to 7.90 um; the well painted over the row began at 8.22, so below it the
+  generators' wells of MC2, MXU and MP stood apart with 0.21 um notches between them.
+- Fix: both of the cell's wells (vdda's under MIP, ct's under MC2, MXU, MP) are painted from
+  7.90; DRC clean, LVS unchanged.
+
 ## F60: at ff_hot the schematic core's weakly held nodes stay past 1.98 V for up to 2.5 ns
 - Seen in: `make devices CORNER=ff_hot SCHEMATIC=1` on commit 2cbac61 (runs/devices.txt: the
   device-voltage bench on the core's schematic with the two bootstraps, 17 conversions): 30
