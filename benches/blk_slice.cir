@@ -5,8 +5,9 @@ sar5 block run: each slice's input on-resistance over Vin, and the input-lag spr
 *   tau_eff(Vin) = sum_k C_k^2 R_k(Vin) / C + R_src C,  C_k = n_k Cu, C = 32 Cu, R_src = 1 kOhm,
 * with Cu = 53 fF (5 x 5 um drawn, the kit widens each side by 0.15 um); the array block run
 * (blk_array) gives the weights as simulated. Budget: tau_eff within 1 ns over 0.6 .. 1.2 V at
-* ss_cold. Prints ron_wN_V (ohm, for the model; N the weight, V = 0p60 .. 1p20),
-* ron_w16_max_ohm, tau_min_ns, tau_max_ns, tau_spread_ns.
+* ss_cold. Prints ron_wN_V (ohm, a record; N the weight, V = 0p60 .. 1p20: the model reads none
+* of them, it takes each plate's lag whole from blk_lag), ron_w16_max_ohm, tau_min_ns, tau_max_ns,
+* tau_spread_ns.
 vdda vdda 0 {vdd}
 vss vss 0 0
 vrp vrefp 0 1.2

@@ -11,13 +11,14 @@
 //     R_k(V) the slice's on-resistance, C_k = w_k Cu, C = sum of the six C_k (bits and
 //     terminating dummy), R_src the 1 kOhm source. tau_k(V) is taken whole from blk_lag, the
 //     plates' delay behind a ramping source inside the extracted core, at 0.6 .. 1.2 V in
-//     0.1 V steps, linear between. While trk_in is low the driver holds plate k at
-//     Vrefn + S_k (Vrefp - Vrefn) (it settles within 0.02 LSB in the clock: blk_settle), the
-//     dummy at Vrefn.
+//     0.1 V steps, linear between; R_k is not read apart, and a table nearly flat in V (the
+//     bootstrapped input switch's) is read as any other. While trk_in is low the driver holds
+//     plate k at Vrefn + S_k (Vrefp - Vrefn) (it settles within 0.02 LSB in the clock:
+//     blk_settle), the dummy at Vrefn.
 //  2. Top plate. Each move of a bottom plate moves the top plate by C_k / (C + Cp) of it
 //     (charge conservation; Cp all else on the top plate, from blk_array). While trk_top is
 //     high the plate's excess drains to Vrefn through the switch,
-//       (C + Cp) dVx/dt = - I_top(Vx),   I_top from blk_itop,
+//       (C + Cp) dVx/dt = sum_k C_k dVb_k/dt - I_top(Vx),   I_top from blk_itop,
 //     so at trk_top's fall the charge is fixed with Vx - Vrefn = e_top, the plate's own
 //     tracking error, and at every comparison
 //       Vx - Vrefn = e_top + sum_k C_k (V_bk - Vs_k) / (C + Cp),
@@ -34,10 +35,36 @@
 //     law through blk_comp's two decision times (0.05 and 0.5 LSB at Vin); a decision later
 //     than the window (half a clock less 1 ns for the SR latch, buffer and flop) is lost, and
 //     cmp keeps its last value.
+//  4. One step of h, from Vx(0) = V0 with Vin = u0 + r t (Vin is read at each step's ends and
+//     taken as linear between). Each plate's lag, tau_k held at its value at the step's start,
+//     has the exact solution
+//       Vb_k(t) = u0 + r t - r tau_k + A_k exp(-t/tau_k),   A_k = Vb_k(0) - u0 + r tau_k,
+//     and I_top is linearised about the step's start,
+//       I_top(V) ~ I0 + g (V - V0),   I0 = I_top(V0),  g = dI_top/dV at V0,
+//     which leaves a linear equation in Vx with the exact solution, lambda = g / (C + Cp):
+//       Vx(h) = V0 + [ (C r - I0) E(h, lambda, 0)
+//                      - sum_k C_k (A_k / tau_k) E(h, lambda, 1/tau_k) ] / (C + Cp),
+//       E(h, p, q) = integral from 0 to h of exp(-p (h - s)) exp(-q s) ds
+//                  = (exp(-q h) - exp(-p h)) / (p - q)   (h exp(-p h) at p = q),
+//     the C r and A_k terms while trk_in is high, I0 and g while trk_top is high (with both
+//     switches open nothing moves). The step is exact for a law linear over the step and
+//     stable for any h (E is bounded by h). blk_itop's law is linear between its table's
+//     points, so a step that ends on the segment it began on is exact; one that ends past a
+//     point bounds its error by the law's distance from its tangent at the end,
+//       err = |I_top(Vx(h)) - I0 - g (Vx(h) - V0)| h / (C + Cp),
+//     (the current's error grows from 0 to that while Vx moves one way), and is halved until
+//     err <= TOL = 10 uV or h = DT/64. Steps are DT = 2 ns long, the last one before a pin's
+//     event shorter. Against 0.02 ns steps on tt's law, a 0.55 V jump drained, a plate step
+//     through the lags and a ramp read the same Vx within 3.2 uV at 1.5 and 4.5 ns and 1e-14 V
+//     on the ramp (tests/model/tb_track.sv). What is held over a step and not solved: tau_k at
+//     its start value (a plate's error r h dtau/dV, 3 uV at 1 mV/ns and ss_cold's 1.3 ns/V) and
+//     Vin's curvature between readings (the sine's A w^2 h^2 / 8, 1.9 uV).
 
 `timescale 1ns/1ps
 
-module sar5_model (
+module sar5_model #(
+  parameter real DT = 2.0             // ns, the integration step while a switch is closed
+) (
   input  real        vin,      // V, the source ahead of its 1 kOhm (R_src is inside tau_k)
   input  real        vrefp,    // V
   input  real        vrefn,    // V
@@ -48,7 +75,7 @@ module sar5_model (
   output logic       cmp       // 1 = keep the bit
 );
 
-  localparam real DT      = 1.0;        // ns, integration step while tracking
+  localparam real TOL     = 1e-5;       // V, a step's largest error from I_top's linearisation
   localparam real TCLK    = 52.083333;  // ns, the 19.2 MHz clock
   localparam real WINDOW  = TCLK / 2.0 - 1.0;
   localparam real LSB_IN  = 0.6 / 32.0; // V, for the delay law's reference overdrives
@@ -143,15 +170,39 @@ module sar5_model (
     tau_of = taut[k][j] + (x - j) * (taut[k][j+1] - taut[k][j]);
   endfunction
 
-  // I_top at the top plate's voltage v (vrefn at the table's 0.6 V), uA, linear between points
+  // I_top at the top plate's voltage v (vrefn at the table's 0.6 V), uA, linear between
+  // points and held beyond them; and beside it g_top, its slope there in uA/V (the slope above
+  // a point that v sits on, 0 beyond the ends), and [v_lo, v_hi), the span on which the two
+  // hold
+  real g_top, v_lo, v_hi;
   function real i_top(input real v);
     integer j;
-    if (v <= vtab_itop[0])  return itop[0];
-    if (v >= vtab_itop[10]) return itop[10];
+    g_top = 0.0;
+    if (v < vtab_itop[0]) begin
+      v_lo = -1e9;
+      v_hi = vtab_itop[0];
+      return itop[0];
+    end
     for (j = 0; j < 10; j++)
-      if (v < vtab_itop[j+1])
-        return itop[j] + (v - vtab_itop[j]) * (itop[j+1] - itop[j]) / (vtab_itop[j+1] - vtab_itop[j]);
+      if (v < vtab_itop[j+1]) begin
+        v_lo  = vtab_itop[j];
+        v_hi  = vtab_itop[j+1];
+        g_top = (itop[j+1] - itop[j]) / (v_hi - v_lo);
+        return itop[j] + (v - v_lo) * g_top;
+      end
+    v_lo = vtab_itop[10];
+    v_hi = 1e9;
     return itop[10];
+  endfunction
+
+  // E(h, p, q) = integral from 0 to h of exp(-p (h - s)) exp(-q s) ds, given ep = exp(-p h)
+  // and eq = exp(-q h): (eq - ep) / (p - q), or near p = q, z = (p - q) h,
+  // h ep (exp(z) - 1) / z = h ep (1 + z/2 + z^2/6 + z^3/24), the next term under 1e-14
+  function real e_int(input real h, input real p, input real q, input real ep, input real eq);
+    real z;
+    z = (p - q) * h;
+    if (z < 1e-3 && z > -1e-3) return h * ep * (1.0 + z * (0.5 + z * (1.0 / 6.0 + z / 24.0)));
+    return (eq - ep) / (p - q);
   endfunction
 
   // ------------------------------------------------------------------ state
@@ -162,6 +213,8 @@ module sar5_model (
   real    vin_last;         // Vin then
   integer ncmp;             // comparisons since the sampling instant
   logic   tin, ttop;        // the switches over the interval being integrated
+  real    vb_n [0:5];       // a step's end: the plates, top, the bound on its error (V)
+  real    vx_n, err_n;
   logic   dec;
 
   initial begin
@@ -188,37 +241,50 @@ module sar5_model (
     cmp = 1'b0;
   end
 
-  // One step of h ns, Vin moving from u0 at the rate r (V/ns): with tau held over the step,
-  // the lag's exact solution for a linear input,
-  //   Vb(h) = u1 - r tau + (Vb(0) - u0 + r tau) exp(-h/tau),   u1 = u0 + r h,
-  // and the top plate's drain through the secant conductance of I_top (exact for a linear law).
+  // One step of h ns from the state now, Vin moving from u0 at the rate r (V/ns): the exact
+  // solution of header item 4, the plates' lag and the top plate's law linearised about the
+  // step's start (uA/V / fF and uA / fF are 1/ns and V/ns). It leaves the state at the step's
+  // end in vb_n and vx_n, and in err_n its bound on the linearisation's error, V:
+  //   err_n = |I_top(Vx(h)) - I0 - g (Vx(h) - V0)| h / (C + Cp).
   task step(input real h, input real u0, input real r);
-    real dq, nb, tau, dev, g, u1;
-    dq = 0.0;
+    real i0, g, lam, el, dv, tau, ek, ak, u1, v0;
     u1 = u0 + r * h;
-    if (tin)
-      for (int k = 0; k < 6; k++) begin
-        if (r == 0.0 && (vb[k] - u0 < 1e-9) && (u0 - vb[k] < 1e-9))
-          nb = u1;                                                        // settled
-        else begin
-          tau = tau_of(k, vb[k]);
-          nb  = u1 - r * tau + (vb[k] - u0 + r * tau) * $exp(-h / tau);
-        end
-        dq += c_ff[k] * (nb - vb[k]);
-        vb[k] = nb;
-      end
-    vx += dq / ctot_ff;
+    v0 = 0.6 + vx - vrefn;                                          // on the table's scale
     if (ttop) begin
-      dev = vx - vrefn;
-      if (dev > 1e-9 || dev < -1e-9) begin
-        if (dev > 1e-6 || dev < -1e-6) g = i_top(0.6 + dev) / dev;
-        else                           g = (i_top(0.65) - i_top(0.55)) / 0.1;
-        vx = vrefn + dev * $exp(-h * g / ctot_ff);                         // uA/V / fF -> 1/ns
+      i0  = i_top(v0);
+      g   = g_top;
+      lam = g / ctot_ff;
+    end else begin
+      i0  = 0.0;
+      g   = 0.0;
+      lam = 0.0;
+    end
+    el = $exp(-lam * h);
+    dv = ((tin ? r * csum_ff : 0.0) - i0) * e_int(h, lam, 0.0, el, 1.0);
+    for (int k = 0; k < 6; k++)
+      if (!tin)
+        vb_n[k] = vb[k];
+      else if (r == 0.0 && (vb[k] - u0 < 1e-9) && (u0 - vb[k] < 1e-9)) begin
+        dv += c_ff[k] * (u1 - vb[k]);                    // settled: A_k -> 0, under 1 nV
+        vb_n[k] = u1;
+      end else begin
+        tau = tau_of(k, vb[k]);
+        ek  = $exp(-h / tau);
+        ak  = vb[k] - u0 + r * tau;
+        vb_n[k] = u1 - r * tau + ak * ek;
+        dv -= c_ff[k] * ak / tau * e_int(h, lam, 1.0 / tau, el, ek);
       end
+    vx_n = vx + dv / ctot_ff;
+    // no error while Vx stays on the table's segment of the step's start
+    err_n = 0.0;
+    if (ttop && (v0 + dv / ctot_ff < v_lo || v0 + dv / ctot_ff >= v_hi)) begin
+      err_n = (i_top(v0 + dv / ctot_ff) - i0 - g * dv / ctot_ff) * h / ctot_ff;
+      if (err_n < 0.0) err_n = -err_n;
     end
   endtask
 
-  // integrate from t_last to now, Vin taken as linear between its last two readings
+  // integrate from t_last to now, Vin taken as linear between its last two readings: steps of
+  // DT (the last one shorter), each halved while its error bound exceeds TOL, down to DT/64
   task advance();
     real h, span, r, u, now;
     now = $realtime;
@@ -237,7 +303,13 @@ module sar5_model (
     while (t_last < now - 1e-9) begin
       h = now - t_last;
       if (h > DT) h = DT;
-      if (tin || ttop) step(h, u, r);
+      step(h, u, r);
+      while (err_n > TOL && h > DT / 64.0) begin
+        h = h / 2.0;
+        step(h, u, r);
+      end
+      for (int k = 0; k < 6; k++) vb[k] = vb_n[k];
+      vx = vx_n;
       u += r * h;
       t_last += h;
     end

@@ -13,8 +13,8 @@
 // that conversion 0 (a warm-up, not recorded) starts at 4 T and conversion m samples the input
 // at 4 T + 8 T m + 1.5 T (trk_top's fall). Vin: a ramp point is set at the start of c7 of the
 // conversion before; the sine is recomputed every 0.5 ns while either switch is closed (the
-// model reads Vin only then, and takes it as linear between its readings: 0.2 uV at most from
-// the sine's curvature). The code is read in c7, while eoc is high.
+// model reads Vin only then, at its 2 ns steps, and takes it as linear between its readings:
+// 1.9 uV at most from the sine's curvature). The code is read in c7, while eoc is high.
 
 `timescale 1ns/1ps
 
@@ -57,8 +57,8 @@ module tb_model;
     return 0.9 + AMP * $sin(2.0 * PI * FSIG * t);
   endfunction
 
-  // the sine, only while the model reads it, every 0.5 ns on a grid a quarter step off the
-  // model's 1 ns steps (which start at the same switch edge), so that no reading races an update
+  // the sine, only while the model reads it, every 0.5 ns on a grid 0.25 ns off the model's
+  // 2 ns steps (which start at the same switch edge), so that no reading races an update
   always @(posedge trk_top or posedge trk_in)
     if (sine) begin
       vin = sine_at($realtime);

@@ -78,7 +78,9 @@ delay.
 
 The input is sampled 1.5 T after c0 starts, with the input lag of the plates (2.2 .. 2.5 ns
 at tt, blk_lag) and the top plate's own tracking error behind it: on a 1 mV/ns input the
-model's sample is Vin about 3.4 ns earlier (tests/cases/model_ideal.params, a 2 ns lag).
+model's sample is Vin about 3.7 ns earlier (tests/cases/model_ideal.params: the 2 ns lag and
+(C + Cp) / G = 1.74 ns behind its 1 mA/V top switch: the ramp of tests/model/tb_track.sv
+read e_top = 1.6960 mV = r C / G, 60.5 ns in; the model's step before F50 read 1.307 mV there).
 
 What the inputs need at their pins against clk's rising edge at the clk pin, from the routed
 controller (`make flow`, flow/sta.tcl: the SDC's drivers, loads, 5 % derate and uncertainty;

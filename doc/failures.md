@@ -421,3 +421,20 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   park were written against its header's earlier table and not changed with it.
 - Fix: both check trk_top high and trk_in, s, cmp_clk and eoc low (scripts/gen_conv_decks.py,
   benches/park_leak.py), the park that rtl/sar5_ctrl.sv's header states.
+
+## F50: the model's top plate tracked a slope at about half its error
+- Seen in: model/sar5_model.sv's tracking step, on reading it against architecture section 6:
+  each 1 ns step put the plates' whole charge for the step on the top plate at its start and
+  then drained it over the step, so on a ramp the plate's error Vx - Vrefn came out
+  h x / (1 - x) instead of tau_x (x = exp(-h/tau_x), tau_x = (C + Cp)/G, about 0.6 ns at
+  tt): 0.39 of the continuous r C / G between steps, up to 0.54 by where the sampling instant
+  fell in its step (tests/model/tb_track.sv's ramp on a linear law). On the ideal core's
+  parameters the sample sat 3.3 ns behind Vin at 1 mV/ns, not 3.7.
+- Cause: a first-order split of two coupled lags, the plates' charge and the top's drain,
+  with a step not small against the drain's time constant.
+- Fix: each step solves the two together exactly, the plates' lag with tau_k held over the
+  step and I_top linearised about the step's start (the model's header, item 4); a step that
+  ends on another segment of blk_itop's table than it began on is halved while its error
+  bound exceeds 10 uV. The step is now 2 ns, so the model costs no more than before.
+  tests/test_model_track.py holds the closed-form answers (drain, lag, ramp, and a lag equal
+  to the switch's), which the old step failed on the lag and ramp by up to 0.6 of the answer.
