@@ -211,6 +211,12 @@ proc draw_sar5_boot {} {
         label $name c m3
         port make [incr n]
     }
+    # the capacitor's plates labelled (no ports), so that the extraction names them: a bench
+    # can then set them by name (the sleep bench's discharged start, design review R17)
+    foreach name {cb ct} y [list $TB(cb) $TA(ct)] {
+        box values [apply $u [expr {$XB + $WB - 0.40}]] [apply $u [expr {$y - 0.10}]] [apply $u [expr {$XB + $WB - 0.20}]] [apply $u [expr {$y + 0.10}]]
+        label $name c m2
+    }
     box values 0 0 [apply $u $W] [apply $u $H]
     return $cell
 }

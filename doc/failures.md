@@ -458,6 +458,23 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
 - Fix: both of the cell's wells (vdda's under MIP, ct's under MC2, MXU, MP) are painted from
   7.90; DRC clean, LVS unchanged.
 
+## F50: the model's top plate tracked a slope at about half its error
+- Seen in: model/sar5_model.sv's tracking step, on reading it against architecture section 6:
+  each 1 ns step put the plates' whole charge for the step on the top plate at its start and
+  then drained it over the step, so on a ramp the plate's error Vx - Vrefn came out
+  h x / (1 - x) instead of tau_x (x = exp(-h/tau_x), tau_x = (C + Cp)/G, about 0.6 ns at
+  tt): 0.39 of the continuous r C / G between steps, up to 0.54 by where the sampling instant
+  fell in its step (tests/model/tb_track.sv's ramp on a linear law). On the ideal core's
+  parameters the sample sat 3.3 ns behind Vin at 1 mV/ns, not 3.7.
+- Cause: a first-order split of two coupled lags, the plates' charge and the top's drain,
+  with a step not small against the drain's time constant.
+- Fix: each step solves the two together exactly, the plates' lag with tau_k held over the
+  step and I_top linearised about the step's start (the model's header, item 4); a step that
+  ends on another segment of blk_itop's table than it began on is halved while its error
+  bound exceeds 10 uV. The step is now 2 ns, so the model costs no more than before.
+  tests/test_model_track.py holds the closed-form answers (drain, lag, ramp, and a lag equal
+  to the switch's), which the old step failed on the lag and ramp by up to 0.6 of the answer.
+
 ## F60: at ff_hot the schematic core's weakly held nodes stay past 1.98 V for up to 2.5 ns
 - Seen in: `make devices CORNER=ff_hot SCHEMATIC=1` on commit 2cbac61 (runs/devices.txt: the
   device-voltage bench on the core's schematic with the two bootstraps, 17 conversions): 30
