@@ -12,18 +12,11 @@ sar5 block run: the input switches on their bootstrap, over Vin (R2, architectur
 * the input (boot_qin_pc_vNN), each through its own bench source. From the resistances, the
 * array's effective input time constant (architecture section 4, design review R2),
 *   tau_eff(Vin) = sum_k C_k^2 R_k(Vin) / C + R_src C,  C_k = n_k Cu, C = 32 Cu, R_src = 1 kOhm,
-<<<<<<< HEAD
 * with Cu = 53 fF (5 x 5 um drawn, the kit widens each side by 0.15 um): tau_min_ns,
 * tau_max_ns, tau_spread_ns; the array's own (blk_lag, inside the drawn core) is the figure
-* that the budget judges. Also g's rise after trk rises (to within 5 % of its final g - Vin,
+* that the budget judges, and the model takes each plate's lag whole from blk_lag, none of
+* these resistances. Also g's rise after trk rises (to within 5 % of its final g - Vin,
 * grise_ns_max over the levels) and its fall after trk falls (to 0.1 V, gfall_ns_max).
-=======
-* with Cu = 53 fF (5 x 5 um drawn, the kit widens each side by 0.15 um); the array block run
-* (blk_array) gives the weights as simulated. Budget: tau_eff within 1 ns over 0.6 .. 1.2 V at
-* ss_cold. Prints ron_wN_V (ohm, a record; N the weight, V = 0p60 .. 1p20: the model reads none
-* of them, it takes each plate's lag whole from blk_lag), ron_w16_max_ohm, tau_min_ns, tau_max_ns,
-* tau_spread_ns.
->>>>>>> boot-model
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 vss vss 0 0

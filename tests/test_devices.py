@@ -115,11 +115,35 @@ def test_settled_windows():
 
 
 def test_breaches_at_the_allowance_and_the_excursion_length():
-    ok = stress.Pair(2.3, LIM - 1e-5, 0.9 * NS, 2.3, 5 * NS)
+    ok = stress.Pair(2.3, LIM - 1e-5, 3 * NS, 1.99, 5 * NS, 0.9 * NS, 2.3, 5 * NS)
     assert stress.breaches("d", "ds", ok) == []
     assert len(stress.breaches("d", "ds", ok._replace(settled=LIM + 1e-5))) == 1
-    assert len(stress.breaches("d", "ds", ok._replace(longest_s=1.1 * NS))) == 1
-    assert len(stress.breaches("d", "ds", ok._replace(settled=2.0, longest_s=2 * NS))) == 2
+    assert len(stress.breaches("d", "ds", ok._replace(tail_s=1.1 * NS))) == 1
+    assert len(stress.breaches("d", "ds", ok._replace(settled=2.0, tail_s=2 * NS))) == 2
+
+
+@pytest.mark.parametrize("long_first", [True, False])
+def test_tail_allowance(long_first):
+    # a 3 ns plateau 10 mV past the rating (within the 19.8 mV tail allowance: no breach) and a
+    # 2 ns plateau 25 mV past it (a breach), in both orders; a 0.5 ns spike 200 mV past it is
+    # an edge and no breach
+    t = np.arange(0, 60.001, 0.01) * NS
+    x = np.full_like(t, 1.8)
+    a, b = (5, 25) if long_first else (25, 5)
+    x[(t >= a * NS) & (t <= (a + 3) * NS)] = stress.LIMIT_V + 0.010
+    x[(t >= b * NS) & (t <= (b + 2) * NS)] = stress.LIMIT_V + 0.025
+    x[(t >= 45 * NS) & (t <= 45.5 * NS)] = stress.LIMIT_V + 0.2
+    settled = np.zeros(len(t), dtype=bool)
+    settled[:10] = True
+    fig = stress.pair_figures(t, x, settled)
+    assert fig.longest_s == pytest.approx(3.01 * NS, abs=0.02 * NS)
+    assert fig.tail_s == pytest.approx(2.01 * NS, abs=0.02 * NS)
+    assert fig.tail_peak == pytest.approx(stress.LIMIT_V + 0.025)
+    assert fig.tail_at == pytest.approx(b * NS, abs=0.02 * NS)
+    assert len(stress.breaches("d", "ds", fig)) == 1
+    # the 25 mV plateau cut to 0.8 ns: an edge, no breach
+    x[(t > (b + 0.8) * NS) & (t <= (b + 2) * NS)] = 1.8
+    assert stress.breaches("d", "ds", stress.pair_figures(t, x, settled)) == []
 
 
 # ---- the channel's state
@@ -218,8 +242,9 @@ def test_edge_overshoot_is_reported_not_judged(hi_first):
     assert gd.any == pytest.approx(2.05) and gd.settled == pytest.approx(1.98)
     assert gd.longest_s == pytest.approx(0.5 * NS, abs=0.02 * NS) and gd.peak == pytest.approx(2.0)
     assert dv.judge([d], {}) == []
-    # held 1.5 ns it is a breach, of gate-drain and drain-source alike
-    raw_w["v(xdut.xcore.n1)"] = [(0, 0.0), (a, -0.02), (a + 1.5 * NS, 0.0)]
+    # 30 mV past the rating (beyond the 19.8 mV tail allowance) held 1.5 ns, it is a breach,
+    # of gate-drain and drain-source alike
+    raw_w["v(xdut.xcore.n1)"] = [(0, 0.0), (a, -0.03), (a + 1.5 * NS, -0.03), (a + 1.51 * NS, 0.0)]
     (d,), _ = dv.measure(record(raw_w, step=0.01 * NS), [dev], set(), half=HALF)
     bad = dv.judge([d], {})
     assert len(bad) == 2 and " gd: 1.5" in bad[0] and " ds: 1.5" in bad[1]
