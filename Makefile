@@ -191,8 +191,8 @@ lin:
 fft:
 	$(PYTHON) tools/fft.py $(MODELDIR)/sine.txt --csv build/fft_$(CORNER).csv
 # the generated converter decks, from their generator
-decks: benches/staircase.cir benches/steps.cir benches/sine.cir benches/sleep.cir
-benches/staircase.cir benches/steps.cir benches/sine.cir benches/sleep.cir: scripts/gen_conv_decks.py benches/stimuli.py tools/staircase.py tools/cost.py
+decks: benches/staircase.cir benches/steps.cir benches/sine.cir benches/sleep.cir benches/wake.cir
+benches/staircase.cir benches/steps.cir benches/sine.cir benches/sleep.cir benches/wake.cir: scripts/gen_conv_decks.py benches/stimuli.py tools/staircase.py tools/cost.py
 	$(PYTHON) $< $(basename $(notdir $@)) > $@
 
 # ---- layout: DRC (Magic full rules, KLayout deck), LVS, C-only extraction through signoff;
