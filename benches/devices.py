@@ -42,7 +42,8 @@ It prints, a line each:
     switching edges' overshoot of the kit's own cells at this corner
   well NET: each n-well not on vdda (a PMOS's bulk on an inner net), its worst reverse and
     forward bias to the substrate
-  closest: the devices nearest the rule, settled, at any instant, by excursion length and by
+  closest: the devices nearest the rule, settled, at any instant, by excursion length, by tail
+    length (the judged one) and by
     gate-bulk with the channel off
 and, with no breach, the figures
   code_error_max            over every conversion, against the clipped ideal code (the run is
@@ -345,6 +346,10 @@ def main():
                 ("excursion", [f"{d.name} {w} {f.longest_s * 1e9:.3f} ns peak {f.peak:.4f} V from {f.at * 1e9:.1f} ns"
                                for d, w, f in
                                sorted(pairs, key=lambda p: -p[2].longest_s)[:8] if f.longest_s > 0]),
+                ("tail", [f"{d.name} {w} {f.tail_s * 1e9:.3f} ns peak {f.tail_peak:.4f} V from {f.tail_at * 1e9:.1f} ns"
+                          for d, w, f in
+                          sorted(pairs + [(d, "gb (channel off)", d.gb_off) for d in mos],
+                                 key=lambda p: -p[2].tail_s)[:8] if f.tail_s > 0]),
                 ("gate-bulk", [f"{d.name} {d.gb.any:.4f} V ({over_state(d)})" for d in
                                closest(mos, lambda d: d.gb.any)]),
                 ("gate-bulk, channel off", [f"{d.name} {d.gb_off.settled:.4f} V settled, {d.gb_off.any:.4f} V any"
