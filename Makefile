@@ -7,6 +7,7 @@
 #   make extremes      conversions at the ends of the absolute-maximum input, every corner (runs/extremes.txt)
 #   make devices CORNER=C  every core device's terminal voltages against design review R16 (runs/devices.txt;
 #                       SCHEMATIC=1: sar5_core from its schematic)
+#   make wake          the first conversion out of a park begun discharged (R17), every corner (runs/wake.txt)
 #   make sine CORNER=C  one period of the sine on transistors, 128 codes, against the model's (runs/sine_C.txt)
 #   make model CORNER=C the model bench at a corner (SAMPLES=N: with N mismatch seeds)
 #   make lin / fft      DNL and INL a code / the spectrum, from the last model run at CORNER
@@ -29,7 +30,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists cosim gates build typ corners tmode first power sleep park test pytest signoff clean
-.PHONY: blocks crossings steps sine decks layout layout-gds model lin fft extremes devices
+.PHONY: blocks crossings steps sine decks layout layout-gds model lin fft extremes devices wake
 all: build
 
 include mk/logic.mk
@@ -167,6 +168,20 @@ devices: build
 	  grep -hE '^(# simulated|# rule|# cost|# no |conversion |device |kit output |well |closest|breach|[a-z_]+ = )' $(DEVDIR)/command.log \
 	  || echo "FAILED: no figures; see build/devices.log"; } > build/devices.txt; \
 	cp build/devices.txt runs/devices.txt; grep -vE '^(device|conversion) ' runs/devices.txt; exit $$rc
+# the first conversion out of a park that began with every node discharged (design review R17;
+# benches/wake.cir), every corner (runs/wake.txt)
+WAKEDIR = build/signoff/targets.sim.wake/spec/wake
+wake: build
+	@mkdir -p runs
+	{ echo "# make wake: benches/wake.cir through signoff sim benches/targets.toml, sar5_adc gate-level with sar5_core extracted (C only)"; \
+	  echo "# commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)$$(git diff --quiet -- . ':!runs' 2>/dev/null || echo '+changes'), $$(date -u +%Y-%m-%d)"; } > build/wake.txt
+	rc=0; for c in tt ss_cold ff_hot; do \
+	  signoff sim benches/targets.toml wake --corner $$c > build/wake_$$c.log 2>&1 || rc=1; \
+	  echo "## $$c" >> build/wake.txt; \
+	  grep -hE '^(# simulated|# park|# wake|# cost|[a-z_]+ = )' $(WAKEDIR)/$$c/run.log >> build/wake.txt \
+	  || echo "FAILED: no figures; see build/wake_$$c.log" >> build/wake.txt; \
+	  grep -q '^wake_code_error = 0' $(WAKEDIR)/$$c/run.log || rc=1; done; \
+	cp build/wake.txt runs/wake.txt; grep -E '^(##|wake_code_error|start_ok|park_ok)' runs/wake.txt; exit $$rc
 # one period on transistors (benches/sine.cir) and the model's codes for the same samples
 SINEDIR = build/signoff/targets.sim
 sine: build

@@ -5,11 +5,12 @@ sar5 block run: the comparator on its real floating loads, in the converter's cl
 * S = 00001 (code = 1: signoff sim ... --at code=1), cmp_clk high 26 ns from t1 + T.
 * Control nets from bench sources through kit buffers on vdda (real edges); Vin through 1 kOhm.
 * Timing: the converter's pattern from trk_top's fall on (t1; trk_in falls and the DAC state is
-* set 0.5 T later, cmp_clk rises T later), with t1 = 1.5 T as in the converter: the operating
-* point is the hold state (trk_in low, the bootstraps' capacitors charged), tracking starts at
-* 5 ns and Vin is DC, so the plates and top have settled by t1. (Before the bootstrap, with
-* tracking as the operating point, t1 = 0.25 T and 1.5 T gave the same decisions at tt and
-* ss_cold, vos_vx_mv within 0.001 mV.)
+* set 0.5 T later, cmp_clk rises T later), with t1 = 0.75 T: the operating point is the hold
+* state (trk_in low, the bootstraps' capacitors charged), tracking starts at 5 ns and Vin is
+* DC, so the plates track for 34 ns, over ten of their lags (blk_lag: 3.3 ns at most, at
+* ss_cold), and top has settled by t1. (Before the bootstrap, with tracking as the operating
+* point, t1 = 0.25 T and 1.5 T gave the same decisions at tt and ss_cold, vos_vx_mv within
+* 0.001 mV.)
 * Each decision is read where the controller takes it: 0.02 T before the rising clock edge
 * that ends its evaluation (t1 + 1.48 T for the first comparison, t1 + 2.48 T for the second).
 * Vin is set by alter (no new parse of the netlist).
@@ -52,7 +53,7 @@ sar5 block run: the comparator on its real floating loads, in the converter's cl
 * Run: make blocks CORNER=..., through signoff sim (benches/targets.toml), and inside the model
 * bench (benches/model.py).
 .include src/sar5_core.spice
-.param vinv=0.9 T=52.083333n code=16 t1={1.5*T}
+.param vinv=0.9 T=52.083333n code=16 t1={0.75*T}
 
 vdda vdda 0 {vdd}
 vss vss 0 0
@@ -101,7 +102,7 @@ save v(vsrc) v(s40) v(s00) v(cmp) v(cmp_clk) v(vdda) v(xc.top) v(xc.ref) v(xc.xc
 let tt = 52.083333e-9
 let lsb = 0.6/32
 * t1 as in .param (trk_top's fall); the instants below follow from it
-let t1 = 0.25*tt
+let t1 = 0.75*tt
 * the two decisions' reading instants; a transient ends after the last decision it reads (the
 * first bracket's last halving where the fifth evaluation starts)
 let tread1 = t1 + 1.48*tt

@@ -19,7 +19,7 @@
 #   MIP's n-well is 1.51 um from the ct well (nwell.2a 1.27): ct rises to in + vdda while
 #   tracking and must not reach vdda's well. Both wells start at 7.90, where the kit's PMOS
 #   cells start their own (0.5 um below the diffusion), so no notch opens between the
-#   generators' wells (doc/failures.md F40).
+#   generators' wells (doc/failures.md F35).
 #   met3 risers over the block join each net's tracks; those of the ports go on to the top edge.
 # CB: flipped, so that the kit cell's bottom-plate contact (met4 tab) faces the cell's outer
 #   edge and its top plate faces the block; cb leaves on a met3 tab of the plate (y 1.29) to a

@@ -40,9 +40,10 @@ Between the settled windows a pair may pass the rating by up to TAIL_V for any t
 more for up to EXCURSION_S. TAIL_V is 1 % of the rating: a net that a kit standard cell drives
 to vdda at this corner is pushed past it by the edges of its loads and drains back through the
 cell's output device, over nanoseconds where that load is large. On the extracted core at
-ff_hot (commit f7674ab, runs/devices.txt's header) the kit's buffer on trk_in held its own
-output 11.1 mV past vdda for 4.2 ns; judged from 0.5 mV, 127 such tails of at most 18.4 mV
-and 4.2 ns were breaches there, each in a state that the settled windows read within 0.5 mV.
+ff_hot (the device bench on commit f7674ab, doc/failures.md F37) the kit's buffer on trk_in
+held its own output 11.1 mV past vdda for 4.2 ns; judged from 0.5 mV, 127 such tails of at
+most 18.4 mV and 4.2 ns were breaches there, each in a state that the settled windows read
+within 0.5 mV.
 EXCURSION_S is 1 ns: a switching edge's overshoot past a rail (Miller coupling of the gate
 through its overlap capacitance, as in every CMOS gate at this supply, the kit's standard cells
 too) lasts about as long as the edge, tens of picoseconds, and the kit's buffers that drive

@@ -23,8 +23,10 @@ sar5 converts one baseband channel (I or Q) of an 868/915 MHz IEEE 802.15.4 BPSK
   a terminating dummy, 53.0 fF a unit at tt), common centroid with a ring of dummies;
   top-plate sampling: the top plate is held at Vrefn by a transmission gate and released at
   the sampling instant, then the bottom plates leave Vin.
-- Each bit's slice: an input transmission gate and a split-gate driver from Vrefp / Vrefn,
-  widths scaled with the bit's weight.
+- Each bit's slice: an input NMOS switch on a bootstrapped gate and a split-gate driver from
+  Vrefp / Vrefn, widths scaled with the bit's weight. One bootstrap (cells/sar5_boot.sch)
+  holds the bits' switch gates at Vin + 0.91 vdda while tracking, so their gate-source voltage
+  does not follow Vin; an identical one on Vrefn drives the replica's switches.
 - StrongARM comparator, clocked PMOS tail, low-Vt PMOS input pair (12 um2 a side), SR latch.
   Its reference input sits on a replica node of the top plate's capacitance, released by a
   matched switch on the same edge, so the kick and the switches' injection are common mode.
@@ -39,8 +41,8 @@ sar5 converts one baseband channel (I or Q) of an 868/915 MHz IEEE 802.15.4 BPSK
 
 | pin | dir | what |
 |---|---|---|
-| vin | in, analog | input, 0.6 .. 1.2 V, from a source of up to 1 kOhm (the benches' source); absolute maximum 0.2 .. 1.38 V (below) |
-| vrefp, vrefn | in, analog | references, 1.2 V and 0.6 V (the benches drive each through 50 Ohm) |
+| vin | in, analog | input, 0.6 .. 1.2 V, from a source of up to 1 kOhm (the benches' source); absolute maximum 0.2 .. 1.38 V (below); it reaches only n+ diffusions in the p-substrate (the input switches and the bootstrap's sampling device are NMOS), so it may rise before vdda |
+| vrefp, vrefn | in, analog | references, 1.2 V and 0.6 V (the benches drive each through 50 Ohm); each reaches p+ diffusions in n-wells on vdda (vrefp the drivers' PMOS, vrefn the top switches' PMOS): power them up with or after vdda (Absolute maximum ratings) |
 | clk | in | 19.2 MHz, 50 % duty; enters through a sky130_fd_sc_hd__clkbuf_2 on vddd |
 | rst_n | in | asynchronous reset, active low; its release is synchronised (two flops) |
 | sleep | in | asynchronous, synchronised (two flops); parks the converter (Sleep, below): d and tcmp hold, the controller's clock stops behind its clock gate |
@@ -80,7 +82,7 @@ The input is sampled 1.5 T after c0 starts, with the input lag of the plates (2.
 at tt, blk_lag) and the top plate's own tracking error behind it: on a 1 mV/ns input the
 model's sample is Vin about 3.7 ns earlier (tests/cases/model_ideal.params: the 2 ns lag and
 (C + Cp) / G = 1.74 ns behind its 1 mA/V top switch: the ramp of tests/model/tb_track.sv
-read e_top = 1.6960 mV = r C / G, 60.5 ns in; the model's step before F50 read 1.307 mV there).
+read e_top = 1.6960 mV = r C / G, 60.5 ns in; the model's step before F36 read 1.307 mV there).
 
 What the inputs need at their pins against clk's rising edge at the clk pin, from the routed
 controller (`make flow`, flow/sta.tcl: the SDC's drivers, loads, 5 % derate and uncertainty;
@@ -276,16 +278,25 @@ current counts as drawn in the power figures): a reference buffer must source an
 | item | rating | basis |
 |---|---|---|
 | vdda, vddd | 1.62 .. 1.98 V in operation | the specification's corners; 1.8 V devices of sky130A |
-| vin | 0.2 .. 1.38 V, converted to code 0 and code 31 | benches/extremes.py on the extracted core at tt, ss_cold and ff_hot (runs/extremes.txt, commit 2416912): the codes at the ends and the next in-range conversions right, and no core device with more than 1.98 V between two terminals that the in-range conversions do not already have |
+| vin | 0.2 .. 1.38 V, converted to code 0 and code 31 | benches/extremes.py on the extracted core at tt, ss_cold and ff_hot (runs/extremes.txt, @EXTRUN@): the codes at the ends and the next in-range conversions right; benches/devices.py at ff_hot (runs/devices.txt, @DEVRUN@): no device past the rule of design review R16 over a full-scale sine and at both ends |
 | vrefp, vrefn | 1.2 V and 0.6 V | the only levels simulated |
+| power-up order | vdda with or before vrefp and vrefn; vin at any time within its range | vrefp reaches the drivers' PMOS sources and vrefn the top switches' PMOS, p+ diffusions in n-wells on vdda, which a reference above vdda would forward-bias; vin reaches only n+ diffusions in the p-substrate (the input switches and the bootstrap's sampling device are NMOS). Read from the schematics; the wake bench ramps all four supplies together from 0 V (runs/wake.txt), and no other order was simulated |
 
-Wider inputs were tried: at 1.45 V the top plate dipped to -0.045 V, and at 0.0 or 0.1 V
-more than 1.98 V stood between plates and the drivers' gates at the edges (runs/extremes.txt
-header). Within the input range at ff_hot, twelve devices already settle above 1.98 V between
-two terminals (2.077 V settled, 2.113 V at an edge: the slices' NAND stack node, below vss
-while tracking; doc/failures.md F28); this is open for the bootstrapped input switch's part,
-whose device-voltage bench fails on any breach at ff_hot. The power-up order of vdda, the
-references and vin is not characterised in this release.
+The device-voltage rule (design review R16; benches/devices.py, tools/stress.py) at ff_hot,
+1.98 V: each device's gate-source, gate-drain and drain-source voltage within 1.98 V (+ 0.5 mV
+at a rail) in every settled state, between them past it by no more than 19.8 mV (1 % of the
+rating; the kit's own buffer on trk_in holds its output 11 mV past vdda for 4 ns there: doc/
+failures.md F37) except for at most 1 ns; gate-bulk past 1.98 V only while the channel is on;
+junction and n-well reverse bias within 5.5 V (the kit's class for the 1.8 V devices'
+junctions, sky130_fd_pr__diode_pw2nd_05v5 and __diode_pd2nw_05v5). On the extracted core
+(@DEVRUN@): no breach; worst settled @DSET@ V; edges up to @DANY@ V at an instant; the
+longest tail beyond 19.8 mV @DTAIL@ ns (the margin to 1 ns is small); gate-bulk up to @DGB@ V
+on the bootstrapped switches, their channels on whenever it is past 1.98 V; junctions and the
+bootstrap's ct well up to @DJ@ V.
+
+Wider inputs were tried before the bootstrap: at 1.45 V the top plate dipped to -0.045 V, and
+at 0.0 or 0.1 V more than 1.98 V stood between plates and the drivers' gates at the edges
+(runs/extremes.txt of commit 2416912, its header).
 
 ## Area
 
