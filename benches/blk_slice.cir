@@ -54,7 +54,7 @@ vd1  bp1  vin 1m
 vdd1 bpd  vin 1m
 .control
 set num_threads=1
-save v(g) v(vin) v(trk) i(vd16) i(vd8) i(vd4) i(vd2) i(vd1) i(vddb) i(vinb)
+save v(g) v(vin) v(trk) v(vdda) i(vd16) i(vd8) i(vd4) i(vd2) i(vd1) i(vddb) i(vinb)
 let T = 52.083333e-9
 let tc = 8*T
 let tstop = 7*tc
@@ -96,8 +96,9 @@ foreach v 60 70 80 90 100 110 120
   meas tran qin integ i(vinb) from=$&t0 to=$&t1
   let qddp = -qdd*1e12
   let qinp = -qin*1e12
-  * g's rise: trk crosses vdd/2 rising, then g within 5 % of its final g - Vin
-  let tw = t0 + 1n
+  * g's rise: trk crosses vdd/2 rising (from 2 ns before the conversion, 1 ns into the first),
+  * then g within 5 % of its final g - Vin
+  let tw = t0 - 2n + 3n*(k eq 0)
   meas tran trr when v(trk)=$&vh rise=1 td=$&tw
   let gth = vi + 0.95*vgs
   meas tran tgr when v(g)=$&gth rise=1 td=$&trr
