@@ -23,84 +23,80 @@ edge, so the comparator's evaluation kick and the switches' charge injection are
 ## Results
 
 The datasheet, doc/datasheet.md, has every row with its figure, source and run, the pins,
-the timing, the power split, the area and the plots. In short:
+the timing, the input switch and its bootstrap, the power split, the area and the plots. In
+short:
 
 | row | limit | figure (tt / ss_cold / ff_hot) | source | run |
 |---|---|---|---|---|
-| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | J |
-| function_corners | at most 1 code | 0 / 0 / 0 | extracted | J |
-| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | J |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.84 .. +0.57 / -0.83 .. +0.60 / -0.87 .. +0.56 | extracted | J |
-| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.063 / 0.032 / 0.076 | model | J |
-| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.047 / 0.031 / 0.063 | model | J |
-| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.844 / 4.837 / 4.846 | model | J |
-| enob_stretch | at least 4.8 bits | the same: met at every corner (stretch, gates nothing) | model | J |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 / -0.002 / +0.006 | model, extracted | J |
-| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 37.8 (tt) | extracted, gate-level controller | J |
-| sleep_current: sleep high, clock running, the four supplies over 16 clocks after the park | at most 3 uA | 1.331 / 1.124 / 1.928 uA; the wake conversion right at each | extracted, gate-level controller | J |
-| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 (tt) | extracted | J |
-| logic_bench: failed checks of 54304 | 0 | 0 | RTL and model | J |
-| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | J |
-| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | J |
-| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 4.280 / 0.209 | stock ORFS, routed | J |
-| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.827 / 0.105 | stock ORFS, routed | J |
+| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | N |
+| function_corners | at most 1 code | 0 / 0 / 0 | extracted | N |
+| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | N |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.63 .. +0.39 / -0.54 .. +0.36 / -0.74 .. +0.47 | extracted | N |
+| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.048 / 0.032 / 0.063 | model | N |
+| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.056 / 0.038 / 0.056 | model | N |
+| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.845 / 4.839 / 4.847 | model | N |
+| enob_stretch | at least 4.8 bits | the same: met at every corner (stretch, gates nothing) | model | N |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 / -0.002 / -0.006 | model, extracted | N |
+| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 39.5 (tt) | extracted, gate-level controller | N |
+| sleep_current: sleep high, clock running, the four supplies over 16 clocks after the park | at most 3 uA | 1.334 / 1.125 / 2.121 uA; the wake conversion right at each | extracted, gate-level controller | N |
+| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | +0.012 / 0.00 / 0.00 (tt) | extracted | N |
+| logic_bench: failed checks of 54304 | 0 | 0 | RTL and model | N |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | N |
+| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | N |
+| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 4.280 / 0.209 | stock ORFS, routed | N |
+| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.827 / 0.105 | stock ORFS, routed | N |
 
-Run J (2026-12-26): `.ci/run` on a clean clone of commit f2abca8 (empty HOME, CI=true), whose
-`make test` runs `signoff run signoff/sar5_core.toml` and `signoff run signoff/soarcode.toml`
-whole: the drawn core's C-only extraction with the kit's sky130_fd_sc_hd cells as their SPICE
-netlists, the model on block runs of it (the comparator's noise from the time-domain bench),
-the controller's RTL with its kit clock gate, and its flow. Both verdicts are `SIGNOFF PASS`:
-21 of 21 rows met, the two stretch rows met, every planted fault caught. signoff prints "met
-on the schematic" for rows whose benches hold kit cells (they have no layout of their own
-here); sar5_core in those benches is the extraction. Runs L and M, `.ci/run` on clean clones
-of commits 60fa34c and 1582fd0 (the model bench's printing made one path; one check of an
-ngspice log that voids a run; one slack procedure in the flow's timing), read every figure of
-run J again, both verdicts `SIGNOFF PASS`; the commits after 1582fd0 change documents and
-records only. Runs H and I (clean clones of f349502 and 5a98044, before the
-sign-off's wall time was cut: doc/failures.md F31) read the same figures but power (37.8319
-uW in one run of eight conversions) and sleep_current (1.335 / 1.126 / 1.841 uA, the sleep
-bench's earlier timing: runs/sleep.txt).
+Run N (2026-12-26): `signoff run signoff/soarcode.toml` and `signoff run
+signoff/sar5_core.toml` on commit c0b6912, the converter with its bootstrapped input switch
+drawn in the core: the drawn core's C-only extraction with the kit's sky130_fd_sc_hd cells as
+their SPICE netlists, the model on block runs of it, the controller's RTL with its kit clock
+gate, and its flow. Both verdicts are `SIGNOFF PASS`: 21 of 21 rows met, the two stretch rows
+met, every planted fault caught. signoff prints "met on the schematic" for rows whose benches
+hold kit cells (they have no layout of their own here); sar5_core in those benches is the
+extraction. Run O, `.ci/run` on a clean clone, repeats it (below). Before the bootstrap the
+same rows were met with the input transmission gate (runs J, L and M, recorded in the
+datasheet as it stood at commit 901e2de).
 
-CI repeats all of it on every landing and prints it, with the four planted faults of this
-configuration (tests/faults/), each aimed at a short row (run J's figures; the searches and
-the sleep runs on the extracted core, enob from the model): the s1 and s0 interface buffers
-swapped (tmode_code1 reads +0.996 LSB: two searches at tt), one b3 unit drawn on the dummy
-(enob 4.146 .. 4.163 bits: three model runs), tcmp's slot counted from the wrong end
-(logic_bench, 1792 failed checks), and the sequencer's flops left on the free-running clock
-(sleep_current 6.631 / 5.583 / 8.994 uA: three sleep runs). The fifth, in
+The bootstrapped input switch, outside the rows (doc/datasheet.md, Input switch and
+bootstrap; make blocks, make devices, make wake, make sine):
+
+| figure | tt / ss_cold / ff_hot | record |
+|---|---|---|
+| the switches' gate-source voltage while tracking, vin 0.6 .. 1.2 V | 1.664 .. 1.679 / 1.516 .. 1.529 / 1.793 .. 1.815 V | runs/blocks_*.txt (blk_slice) |
+| the array's effective input lag spread over 0.6 .. 1.2 V inside the extracted core (0.3 ns at ss_cold the goal; 0.87 ns at ss_cold with the transmission gate) | 0.0019 / 0.0064 / 0.0008 ns | runs/blocks_*.txt (blk_lag) |
+| the floating top plate's droop over c2 .. c7 (0.05 LSB the goal at ff_hot) | 0.0004 / 0.0003 / 0.0005 LSB | runs/blocks_*.txt (blk_droop) |
+| device voltages against design review R16 at ff_hot: breaches | 0 (settled 1.980 V at worst; gate-bulk 3.00 V only with the channel on) | runs/devices.txt |
+| the first conversion out of a park begun with every node discharged (R17): code error | 0 / 0 / 0 | runs/wake.txt |
+| a period of the sine on transistors at ss_cold: codes one off the ideal / the model differing | 14 / 5 of 128 | runs/sine_ss_cold.txt |
+
+CI repeats all of it on every landing and prints it, with the five planted faults of this
+configuration (tests/faults/), each aimed at a short row (run N's figures): the s1 and s0
+interface buffers swapped (tmode_code1 reads +1.008 LSB: two searches at tt), one b3 unit
+drawn on the dummy (enob 4.154 .. 4.163 bits: three model runs), tcmp's slot counted from the
+wrong end (logic_bench, 1792 failed checks), the sequencer's flops left on the free-running
+clock (sleep_current 5.584 .. 9.188 uA: three sleep runs) and the bootstrap's sampling device
+drawn with its drain on vss (function_typ, 7 codes off: one staircase at tt). The sixth, in
 signoff/sar5_core.toml, moves an MSB unit to b3.
 
-What it costs (runs/ci_budget.txt, made by scripts/ci_budget.py from run M's own run folders):
-`.ci/run` took 1759 s (29 min) on this machine's 8 cores, `make test` nearly all of it; the
-sign-off's CPU in all was 165.9 CPU-minutes (limit 200, so that a 2-core machine finishes
-within CI's 120 minutes); runs J and L, the same benches, read 1405 and 1571 s and 136.8 and
-146.2 CPU-minutes (the machine's speed varies from run to run: a bench's CPU a run in run M
-was 11 to 39 % above run J's), against about 461 CPU-minutes of benches and 4928 s of `.ci/run`
-before the sign-off was made cheaper. The sleep bench and its planted fault take 27.8 of them;
-the power bench runs its eight conversions as two halves at once, so that it no longer sets
-the end of the run (F31). Every bench prints a cost line (conversions, transients, CPU) that
-the table reads.
+@COST@
 
-The drawn core alone, `signoff run signoff/sar5_core.toml` in run J (the circuits of commit
-7b591c7, unchanged): `SIGNOFF PASS` (DRC, LVS, extraction, the trip16 row at three corners,
-and its planted layout fault caught), 49 s.
+The drawn core alone, `signoff run signoff/sar5_core.toml` in run N: `SIGNOFF PASS` (DRC,
+LVS, extraction, the trip16 row at three corners, and its planted layout fault caught).
 
 | sar5_core | figure |
 |---|---|
 | DRC: KLayout deck and Magic's full rules | 0 errors |
 | LVS: Magic extraction against src/sar5_core.spice over the leaf netlists, netgen | matched |
-| trip16: first comparison (S = 10000) minus Vrefn + 16 LSB, extracted core alone | -0.038 / -0.032 / -0.050 LSB at tt / ss_cold / ff_hot (limit -0.5 .. +0.5) |
-| area (signoff's sar5_core.area_um2, `signoff run signoff/sar5_core.toml` on commit 171b0c6, 2026-12-26) | 14315 um2, 106.7 x 134.2 um (the plan's budget is 10000 um2; the array alone is 8055 um2) |
-| wiring capacitance in all (signoff's sar5_core.wiring_fF, the same run; C-only extraction) | 893 fF |
-| top and ref wiring (C only; the 32 MIM units each come on top) | 120.588 fF and 120.581 fF (runs/r12_extraction.txt) |
+| trip16: first comparison (S = 10000) minus Vrefn + 16 LSB, extracted core alone | -0.038 / +0.015 / -0.050 LSB at tt / ss_cold / ff_hot (limit -0.5 .. +0.5) |
+| area (signoff's sar5_core.area_um2, run N) | 14019 um2, 106.7 x 131.4 um (the plan's budget is 10000 um2; the array alone is 8055 um2) |
+| top and ref wiring (C only; the 32 MIM units each come on top) | 120.296 fF and 120.281 fF (runs/r12_extraction.txt) |
 
 ![sar5_core](doc/sar5_core.png)
 
 Only `SIGNOFF PASS` is signed off: the verdict is the last line of `signoff run`, and CI prints
-it for each configuration. signoff/pending holds what the specification asks for later: the
-bootstrapped input switch. Open findings outside the rows are in doc/design_review.rst (L7:
-within the input range at ff_hot, twelve devices settle at up to 2.077 V between two
-terminals, doc/failures.md F28).
+it for each configuration. signoff/pending is empty: every row, cell and fault of the
+specification is built. Open findings outside the rows are in doc/design_review.rst (R15,
+R18, R19: the macro drawn whole, a later part).
 
 ## Use
 
@@ -108,8 +104,7 @@ terminals, doc/failures.md F28).
                  # on a staircase of half-LSB steps: prints code_error_max, missing_codes, nonmonotonic
     make test    # signoff run on each configuration in signoff/, with the measurement code's
                  # tests and the controller's Icarus tests beside it (their log printed after):
-                 # 23 to 29 min on this machine's 8 cores (137 to 166 CPU-minutes; about 85 min
-                 # on 2 cores by that count, not run there); each signoff run's CPU goes to
+                 # @MAKETEST@; each signoff run's CPU goes to
                  # build/signoff/NAME.cpu
 
 Other targets: `make tmode CODE=N` (test-mode trip point of code N against the normal-mode
@@ -123,10 +118,12 @@ current, the clock stopped and running: runs/sleep_leakage.txt), `make extremes 
 the references' peak current and charge: runs/extremes.txt), `make devices CORNER=C`
 (every core device's gate-source, gate-drain, drain-source, gate-bulk and junction voltages
 over a full-scale sine and at the absolute maximum input's ends, judged by design review R16;
-SCHEMATIC=1 runs the core's schematic: runs/devices.txt),
+SCHEMATIC=1 runs the core's schematic: runs/devices.txt), `make wake` (the first conversion
+out of a park that began with every node discharged, every corner: runs/wake.txt),
 `make corners` (the staircase at tt, ss_cold and ff_hot, nominal and three fixed mismatch
 seeds each), `make blocks CORNER=C` (the block benches: comparator, noise in the time domain,
-slices, settling, top switch, array), `make crossings` (each block bench at the six crossings of
+the slices on their bootstrap, the input lag in the core, settling, top switch, the top plate's
+droop, array), `make crossings` (each block bench at the six crossings of
 benches/targets.toml), `make steps CORNER=C` (the step sequence of design review R10),
 `make sine CORNER=C` (one period of 128 conversions of the 581.25 kHz sine on transistors,
 against the model's codes for the same samples), `make model CORNER=C` (the model bench at a

@@ -1,17 +1,16 @@
 # sar5 datasheet: 5-bit 2.4 MS/s SAR ADC hard macro on SKY130
 
-The rows' figures come from run J, `.ci/run` on a clean clone of commit f2abca8 (2026-12-26),
-which runs the sign-off whole: both configurations end `SIGNOFF PASS`, every row met and
-every planted fault caught. The circuits are those of commit 7b591c7 (the drawn core,
-unchanged since), with the controller of commit 61331cc (its kit clock gate and the park with
-trk_in low) and the time-domain noise bench of commit e54aca7. Every figure below names the
-run that made it and its source: **extracted** (the drawn core's C-only extraction, kit cells
-as their SPICE netlists), **model** (model/sar5_model.sv on block runs of the extracted core
-at the same corner and seed, driven by the controller's RTL) or **RTL / flow**. Only `signoff
-run` ending `SIGNOFF PASS` signs a configuration off; the rows' sign-off is `signoff run
-signoff/soarcode.toml` as CI runs it. signoff prints "met on the schematic" for rows whose
-benches include kit cells, which have no layout of their own here; sar5_core in them is the
-extraction.
+The rows' figures come from run N, `signoff run signoff/soarcode.toml` and `signoff run
+signoff/sar5_core.toml` on commit c0b6912 (2026-12-26), the circuits with the bootstrapped
+input switch drawn in the core: both configurations end `SIGNOFF PASS`, every row met and
+every planted fault caught. Run O, `.ci/run` on a clean clone (README), repeats them. Every
+figure below names the run that made it and its source: **extracted** (the drawn core's C-only
+extraction, kit cells as their SPICE netlists), **model** (model/sar5_model.sv on block runs of
+the extracted core at the same corner and seed, driven by the controller's RTL) or **RTL /
+flow**. Only `signoff run` ending `SIGNOFF PASS` signs a configuration off; the rows' sign-off
+is `signoff run signoff/soarcode.toml` as CI runs it. signoff prints "met on the schematic" for
+rows whose benches include kit cells, which have no layout of their own here; sar5_core in
+them is the extraction. Figures of runs before the bootstrap (J, L, M, H, G) are named as such.
 
 ## What it is
 
@@ -78,8 +77,8 @@ plate is clamped to Vrefn, the input switches open and every bottom plate at Vre
 comparator's clock comes from the gated clock, so its edges follow clk's by the clock gate's
 delay.
 
-The input is sampled 1.5 T after c0 starts, with the input lag of the plates (2.2 .. 2.5 ns
-at tt, blk_lag) and the top plate's own tracking error behind it: on a 1 mV/ns input the
+The input is sampled 1.5 T after c0 starts, with the input lag of the plates (2.08 .. 2.11 ns
+at tt with the bootstrapped switch, blk_lag in runs/blocks_tt.txt) and the top plate's own tracking error behind it: on a 1 mV/ns input the
 model's sample is Vin about 3.7 ns earlier (tests/cases/model_ideal.params: the 2 ns lag and
 (C + Cp) / G = 1.74 ns behind its 1 mA/V top switch: the ramp of tests/model/tb_track.sv
 read e_top = 1.6960 mV = r C / G, 60.5 ns in; the model's step before F36 read 1.307 mV there).
@@ -97,6 +96,43 @@ two-flop synchronisers, so their figures say only at which edge they are first s
 | sleep | -0.86 / 1.51 ns | -0.17 / 0.58 ns |
 | rst_n (release: recovery / removal) | -1.11 / 2.11 ns | -0.23 / 0.75 ns |
 
+## Input switch and bootstrap
+
+Each bit's input switch is one low-Vt NMOS, 0.5 um wide a unit capacitor (8 um for the MSB),
+between vin and the bit's bottom plate. Its gate g comes from a bootstrap (cells/sar5_boot.sch):
+a 16 x 16 um cap_mim_m3_1 (about 0.53 pF) is charged to vdda in hold and, while trk_in is high,
+put between the input and g, so that g - vin is about 0.91 vdda whatever vin is; at trk_in's
+fall a split pull-down (a cascode device over the switch device) takes g to vss, so that no
+single device sees the boosted voltage. The replica's six slices have an identical bootstrap on
+vrefn, so that ref keeps top's impedance behind its plates. Parked (sleep or reset), trk_in is
+low: the bootstraps stay in hold, their capacitors recharged and g at vss (design review R17).
+
+The slices on their bootstrap alone (blk_slice, the leaf schematics, in the converter's clock
+pattern; make blocks, runs/blocks_*.txt of commit d66aab7), at the end of each tracking phase:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| g - vin over vin = 0.6 .. 1.2 V | 1.664 .. 1.679 V | 1.516 .. 1.529 V | 1.793 .. 1.815 V |
+| on-resistance, MSB switch (8 um) / weight-1 switch (0.5 um), over 0.6 .. 1.2 V | 118 .. 123 / 2163 .. 2341 Ohm | 112 .. 117 / 2522 .. 2593 Ohm | 119 .. 124 / 2054 .. 2122 Ohm |
+| g's rise to within 5 % after trk_in rises / fall to 0.1 V after it falls, worst over vin | 0.48 / 0.34 ns | 0.70 / 0.41 ns | 0.39 / 0.28 ns |
+| the bootstrap's charge a conversion from vdda / from vin, over 0.6 .. 1.2 V | 0.126 .. 0.131 / 0.093 .. 0.119 pC | 0.104 .. 0.109 / 0.081 .. 0.103 pC | 0.180 .. 0.183 / 0.105 .. 0.136 pC |
+
+Inside the extracted core (make blocks):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| each plate's input lag tau_k, b4 .. bd over vin = 0.6 .. 1.2 V (blk_lag; the 1 kOhm source included) | 2.076 .. 2.109 ns | 2.361 .. 2.424 ns | 1.814 .. 1.831 ns |
+| the array's effective lag tau_eff = sum C_k tau_k / C: its spread over 0.6 .. 1.2 V (0.3 ns at ss_cold is the switch's goal; 0.32 / 0.87 / 0.13 ns with the transmission gate before) | 0.0019 ns | 0.0064 ns | 0.0008 ns |
+| the floating top plate's droop over c2 .. c7 through the off switches, top 0.3 V off vrefn (blk_droop; limit 0.05 LSB at ff_hot) | 0.0004 LSB | 0.0003 LSB | 0.0005 LSB |
+
+The first conversion out of a park that began with every node discharged (benches/wake.cir:
+the supplies ramped from 0 V with sleep high, so each bootstrap's capacitor and g start at
+0 V; parked; then a conversion at code 28's centre, where an unboosted switch conducts
+least): code error 0 at tt, ss_cold and ff_hot (make wake, runs/wake.txt, commit 323c7c0).
+The planted fault tests/faults/boot_cb_on_vss.patch (the bootstrap's sampling device drawn
+with its drain on vss, so g rises only to about vdda) reads 7 codes off on the staircase at
+tt (function_typ).
+
 ## Rows of the specification
 
 Limits are the specification's (the locked limits file); corners tt (1.8 V, 27 C), ss_cold
@@ -104,36 +140,47 @@ Limits are the specification's (the locked limits file); corners tt (1.8 V, 27 C
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | J |
-| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | J |
-| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | J |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples | -1 .. +1 LSB | -0.84 .. +0.57 | -0.83 .. +0.60 | -0.87 .. +0.56 | extracted | J |
-| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.063 | 0.032 | 0.076 | model | J |
-| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.047 | 0.031 | 0.063 | model | J |
-| dnl / inl at the nominal seed (printed, no row) | | 0.047 / 0.043 | 0.016 / 0.016 | 0.032 / 0.045 | model | J |
-| missing codes on the fine ramp (printed, no row) | | 0 | 0 | 0 | model | J |
-| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal | at least 4.5 bits | 4.844 | 4.837 | 4.846 | model | J |
-| enob_stretch (gates nothing) | at least 4.8 bits | met | met | met | model | J |
-| SNDR / SFDR, nominal (printed, no row) | | 30.92 / 41.37 dB | 30.88 / 39.12 dB | 30.93 / 42.96 dB | model | J |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 | -0.002 | +0.006 | model and extracted | J |
-| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 37.8 uW | | | extracted, gate-level controller | J |
-| power_stretch (gates nothing) | at most 100 uW | 37.8 uW, met | | | the same | J |
-| sleep_current: sleep high, 19.2 MHz clock running, the four supplies' mean currents over 16 clocks after the park | at most 3 uA | 1.331 uA | 1.124 uA | 1.928 uA | extracted, gate-level controller | J |
-| the wake conversion after sleep (printed by the sleep bench, no row): code error | | 0 | 0 | 0 | the same | J |
-| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | | | extracted | J |
-| logic_bench: failed checks (of 54304) | 0 | 0 | | | RTL and model | J |
-| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | J |
-| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | J |
-| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | J |
-| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.280 / 0.209 ns | | | stock ORFS, routed extraction | J |
-| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.827 / 0.105 ns | | | the same | J |
-| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | -0.032 | -0.050 | extracted core alone | J |
+| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | N |
+| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | N |
+| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | N |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples | -1 .. +1 LSB | -0.63 .. +0.39 | -0.54 .. +0.36 | -0.74 .. +0.47 | extracted | N |
+| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.048 | 0.032 | 0.063 | model | N |
+| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.056 | 0.038 | 0.056 | model | N |
+| dnl / inl at the nominal seed (printed, no row) | | 0.047 / 0.043 | 0.016 / 0.016 | 0.048 / 0.035 | model | N |
+| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal | at least 4.5 bits | 4.845 | 4.839 | 4.847 | model | N |
+| enob_stretch (gates nothing) | at least 4.8 bits | met | met | met | model | N |
+| SNDR / SFDR at 581.25 kHz, nominal (printed, no row) | | 30.93 / 41.26 dB | 30.89 / 39.10 dB | 30.94 / 42.66 dB | model | N |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 | -0.002 | -0.006 | model and extracted | N |
+| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 39.5 uW | | | extracted, gate-level controller | N |
+| power_stretch (gates nothing) | at most 100 uW | 39.5 uW, met | | | the same | N |
+| sleep_current: sleep high, 19.2 MHz clock running, the four supplies' mean currents over 16 clocks after the park | at most 3 uA | 1.334 uA | 1.125 uA | 2.121 uA | extracted, gate-level controller | N |
+| the wake conversion after sleep (printed by the sleep bench, no row): code error | | 0 | 0 | 0 | the same | N |
+| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | +0.012 / 0.00 / 0.00 | | | extracted | N |
+| logic_bench: failed checks (of 54304) | 0 | 0 | | | RTL and model | N |
+| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | N |
+| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | N |
+| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | N |
+| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.280 / 0.209 ns | | | stock ORFS, routed extraction | N |
+| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.827 / 0.105 ns | | | the same | N |
+| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | +0.015 | -0.050 | extracted core alone | N |
 
 The fine ramp's DNL and INL come in steps of 1/64 LSB (64 points an LSB); with the
 comparator's noise at 0.13 .. 0.33 mV rms (0.007 .. 0.017 LSB) most codes read within one
 step of ideal (tools/lin.py, its header, on the method's own spread).
 
 Runs:
+- N: `signoff run signoff/soarcode.toml` then `signoff run signoff/sar5_core.toml` on commit
+  c0b6912 in the working tree, 2026-12-26, 8 cores shared with other runs: both SIGNOFF PASS,
+  21 of 21 rows met, the two stretch rows met; its five planted faults caught: tcmp's slot
+  counted from the wrong end (1792 failed logic checks), the s1 and s0 buffers swapped
+  (tmode_code1 +1.008 LSB), a b3 unit on the dummy (enob 4.154 .. 4.163 bits), the bootstrap's
+  sampling device on vss (function_typ 7 codes), the sequencer's flops on the free-running
+  clock (sleep_current 5.584 .. 9.188 uA); sar5_core: DRC with the KLayout deck and Magic's
+  full rules 0 errors, netgen LVS matched, its planted layout fault caught. The spec rows took
+  1333 s, the faults 700 s.
+- O: `.ci/run` on a clean clone (README: its commit, time and CPU; runs/ci_budget.txt).
+Before the bootstrapped switch (the input transmission gate; the figures of those runs are in
+this file as it stood at commit 901e2de):
 - J: `.ci/run` on a clean clone of commit f2abca8, 2026-12-26, 8 cores, empty HOME, CI=true,
   nothing else running: `signoff run signoff/soarcode.toml` (SIGNOFF PASS: 21 of 21 rows
   met, the two stretch rows met; its four planted faults caught: the s1 and s0 buffers
@@ -149,15 +196,15 @@ Runs:
 - M: `.ci/run` on a clean clone of commit 1582fd0 (one check of an ngspice log that voids a
   run, in every command bench; the flow's slack procedure), 2026-12-26, CI unset, nothing else
   running: every figure of run J again, both verdicts SIGNOFF PASS; 1759 s, 165.9
-  CPU-minutes (runs/ci_budget.txt), the machine slower than in run J.
+  CPU-minutes (runs/ci_budget.txt as it stood at commit 901e2de), the machine slower than in
+  run J.
 - H: `.ci/run` on a clean clone of commit f349502, 2026-12-26 (other runs sharing the machine):
   the same figures but power (37.8319 uW, the eight conversions in one run) and sleep_current
-  (1.335 / 1.126 / 1.841 uA, the sleep bench's earlier timing; runs/sleep.txt); the plots and
-  the model's parameter table below, which run J repeats digit for digit.
+  (1.335 / 1.126 / 1.841 uA, the sleep bench's earlier timing; runs/sleep.txt).
 - G: `.ci/run` on a clean clone of commit 2249ac6, 2026-12-26, the landing before (no clock
   gate, noise from .noise): the figures it made are in runs/readme_figures.txt.
 
-CI (.ci/run) repeats run J on every landing.
+CI (.ci/run) repeats run N on every landing.
 
 ## The model and its parameters
 
@@ -178,21 +225,21 @@ made afresh in every run by benches/model.py:
 | blk_itop | sar5_topsw, drawn and extracted alone | the top switch's current law I(Vtop) (R10, R11) |
 | blk_noise | sar5_comp, drawn and extracted alone | input-referred noise in the time domain (benches/blk_noise.py): seeded noise sources across the input pair's and latch devices' channels, each sized from 4kT gamma gm along the noiseless evaluation, 96 decisions at six fixed inputs, a Gaussian fitted to the fraction high; no figure unless the pair is saturated at its sampling point |
 
-The parameters at the nominal seed of each corner (run H's model runs, their model.params):
+The parameters at the nominal seed of each corner (run N's model runs, their command logs):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| weights w4, w3, w2, w1, w0, wd (Cu) | 15.990 8.002 4.000 2.004 1.000 1.004 | 15.992 8.003 4.001 2.004 1.000 1.001 | 15.987 8.002 4.000 2.004 1.000 1.007 |
-| Cp / C | 0.0258 | 0.0232 | 0.0292 |
+| weights w4, w3, w2, w1, w0, wd (Cu) | 15.990 8.002 4.000 2.004 1.000 1.005 | 15.992 8.003 4.001 2.004 1.000 1.001 | 15.987 8.001 4.000 2.004 1.000 1.008 |
+| Cp / C | 0.0257 | 0.0231 | 0.0290 |
 | Cu (lone kit MIM, 5 x 5 um drawn) | 53.05 fF | 61.35 fF | 45.48 fF |
-| offset at Vx, first / later comparisons | -0.592 / -0.451 mV | -0.339 / -0.339 mV | -0.699 / -0.700 mV |
-| kick residue after one / four comparisons | 0.001 / 0.001 mV | 0.000 / -0.003 mV | 0.001 / 0.007 mV |
+| offset at Vx, first / later comparisons | -0.613 / -0.471 mV | -0.373 / -0.374 mV | -0.760 / -0.616 mV |
+| kick residue after one / four comparisons | 0.000 / 0.007 mV | 0.001 / -0.003 mV | -0.000 / 0.003 mV |
 | noise, input-referred, time domain (blk_noise; +/- the fit's standard error) | 0.284 +/- 0.049 mV rms | 0.125 +/- 0.024 mV rms | 0.327 +/- 0.059 mV rms |
-| decision time at 0.05 / 0.5 LSB | 2.94 / 2.29 ns | 5.66 / 4.41 ns | 1.99 / 1.67 ns |
-| input lag tau_k, b4 at 0.6 .. 1.2 V (blk_lag) | 2.17 .. 2.49 ns | 2.45 .. 3.32 ns | 1.99 .. 2.11 ns |
+| decision time at 0.05 / 0.5 LSB | 2.95 / 2.29 ns | 5.64 / 4.41 ns | 1.99 / 1.67 ns |
+| input lag tau_k, b4 at 0.6 .. 1.2 V (blk_lag, the bootstrapped switch) | 2.076 .. 2.078 ns | 2.361 .. 2.367 ns | 1.814 .. 1.814 ns |
 
-The noise bench's own figures at each corner's nominal run (blk_noise in run H, the same as
-runs/noise.txt): sampling point 1.66 / 3.21 / 1.20 ns after cmp_clk's source edge, the pair's
+The noise bench's own figures at each corner's nominal run (blk_noise in run H, before the
+bootstrap, the same as runs/noise.txt; run N read the same noise figures): sampling point 1.66 / 3.21 / 1.20 ns after cmp_clk's source edge, the pair's
 gm 152 / 96 / 184 uS a side there, its least vds 2.78 / 3.91 / 2.41 times vdsat (saturated),
 offset 0.89 / 0.60 / 1.15 mV (the comparator alone, inputs held). Two mismatch seeds a corner
 move the noise within 1.6 of the fit's standard errors (runs/noise.txt). Its known case, a
@@ -204,25 +251,29 @@ bits (runs/model_noise.txt).
 
 ## Power
 
-From run J's power bench (benches/power.py running benches/power.cir's two halves at once;
-its log gives the split): the extracted core, the controller as its synthesised
-sky130_fd_sc_hd netlist on transistors with its clock gate, the interface and clock buffers;
-tt, 1.8 V, 27 C, 2.4 MS/s on the 581.25 kHz sine, mean over eight conversions (two halves of
-four, 37.585 and 38.102 uW; limit 150 uW; stretch 100 uW). The bench checks no codes.
+From run N's power bench (benches/power.py running benches/power.cir's two halves at once;
+its log gives the split): the extracted core with the bootstraps, the controller as its
+synthesised sky130_fd_sc_hd netlist on transistors with its clock gate, the interface and
+clock buffers; tt, 1.8 V, 27 C, 2.4 MS/s on the 581.25 kHz sine, mean over eight conversions
+(two halves of four, 39.256 and 39.732 uW; limit 150 uW; stretch 100 uW). The bench checks
+no codes.
 
 | supply | uW |
 |---|---|
-| vdda (core, interface buffers) | 10.72 |
-| vddd (controller, clock buffer, output buffers) | 23.60 |
-| vrefp | 2.31 |
-| vrefn | 1.22 |
-| total | 37.84 |
+| vdda (core with its two bootstraps, interface buffers) | 12.66 |
+| vddd (controller, clock buffer, output buffers) | 23.65 |
+| vrefp | 2.32 |
+| vrefn | 0.86 |
+| total | 39.49 |
 
-Run G read 35.53 uW before the clock gate (vddd 21.37 uW); with the gate and the controller
-synthesised anew, vddd reads 2.2 uW more while converting. Run H, the eight conversions in one
-run, read 37.832 uW. The controller as routed by the flow
-(with its clock tree) is not in this figure: the power bench runs the synthesised netlist
-before placement.
+The bootstraps' share, from blk_slice at tt (the bits' bootstrap alone on its six slices,
+runs/blocks_tt.txt): 0.126 .. 0.131 pC a conversion from vdda, about 0.56 uW at 2.4 MS/s and
+1.8 V for each of the two, and 0.093 .. 0.119 pC a conversion from its input (Vin for the
+bits', vrefn for the replica's: the capacitor's bottom plate is charged to the input while
+tracking and discharged to vss in hold). Before the bootstrap, run J read 37.84 uW (vdda
+10.72, vddd 23.60, vrefp 2.31, vrefn 1.22 uW); run G 35.53 uW before the clock gate. The
+controller as routed by the flow (with its clock tree) is not in this figure: the power bench
+runs the synthesised netlist before placement.
 
 ## Sleep
 
@@ -236,49 +287,55 @@ four synchroniser flops. When sleep falls, c0 begins at the third rising edge; t
 conversion tracks for the usual 1.5 clocks and is right after a 0.47 V input step taken at
 its c0 (the sleep bench's wake conversion, every corner).
 
-Sleep current with clk running at 19.2 MHz (the sleep_current row; run J, runs/sleep.txt;
-extracted core, the controller as its kit cells on transistors), the
-mean of each supply over 16 clocks from one clock after the park (the bench raises sleep in
-c1 of a conversion, 4.25 clocks after reset is released at 0.25 T, and parks at 7 T):
+Sleep current with clk running at 19.2 MHz (the sleep_current row; run N; extracted core
+with the bootstraps, the controller as its kit cells on transistors), the mean of each supply
+over 16 clocks from one clock after the park (the bench raises sleep in c1 of a conversion,
+4.25 clocks after reset is released at 0.25 T, and parks at 7 T):
 
-| corner | total | vdda | vddd | vrefp | vrefn |
-|---|---|---|---|---|---|
-| tt | 1.331 uA | 0.003 uA | 1.328 uA | 0.00001 uA | 0.0003 uA |
-| ss_cold | 1.124 uA | 0.002 uA | 1.122 uA | 0.00001 uA | 0.0002 uA |
-| ff_hot | 1.928 uA | 0.256 uA | 1.672 uA | 0.00003 uA | 0.0004 uA |
+| corner | total | vdda | vddd |
+|---|---|---|---|
+| tt | 1.334 uA | 0.006 uA | 1.328 uA |
+| ss_cold | 1.125 uA | 0.003 uA | 1.122 uA |
+| ff_hot | 2.121 uA | 0.449 uA | 1.672 uA |
 
-Nearly all of it is the clock's reach into vddd. vdda's part at ff_hot depends on the
-comparator's last decision, which its output latch holds while parked: about 0.27 uA with it
-low and 0.17 uA with it high in the same deck, extracted core (runs made by hand, recorded in
-runs/sleep.txt); the bench parks with it low. With clk stopped once parked, the parked
-macro's current at ff_hot is 0.177 uA (vdda 0.160, the comparator's latch and the top
-switch's inverter; vddd 0.017; park_leak on the extracted core and the gate-level controller,
-runs/sleep_leakage.txt). Stopping clk while parked was
-simulated for the leakage only, not for the wake: clk must run for the synchronisers to see
-sleep fall.
+vrefp and vrefn draw under 0.001 uA each. Nearly all of it is the clock's reach into vddd.
+At ff_hot vdda's part rose from 0.256 uA (run J, before the bootstrap) to 0.449 uA: the two
+bootstraps parked in hold. It also depends on the comparator's last decision, which its output
+latch holds while parked (before the bootstrap about 0.27 uA with it low and 0.17 uA with it
+high, runs/sleep.txt); the bench parks with it low. With clk stopped once parked, the parked
+macro's current at ff_hot read 0.177 uA before the bootstrap (park_leak, runs/sleep_leakage.txt);
+it was not run again with the bootstraps. Stopping clk while parked was simulated for the
+leakage only, not for the wake: clk must run for the synchronisers to see sleep fall.
+
+While parked, trk_in is low: each bootstrap stays in hold, its capacitor recharged and its
+switches' gate at vss (design review R17). The first conversion out of a park that began with
+every node discharged is right at every corner (Input switch and bootstrap, above).
 
 ## References
 
-vrefp and vrefn each deliver a charge at every bit decision. From benches/extremes.py
-(`make extremes`, runs/extremes.txt, commit 2416912, the extracted core through the benches'
+vrefp and vrefn each deliver a charge at every bit decision, and vrefn also charges the
+replica's bootstrap capacitor while tracking. From benches/extremes.py (`make extremes`,
+runs/extremes.txt, commit d66aab7, the extracted core with the bootstraps through the benches'
 50 Ohm a reference), worst over seven conversions at 0.2 .. 1.38 V, in range and at the ends:
 
 | corner | vrefp peak | vrefp charge a conversion | vrefn peak | vrefn charge a conversion |
 |---|---|---|---|---|
-| tt | 0.350 mA | 1.048 pC | 0.601 mA | 1.544 pC |
-| ss_cold | 0.181 mA | 1.182 pC | 0.411 mA | 1.734 pC |
-| ff_hot | 0.570 mA | 0.920 pC | 1.108 mA | 1.374 pC |
+| tt | 0.369 mA | 1.045 pC | 1.011 mA | 1.308 pC |
+| ss_cold | 0.183 mA | 1.170 pC | 0.796 mA | 1.521 pC |
+| ff_hot | 0.587 mA | 0.922 pC | 1.125 mA | 1.122 pC |
 
 Charge is drawn from vrefp and, at most codes, returned into vrefn (a reference that sinks
 current counts as drawn in the power figures): a reference buffer must source and sink. At
-2.4 MS/s, 1.73 pC a conversion is 4.2 uA of mean current.
+2.4 MS/s, 1.52 pC a conversion is 3.7 uA of mean current. vrefn's peak rose with the
+bootstrap (0.601 / 0.411 / 1.108 mA before, commit 2416912): the replica's bootstrap takes its
+capacitor's charge from vrefn at the start of each tracking phase.
 
 ## Absolute maximum ratings
 
 | item | rating | basis |
 |---|---|---|
 | vdda, vddd | 1.62 .. 1.98 V in operation | the specification's corners; 1.8 V devices of sky130A |
-| vin | 0.2 .. 1.38 V, converted to code 0 and code 31 | benches/extremes.py on the extracted core at tt, ss_cold and ff_hot (runs/extremes.txt, @EXTRUN@): the codes at the ends and the next in-range conversions right; benches/devices.py at ff_hot (runs/devices.txt, @DEVRUN@): no device past the rule of design review R16 over a full-scale sine and at both ends |
+| vin | 0.2 .. 1.38 V, converted to code 0 and code 31 | benches/extremes.py on the extracted core at tt, ss_cold and ff_hot (runs/extremes.txt, commit d66aab7): the codes at the ends and the next in-range conversions right; benches/devices.py at ff_hot (runs/devices.txt, make devices CORNER=ff_hot on commit d66aab7, runs/devices.txt): no device past the rule of design review R16 over a full-scale sine and at both ends |
 | vrefp, vrefn | 1.2 V and 0.6 V | the only levels simulated |
 | power-up order | vdda with or before vrefp and vrefn; vin at any time within its range | vrefp reaches the drivers' PMOS sources and vrefn the top switches' PMOS, p+ diffusions in n-wells on vdda, which a reference above vdda would forward-bias; vin reaches only n+ diffusions in the p-substrate (the input switches and the bootstrap's sampling device are NMOS). Read from the schematics; the wake bench ramps all four supplies together from 0 V (runs/wake.txt), and no other order was simulated |
 
@@ -289,10 +346,10 @@ rating; the kit's own buffer on trk_in holds its output 11 mV past vdda for 4 ns
 failures.md F37) except for at most 1 ns; gate-bulk past 1.98 V only while the channel is on;
 junction and n-well reverse bias within 5.5 V (the kit's class for the 1.8 V devices'
 junctions, sky130_fd_pr__diode_pw2nd_05v5 and __diode_pd2nw_05v5). On the extracted core
-(@DEVRUN@): no breach; worst settled @DSET@ V; edges up to @DANY@ V at an instant; the
-longest tail beyond 19.8 mV @DTAIL@ ns (the margin to 1 ns is small); gate-bulk up to @DGB@ V
+(make devices CORNER=ff_hot on commit d66aab7, runs/devices.txt): no breach; worst settled 1.9800 V; edges up to 2.162 V at an instant; the
+longest tail beyond 19.8 mV 0.885 ns (the margin to 1 ns is small); gate-bulk up to 3.001 V
 on the bootstrapped switches, their channels on whenever it is past 1.98 V; junctions and the
-bootstrap's ct well up to @DJ@ V.
+bootstrap's ct well up to 3.001 V.
 
 Wider inputs were tried before the bootstrap: at 1.45 V the top plate dipped to -0.045 V, and
 at 0.0 or 0.1 V more than 1.98 V stood between plates and the drivers' gates at the edges
@@ -302,7 +359,7 @@ at 0.0 or 0.1 V more than 1.98 V stood between plates and the drivers' gates at 
 
 | part | um2 | source |
 |---|---|---|
-| sar5_core (array, twelve slices, top switch, comparator) | 14315 (106.7 x 134.2 um) | drawn (layout/sar5_core.tcl), signoff's sar5_core.area_um2; the plan's budget is 10000 um2 and the array alone is 8055 um2 |
+| sar5_core (array, twelve slices, two bootstraps, top switch, comparator) | 14019 (106.7 x 131.4 um) | drawn (layout/sar5_core.tcl), signoff's sar5_core.area_um2 in run N; the plan's budget is 10000 um2 and the array alone is 8055 um2; the slices' row lost the input PMOS (14315 um2, 106.7 x 134.2 um before) and each bootstrap (30 x 17 um) sits beside the comparator |
 | sar5_ctrl, as placed and routed by the stock flow | 4326 (die); 217 cells, 2052 um2 of cells (runs/flow.txt, the run after the park's change) | flow bench (ORFS finish report) |
 
 The macro's top level (core, controller and the kit buffers between them, placed together) is
@@ -310,10 +367,10 @@ not drawn in this release.
 
 ## Plots
 
-Made by scripts/datasheet_plots.py from the records of run H at tt: the model's nominal run
+Made by scripts/datasheet_plots.py from the records of run N at tt: the model's nominal run
 (the fine ramp, its lin.csv, and the sine's spectrum by tools/fft.py --csv) and, on the
-transfer plot, the staircase on the extracted core; the layout by scripts/layout_png.py. Each
-plot names its run at its foot.
+transfer plot, the staircase on the extracted core; the layout by scripts/layout_png.py
+(commit 3972bdc's drawing, the core with the bootstraps). Each plot names its run at its foot.
 
 ![DNL and INL](sar5_dnl_inl.png)
 
@@ -325,8 +382,6 @@ plot names its run at its foot.
 
 ## Not in this release
 
-- The bootstrapped input switch of the specification comes later (signoff/pending). With it
-  come the device-voltage bench at ff_hot (F28), the input lag's spread and the power-up
-  order.
 - The macro's top level is not drawn: the core is drawn and extracted, the controller is
   placed and routed apart by the stock flow.
+- Supplies powered up in another order than the one stated were not simulated.
