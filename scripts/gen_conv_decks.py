@@ -278,6 +278,37 @@ PARK_LEVEL = VREFN + 3.5 * LSB       # code 3's centre: conversion 0 and the par
 WAKE_LEVEL = VREFN + 28.5 * LSB      # code 28's centre: 25 codes (0.47 V) up at the wake
 
 
+# The park's and the wake conversion's readings, shared by the sleep and wake decks: the park
+# over the window w0 .. w1 (trk_top high; trk_in, s4..s0, cmp_clk and eoc low at the core's
+# side of the interface buffers), then the wake conversion's eoc at tb and tr and its bits at tr.
+PARK_WAKE_MEAS = [
+    "meas tran ptt min v(xdut.trk_top) from=$&w0 to=$&w1",
+    "meas tran pti max v(xdut.trk_in) from=$&w0 to=$&w1",
+    "meas tran ps4 max v(xdut.s4) from=$&w0 to=$&w1",
+    "meas tran ps3 max v(xdut.s3) from=$&w0 to=$&w1",
+    "meas tran ps2 max v(xdut.s2) from=$&w0 to=$&w1",
+    "meas tran ps1 max v(xdut.s1) from=$&w0 to=$&w1",
+    "meas tran ps0 max v(xdut.s0) from=$&w0 to=$&w1",
+    "meas tran pck max v(xdut.cmp_clk) from=$&w0 to=$&w1",
+    "meas tran peoc max v(eoc) from=$&w0 to=$&w1",
+    "* the wake conversion",
+    "meas tran weoc find v(eoc) at=$&tr",
+    "meas tran beoc find v(eoc) at=$&tb",
+    "meas tran b4 find v(d4) at=$&tr",
+    "meas tran b3 find v(d3) at=$&tr",
+    "meas tran b2 find v(d2) at=$&tr",
+    "meas tran b1 find v(d1) at=$&tr",
+    "meas tran b0 find v(d0) at=$&tr",
+    "let hi = 0.9*vdd",
+    "let lo = 0.1*vdd",
+    "let plow = (ps4 lt lo) * (ps3 lt lo) * (ps2 lt lo) * (ps1 lt lo) * (ps0 lt lo) * (pck lt lo) * (peoc lt lo)",
+    "let park_ok = (ptt gt hi) * (pti lt lo) * plow",
+    "let wake_eoc_ok = (weoc gt hi) * (beoc lt lo)",
+]
+PARK_ECHO = ('echo "# park: trk_top min $&ptt V, trk_in max $&pti V, s4..s0 max $&ps4 $&ps3 $&ps2 $&ps1 $&ps0 V,'
+             ' cmp_clk max $&pck V, eoc max $&peoc V"')
+
+
 def sleep():
     ideal = int((WAKE_LEVEL - VREFN) // LSB)
     rst_old = "vrst rst0 0 pwl(0 0 {1.25*T} 0 {1.25*T + 0.5n} {vdd})"
@@ -333,28 +364,7 @@ def sleep():
         "meas tran irp avg i(vrp) from=$&w0 to=$&w1",
         "meas tran irn avg i(vrn) from=$&w0 to=$&w1",
         "* the park, shown over the whole window",
-        "meas tran ptt min v(xdut.trk_top) from=$&w0 to=$&w1",
-        "meas tran pti max v(xdut.trk_in) from=$&w0 to=$&w1",
-        "meas tran ps4 max v(xdut.s4) from=$&w0 to=$&w1",
-        "meas tran ps3 max v(xdut.s3) from=$&w0 to=$&w1",
-        "meas tran ps2 max v(xdut.s2) from=$&w0 to=$&w1",
-        "meas tran ps1 max v(xdut.s1) from=$&w0 to=$&w1",
-        "meas tran ps0 max v(xdut.s0) from=$&w0 to=$&w1",
-        "meas tran pck max v(xdut.cmp_clk) from=$&w0 to=$&w1",
-        "meas tran peoc max v(eoc) from=$&w0 to=$&w1",
-        "* the wake conversion",
-        "meas tran weoc find v(eoc) at=$&tr",
-        "meas tran beoc find v(eoc) at=$&tb",
-        "meas tran b4 find v(d4) at=$&tr",
-        "meas tran b3 find v(d3) at=$&tr",
-        "meas tran b2 find v(d2) at=$&tr",
-        "meas tran b1 find v(d1) at=$&tr",
-        "meas tran b0 find v(d0) at=$&tr",
-        "let hi = 0.9*vdd",
-        "let lo = 0.1*vdd",
-        "let plow = (ps4 lt lo) * (ps3 lt lo) * (ps2 lt lo) * (ps1 lt lo) * (ps0 lt lo) * (pck lt lo) * (peoc lt lo)",
-        "let park_ok = (ptt gt hi) * (pti lt lo) * plow",
-        "let wake_eoc_ok = (weoc gt hi) * (beoc lt lo)",
+    ] + PARK_WAKE_MEAS + [
         "let vdda_ua = abs(ia)*1e6",
         "let vddd_ua = abs(id)*1e6",
         "let vrefp_ua = abs(irp)*1e6",
@@ -370,7 +380,7 @@ def sleep():
         'echo "# simulated: sar5_adc gate-level (controller as kit cells on transistors), sar5_core as the netlist gives it;'
         ' sleep at %g T mid-conversion, clock running, means over %d T .. %d T (16 clocks); wake at %d T after a 0.47 V jump up"'
         % (SLEEP_RISE, WIN0, WIN1, WAKE_C0),
-        'echo "# park: trk_top min $&ptt V, trk_in max $&pti V, s4..s0 max $&ps4 $&ps3 $&ps2 $&ps1 $&ps0 V, cmp_clk max $&pck V, eoc max $&peoc V"',
+        PARK_ECHO,
         'echo "# drawn (negative: sunk) uA: vdda $&sia, vddd $&sid, vrefp $&sirp, vrefn $&sirn"',
         'echo "# wake conversion: eoc $&beoc V at %g T and $&weoc V at %g T, code $&code, ideal %d"'
         % (WAKE_C0 + 6.5, WAKE_C0 + 7.5, ideal),
@@ -440,7 +450,7 @@ def wake():
         "* unpowered, so each bootstrap's capacitor and its switches' gate start at 0 V (design",
         "* review R17: the boosted node discharged, as after a long sleep). sleep rises with the",
         "* supplies; rst_n rises at %g T with sleep high, so the converter stays parked until sleep" % WAKE_RST,
-        "* falls at %g T. The park is checked over %d T .. %d T (trk_top high; trk_in, s4, s0," % (WAKE_SLEEP_FALL, WAKE_WIN0, WAKE_WIN1),
+        "* falls at %g T. The park is checked over %d T .. %d T (trk_top high; trk_in, s4..s0," % (WAKE_SLEEP_FALL, WAKE_WIN0, WAKE_WIN1),
         "* cmp_clk, eoc low). The wake conversion starts at %d T and converts code %d's centre;" % (WAKE_FIRST_C0, ideal),
         "* its code, read at %g T with eoc high (and low at %g T), against that code:" % (WAKE_FIRST_C0 + 7.5, WAKE_FIRST_C0 + 6.5),
         "* wake_code_error = |code - ideal|, printed only when the park and eoc are shown.",
@@ -459,30 +469,14 @@ def wake():
         stim.TRAN.format(tstop="$&tstop"),
         "meas tran v0 find v(vdda) at=0",
         "meas tran vdd find v(vdda) at=$&w0",
-        "meas tran ptt min v(xdut.trk_top) from=$&w0 to=$&w1",
-        "meas tran pti max v(xdut.trk_in) from=$&w0 to=$&w1",
-        "meas tran ps4 max v(xdut.s4) from=$&w0 to=$&w1",
-        "meas tran ps0 max v(xdut.s0) from=$&w0 to=$&w1",
-        "meas tran pck max v(xdut.cmp_clk) from=$&w0 to=$&w1",
-        "meas tran peoc max v(eoc) from=$&w0 to=$&w1",
-        "meas tran weoc find v(eoc) at=$&tr",
-        "meas tran beoc find v(eoc) at=$&tb",
-        "meas tran b4 find v(d4) at=$&tr",
-        "meas tran b3 find v(d3) at=$&tr",
-        "meas tran b2 find v(d2) at=$&tr",
-        "meas tran b1 find v(d1) at=$&tr",
-        "meas tran b0 find v(d0) at=$&tr",
-        "let hi = 0.9*vdd",
-        "let lo = 0.1*vdd",
-        "let park_ok = (ptt gt hi) * (pti lt lo) * (ps4 lt lo) * (ps0 lt lo) * (pck lt lo) * (peoc lt lo)",
-        "let wake_eoc_ok = (weoc gt hi) * (beoc lt lo)",
+    ] + PARK_WAKE_MEAS + [
         "let start_ok = abs(v0) lt 1e-6",
         "let code = 16*(b4 gt vdd/2) + 8*(b3 gt vdd/2) + 4*(b2 gt vdd/2) + 2*(b1 gt vdd/2) + (b0 gt vdd/2)",
         "let wake_code_error = abs(code - %d)" % ideal,
         'echo "# simulated: sar5_adc gate-level (controller as kit cells on transistors), sar5_core as the netlist gives it;'
         ' powered up from 0 V with sleep high, parked %d T .. %g T, wake conversion from %d T"'
         % (WAKE_WIN0, WAKE_SLEEP_FALL, WAKE_FIRST_C0),
-        'echo "# park: trk_top min $&ptt V, trk_in max $&pti V, s4 and s0 max $&ps4 $&ps0 V, cmp_clk max $&pck V, eoc max $&peoc V"',
+        PARK_ECHO,
         'echo "# wake conversion: eoc $&beoc V at %g T and $&weoc V at %g T, code $&code, ideal %d"'
         % (WAKE_FIRST_C0 + 6.5, WAKE_FIRST_C0 + 7.5, ideal),
         'echo "start_ok = $&start_ok"',
