@@ -189,7 +189,7 @@ covers it, and its status.
      - serious
      - each new row's conversions counted and the forecast kept under 200 CPU-minutes before it lands
      - runs/ci_budget.txt from the clean-clone .ci/run
-     - measured so far: @CPU@ CPU-minutes with the bootstrap and its planted fault (runs/ci_budget.txt); the macro's row is a later part
+     - open: with the bootstrap and its planted fault the sign-off read 187.3 CPU-minutes in the .ci/run of commit ecc9b48 and 216.2 in that of 8a90d69 on the same benches, the machine's speed differing by 10 to 42 % a bench (runs/ci_budget.txt, F39; signoff/pending ci_cpu_budget); the searches' two checked bracket ends are the lever found; the macro's row is a later part
    * - L10
      - the supply order is unstated: vrefp and vin reach p+ diffusions in n-wells on vdda
      - lesser

@@ -53,7 +53,9 @@ their SPICE netlists, the model on block runs of it, the controller's RTL with i
 gate, and its flow. Both verdicts are `SIGNOFF PASS`: 21 of 21 rows met, the two stretch rows
 met, every planted fault caught. signoff prints "met on the schematic" for rows whose benches
 hold kit cells (they have no layout of their own here); sar5_core in those benches is the
-extraction. Run O, `.ci/run` on a clean clone, repeats it (below). Before the bootstrap the
+extraction. Runs O and P, `.ci/run` on clean clones of commits ecc9b48 and 8a90d69, repeat it
+with every figure of run N, both verdicts `SIGNOFF PASS` (below); the commits after 8a90d69
+change documents, records and signoff/pending only. Before the bootstrap the
 same rows were met with the input transmission gate (runs J, L and M, recorded in the
 datasheet as it stood at commit 901e2de).
 
@@ -78,7 +80,19 @@ clock (sleep_current 5.584 .. 9.188 uA: three sleep runs) and the bootstrap's sa
 drawn with its drain on vss (function_typ, 7 codes off: one staircase at tt). The sixth, in
 signoff/sar5_core.toml, moves an MSB unit to b3.
 
-@COST@
+What it costs (runs/ci_budget.txt, made by scripts/ci_budget.py from run P's own run folders):
+run P, `.ci/run` on a clean clone of commit 8a90d69 with nothing else of this project running,
+took 2432 s (41 min) on this machine's 8 cores, `make test` nearly all of it; the sign-off's
+CPU in all was 216.2 CPU-minutes, over the limit of 200 that lets a 2-core machine finish within
+CI's 120 minutes (signoff/pending: ci_cpu_budget; doc/failures.md F39). Run O, `.ci/run` on a
+clean clone of commit ecc9b48 an hour earlier, the same benches, read 2276 s and 187.3
+CPU-minutes, both verdicts `SIGNOFF PASS` and every figure of run N. The machine's speed varies:
+a bench's CPU a run in run P was 10 to 42 % above run O's on the same work, and a search run
+alone costs the same on the core with the bootstraps as on the one before them (96.2 against
+98.1 s). What the bootstrap added is its planted fault (one staircase at tt, 7.6 to 8.9
+CPU-minutes) and blk_comp's tracking from the hold state in every model run. Before it, runs
+J, L and M read 136.8 to 165.9 CPU-minutes and 1405 to 1759 s. Every bench prints a cost line
+(conversions, transients, CPU) that the table reads.
 
 The drawn core alone, `signoff run signoff/sar5_core.toml` in run N: `SIGNOFF PASS` (DRC,
 LVS, extraction, the trip16 row at three corners, and its planted layout fault caught).
@@ -104,7 +118,7 @@ R18, R19: the macro drawn whole, a later part).
                  # on a staircase of half-LSB steps: prints code_error_max, missing_codes, nonmonotonic
     make test    # signoff run on each configuration in signoff/, with the measurement code's
                  # tests and the controller's Icarus tests beside it (their log printed after):
-                 # @MAKETEST@; each signoff run's CPU goes to
+                 # 38 to 41 min on this machine's 8 cores in runs O and P (187 to 216 CPU-minutes); each signoff run's CPU goes to
                  # build/signoff/NAME.cpu
 
 Other targets: `make tmode CODE=N` (test-mode trip point of code N against the normal-mode

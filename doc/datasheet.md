@@ -3,7 +3,7 @@
 The rows' figures come from run N, `signoff run signoff/soarcode.toml` and `signoff run
 signoff/sar5_core.toml` on commit c0b6912 (2026-12-26), the circuits with the bootstrapped
 input switch drawn in the core: both configurations end `SIGNOFF PASS`, every row met and
-every planted fault caught. Run O, `.ci/run` on a clean clone (README), repeats them. Every
+every planted fault caught. Runs O and P, `.ci/run` on clean clones, repeat them. Every
 figure below names the run that made it and its source: **extracted** (the drawn core's C-only
 extraction, kit cells as their SPICE netlists), **model** (model/sar5_model.sv on block runs of
 the extracted core at the same corner and seed, driven by the controller's RTL) or **RTL /
@@ -178,7 +178,12 @@ Runs:
   clock (sleep_current 5.584 .. 9.188 uA); sar5_core: DRC with the KLayout deck and Magic's
   full rules 0 errors, netgen LVS matched, its planted layout fault caught. The spec rows took
   1333 s, the faults 700 s.
-- O: `.ci/run` on a clean clone (README: its commit, time and CPU; runs/ci_budget.txt).
+- O: `.ci/run` on a clean clone of commit ecc9b48, 2026-12-26: every figure of run N, both
+  verdicts SIGNOFF PASS; 2276 s, 187.3 CPU-minutes of sign-off.
+- P: `.ci/run` on a clean clone of commit 8a90d69 (the sleep and wake decks' readings shared;
+  the sleep deck unchanged), 2026-12-26, nothing else of this work running: every figure of run
+  N, both verdicts SIGNOFF PASS; 2432 s, 216.2 CPU-minutes, over the 200 of the budget
+  (runs/ci_budget.txt; doc/failures.md F39).
 Before the bootstrapped switch (the input transmission gate; the figures of those runs are in
 this file as it stood at commit 901e2de):
 - J: `.ci/run` on a clean clone of commit f2abca8, 2026-12-26, 8 cores, empty HOME, CI=true,

@@ -526,3 +526,22 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   223 on the schematic core, 30 with the gate on a rail and the bulk on a rail or the gate on
   its bulk's net); the raw file grew from 29 to 64 MB. The recorded run (F37) reads those six
   devices' channels on whenever their gate-bulk is over.
+
+## F39: with the bootstrap, the sign-off's CPU passed 200 CPU-minutes in a .ci/run
+- Seen in: `.ci/run` on a clean clone of commit 8a90d69 (runs/ci_budget.txt): both
+  configurations SIGNOFF PASS, `.ci/run` 2432 s, the sign-off's CPU in all 216.2 CPU-minutes
+  against the 200 that a 2-core machine needs to finish within CI's 120 minutes. The same
+  benches read 187.3 CPU-minutes and 2276 s in the `.ci/run` of commit ecc9b48 an hour earlier.
+- Cause, as measured: mostly the machine. Each bench's CPU a run was 10 to 42 % higher in the
+  later run on the same work (tmode 300.8 s against 212.1 s). Run side by side with nothing
+  else, a first-transition search at tt (11 conversions) took 96.2 s on the core with the
+  bootstraps and 98.1 s on the core before them (commit 901e2de), against 109.1 and 127.5 s a
+  run inside the two .ci/runs. What the bootstrap added: its planted fault, one staircase at tt
+  (7.6 and 8.9 CPU-minutes), and blk_comp's longer tracking from the hold state (F34), the
+  model runs at 59 to 61 s against 52 s in run M.
+- Fix: not taken in this part. The lever found: the searches (first, tmode, agree: 89
+  CPU-minutes in the later run) convert the bracket's two ends only to check that the
+  transition lies inside; a bisection whose last bracket touches an end could fail instead, 9
+  conversions a search instead of 11 (18 % of those 89 CPU-minutes). Not tried: it changes
+  every search and its tests. signoff/pending holds ci_cpu_budget until the sign-off's CPU is
+  under 200 CPU-minutes in a .ci/run again.
