@@ -5,10 +5,11 @@ sar5 block run: the comparator on its real floating loads, in the converter's cl
 * S = 00001 (code = 1: signoff sim ... --at code=1), cmp_clk high 26 ns from t1 + T.
 * Control nets from bench sources through kit buffers on vdda (real edges); Vin through 1 kOhm.
 * Timing: the converter's pattern from trk_top's fall on (t1; trk_in falls and the DAC state is
-* set 0.5 T later, cmp_clk rises T later), with t1 = 0.75 T: the operating point is the hold
-* state (trk_in low, the bootstraps' capacitors charged), tracking starts at 5 ns and Vin is
-* DC, so the plates track for 34 ns, over ten of their lags (blk_lag: 3.3 ns at most, at
-* ss_cold), and top has settled by t1. (Before the bootstrap, with tracking as the operating
+* set 0.5 T later, cmp_clk rises T later), with t1 = 0.5 T: the operating point is the hold
+* state (trk_in low, the bootstraps' capacitors charged), tracking starts at 1 ns and Vin is
+* DC, so the plates track for 25 ns, ten of their lags (blk_lag: 2.42 ns at most, at ss_cold),
+* and top has settled by t1 (0.75 T, commit c0b6912, gave the same parameters within their
+* resolution: doc/failures.md F39). (Before the bootstrap, with tracking as the operating
 * point, t1 = 0.25 T and 1.5 T gave the same decisions at tt and ss_cold, vos_vx_mv within
 * 0.001 mV.)
 * Each decision is read where the controller takes it: 0.02 T before the rising clock edge
@@ -53,7 +54,7 @@ sar5 block run: the comparator on its real floating loads, in the converter's cl
 * Run: make blocks CORNER=..., through signoff sim (benches/targets.toml), and inside the model
 * bench (benches/model.py).
 .include src/sar5_core.spice
-.param vinv=0.9 T=52.083333n code=16 t1={0.75*T}
+.param vinv=0.9 T=52.083333n code=16 t1={0.5*T}
 
 vdda vdda 0 {vdd}
 vss vss 0 0
@@ -67,9 +68,9 @@ rrn vrn0 vrefn 50
 * t1 + 0.5 T; cmp_clk is high for the first half of each clock from t1 + T on, five times, as
 * the controller drives it
 vtt tt0 0 pwl(0 {vdd} {t1} {vdd} {t1+0.5n} 0)
-* trk_in is low until 5 ns: the operating point is then the hold state, in which the
-* bootstraps' capacitors charge (sar5_boot), and tracking starts at 5 ns, as after a hold
-vti ti0 0 pwl(0 0 5n 0 5.5n {vdd} {t1+0.5*T} {vdd} {t1+0.5*T+0.5n} 0)
+* trk_in is low until 1 ns: the operating point is then the hold state, in which the
+* bootstraps' capacitors charge (sar5_boot), and tracking starts at 1 ns, as after a hold
+vti ti0 0 pwl(0 0 1n 0 1.5n {vdd} {t1+0.5*T} {vdd} {t1+0.5*T+0.5n} 0)
 * s4 for code 16, s0 for code 1
 vs4 s40 0 pwl(0 0 {t1+0.5*T} 0 {t1+0.5*T+0.5n} {vdd*floor(code/16)})
 vs0 s00 0 pwl(0 0 {t1+0.5*T} 0 {t1+0.5*T+0.5n} {vdd*(code - 16*floor(code/16))})
@@ -102,7 +103,7 @@ save v(vsrc) v(s40) v(s00) v(cmp) v(cmp_clk) v(vdda) v(xc.top) v(xc.ref) v(xc.xc
 let tt = 52.083333e-9
 let lsb = 0.6/32
 * t1 as in .param (trk_top's fall); the instants below follow from it
-let t1 = 0.75*tt
+let t1 = 0.5*tt
 * the two decisions' reading instants; a transient ends after the last decision it reads (the
 * first bracket's last halving where the fifth evaluation starts)
 let tread1 = t1 + 1.48*tt

@@ -234,7 +234,9 @@ What changed, each with its record:
   1 ns edges through 1 kOhm. Known cases on an ideal bench-side quantizer: planted offsets
   found within 0.02 LSB in at most 12 conversions, both modes; a transition outside the bracket
   fails on either side; a garbled record fails (tests/test_search.py). Old against new search
-  at the three corners: within 0.0117 LSB (runs/search_bisect.txt).
+  at the three corners: within 0.0117 LSB (runs/search_bisect.txt). Later (F39) the two ends'
+  conversions went: seven bisection steps to 3/128 = 0.0234 LSB after the warm-up, 8
+  conversions, a last bracket at either end failing the search.
 - A conversion's CPU (runs/conversion_cpu.txt): device evaluation 64 % of a conversion, matrix
   factor and solve 25 %; 68 % of the time points are sub-0.1 ns steps after each clock edge,
   set by chgtol alone. The converter decks take chgtol 0.5 fC, a 5 ns step cap and KLU

@@ -65,8 +65,8 @@ def test_known_offset_found(tmp_path, k, mode, code, qoffn, qofft, want):
     assert vt == pytest.approx(0.6 + (k + err) * 0.01875, abs=1e-12)
     assert n <= MAX_CONVERSIONS
     assert conversions_in(record) == n
-    # the bisection's resolution: 3 LSB over 2^8, the midpoint of the last bracket
-    assert abs(err - want) <= 3 / 256 / 2 + 1e-9
+    # the bisection's resolution: 3 LSB over 2^7, the midpoint of the last bracket
+    assert abs(err - want) <= 3 / search.GRID / 2 + 1e-9   # half a grid step
 
 
 def test_two_searches_at_once(tmp_path):
@@ -97,8 +97,16 @@ def test_two_searches_at_once(tmp_path):
 def test_outside_bracket_fails(tmp_path, mode, qoffn, qofft, where):
     with pytest.raises(search.SearchError, match=where):
         run_search(tmp_path, 16, mode, 16, qoffn=qoffn, qofft=qofft)
-    # the loop stopped at the failing end: no conversions spent past it
-    assert conversions_in((tmp_path / "s.txt").read_text()) <= 3
+    # the bisection ran to its end against the bracket's end, and its last bracket failed it
+    assert conversions_in((tmp_path / "s.txt").read_text()) == search.CONVERSIONS
+
+
+@pytest.mark.parametrize("qoffn", [-1.45, +1.45])
+def test_transition_just_inside_the_bracket_is_found(tmp_path, qoffn):
+    # 1.45 LSB from ideal, two grid steps (0.047 LSB) inside either end: found, not failed
+    (_, err, n), _ = run_search(tmp_path, 16, "normal", 16, qoffn=qoffn)
+    assert abs(err - qoffn) <= TOL
+    assert n == search.CONVERSIONS
 
 
 @pytest.fixture(scope="module")
@@ -148,20 +156,20 @@ GARBLED = {
     "no end line": lambda r: drop_line(r, "end "),
     "truncated mid-line": lambda r: r[:r.index("conv 7") + 12],
     "truncated after a line": lambda r: r[:r.index("conv 7")],
-    "end count wrong": lambda r: r.replace("end 11", "end 12"),
+    "end count wrong": lambda r: r.replace("end 8", "end 9"),
     "a conversion missing": lambda r: drop_line(r, "conv 5 "),
     "conversions out of order": lambda r: r.replace("conv 4 ", "conv X ").replace("conv 5 ", "conv 4 ").replace("conv X ", "conv 5 "),
     "a number garbled": lambda r: replace_field(r, 6, 6, "1.8x"),
     "a field missing": lambda r: replace_field(r, 6, 6, ""),
     "an undecided bit": lambda r: replace_field(r, 6, 6, "0.9"),
-    "eoc low": lambda r: replace_field(r, 8, 5, "0.01"),
+    "eoc low": lambda r: replace_field(r, 7, 5, "0.01"),
     "a level off the grid's": lambda r: replace_field(r, 4, 3, "0.88"),
     "vin not at the level": lambda r: replace_field(r, 4, 4, "0.8901"),
-    "a level the bisection does not give": lambda r: relevel(r, 9, 157),
-    # conversion 3 (the ideal point) reads code 15 with the offset +0.37: d4 set makes it 31,
+    "a level the bisection does not give": lambda r: relevel(r, 7, 100),
+    # conversion 1 (the ideal point) reads code 15 with the offset +0.37: d4 set makes it 31,
     # which would have moved the bracket the other way
-    "a reading that contradicts the next level": lambda r: replace_field(r, 3, 6, "1.8"),
-    "only the ends": lambda r: r[:r.index("conv 3")] + "end 3\n",
+    "a reading that contradicts the next level": lambda r: replace_field(r, 1, 6, "1.8"),
+    "the first three conversions only": lambda r: r[:r.index("conv 3")] + "end 3\n",
 }
 
 

@@ -174,7 +174,7 @@ verdict on its last line; only `SIGNOFF PASS` is signed off.
 | rtl/sar5_ctrl.sv | the SAR controller, synthesisable SystemVerilog, with one kit clock gate (sky130_fd_sc_hd__dlclkp_1) that stops its flops while parked |
 | model/ | sar5_model.sv, the real-number model of sar5_core (architecture section 6), and tb_model.sv, the controller's RTL driving it on the fine ramp and the sine |
 | flow/ | the stock OpenROAD-flow-scripts on the controller (run.sh, config.mk, the SDC, the post-CTS repair) and the flow bench (bench.py, sta.tcl) |
-| benches/ | staircase, steps, sine, sleep and wake (typed out by scripts/gen_conv_decks.py), search.py (first, tmode: bisection steered by the converter's own codes, 11 conversions after the reset, in ngspice's control loop), stimuli.py (the sources, the macro instance, its pin loads and the step control that every converter deck shares), power.py with power.cir (its two halves at once), core_trip16, blk_* block benches (blk_noise.py: the comparator's noise in the time domain), model.py (model and agree), logic.py, park_leak.py (the parked current device by device), extremes.py (the absolute-maximum input), devices.py (every core device's terminal voltages against design review R16) with coredevs.py (the core's devices read through its hierarchy, and the run they share); targets.toml for the runs outside CI |
+| benches/ | staircase, steps, sine, sleep and wake (typed out by scripts/gen_conv_decks.py), search.py (first, tmode: bisection steered by the converter's own codes, 8 conversions after the reset, in ngspice's control loop), stimuli.py (the sources, the macro instance, its pin loads and the step control that every converter deck shares), power.py with power.cir (its two halves at once), core_trip16, blk_* block benches (blk_noise.py: the comparator's noise in the time domain), model.py (model and agree), logic.py, park_leak.py (the parked current device by device), extremes.py (the absolute-maximum input), devices.py (every core device's terminal voltages against design review R16) with coredevs.py (the core's devices read through its hierarchy, and the run they share); targets.toml for the runs outside CI |
 | tools/ | staircase.py (code error, missing codes, monotonicity), lin.py (DNL, INL, missing codes on a fine ramp), fft.py (SNDR, SFDR, ENOB), probit.py (the noise bench's Gaussian fit to its decisions), records.py (what they share), netcap.py (a net's extracted wiring capacitance), cost.py (the cost line every bench prints), stress.py (terminal-pair voltages, their excursions, the channel's state, junction bias, from an ngspice raw file) |
 | tests/ | pytest cases of the tools, the flow bench's readers, the searches (on an ideal bench-side quantizer, tests/cases/ideal_quantizer.spice) and the cost table, the controller's Icarus benches (tests/rtl/, tests/logic/), the model's ideal parameters (tests/cases/), planted faults (tests/faults/) |
 | signoff/ | the two sign-off configurations (soarcode: the converter; sar5_core: the drawn core alone), the locked limits, the pending list |
