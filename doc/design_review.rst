@@ -57,7 +57,7 @@ covers it, and its status.
      - serious
      - searches by bisection in one ngspice run each, the converter decks' step control from a profile, faults on short rows, the power bench in two halves at once (F31)
      - runs/ci_budget.txt (scripts/ci_budget.py from the sign-off's own run folders: each bench's runs, conversions, transients and CPU, before and after); each search bisected in one ngspice run steered by the converter's own codes, 11 conversions after the reset (benches/search.py; its known cases on an ideal bench-side quantizer in tests/test_search.py); the converter decks' step control cut by a profile (runs/conversion_cpu.txt, runs/search_control.txt); the model run at 41 % of its CPU (runs/model_cost.txt); faults on rows of one corner or no samples; CI prints each signoff run's wall time and CPU and the cost table; runs: .ci/run
-     - closed: .ci/run on a clean clone of commit 2249ac6 took 1322 s on 8 cores (4928 s before), the sign-off's CPU 138 CPU-minutes in all against 200 (about 461 before); a search 11 conversions and about 100 s of CPU (39 and 410 s before), a staircase about 430 s (770), a model run about 67 s in the sign-off (122); every figure of the results table within its resolution (runs/readme_figures.txt); with the sleep bench and its fault, the .ci/runs of commits f2abca8, 60fa34c and 1582fd0 took 1405, 1571 and 1759 s and 136.8, 146.2 and 165.9 CPU-minutes after the wall time of two runs over 30 minutes was cut (doc/failures.md F31)
+     - closed: .ci/run on a clean clone of commit 2249ac6 took 1322 s on 8 cores (4928 s before), the sign-off's CPU 138 CPU-minutes in all against 200 (about 461 before); a search 11 conversions and about 100 s of CPU (39 and 410 s before), a staircase about 430 s (770), a model run about 67 s in the sign-off (122); every figure of the results table within its resolution (runs/readme_figures.txt); with the sleep bench and its fault, the .ci/runs of commits f2abca8, 60fa34c and 1582fd0 took 1405, 1571 and 1759 s and 136.8, 146.2 and 165.9 CPU-minutes after the wall time of two runs over 30 minutes was cut (doc/failures.md F31); with the bootstrap, the .ci/run of commit a63f144 took 1999 s and 169.0 CPU-minutes, after the searches were cut to 8 conversions (F39)
    * - R7
      - 4096-sample sine holds only 128 distinct phases
      - minor
@@ -189,7 +189,7 @@ covers it, and its status.
      - serious
      - each new row's conversions counted and the forecast kept under 200 CPU-minutes before it lands
      - runs/ci_budget.txt from the clean-clone .ci/run
-     - open: with the bootstrap and its planted fault the sign-off read 187.3 CPU-minutes in the .ci/run of commit ecc9b48 and 216.2 in that of 8a90d69 on the same benches, the machine's speed differing by 10 to 42 % a bench (runs/ci_budget.txt, F39; signoff/pending ci_cpu_budget); the searches' two checked bracket ends are the lever found; the macro's row is a later part
+     - measured so far: with the bootstrap and its planted fault the sign-off read 187.3 and 216.2 CPU-minutes in the .ci/runs of commits ecc9b48 and 8a90d69 (the machine's speed differing by 10 to 42 % a bench); with the searches at 8 conversions and blk_comp's tracking cut (F39), 169.0 CPU-minutes and 1999 s in that of a63f144 (runs/ci_budget.txt); the macro's row is a later part
    * - L10
      - the supply order is unstated: vrefp and vin reach p+ diffusions in n-wells on vdda
      - lesser
@@ -352,7 +352,7 @@ top's coupling to the bit nets 93.40 fF against ref's to rb 93.48 fF; the bootst
 nets gi and gr 30.19 and 30.09 fF. Before the bootstrap (commit 290f662): 120.588 / 120.581,
 201.55 against 202.36 (-0.40 %), 93.40 against 93.49 fF. blk_comp on the extracted core at
 ff_hot, nominal, before the bootstrap: -0.050 LSB at S = 10000 and -0.062 LSB at S = 00001
-(runs/r12_comp_ff_hot.txt); trip16 with the bootstraps -0.038 / +0.015 / -0.050 LSB at tt /
+(runs/r12_comp_ff_hot.txt); trip16 with the bootstraps -0.038 / -0.032 / -0.044 LSB at tt /
 ss_cold / ff_hot (``signoff run signoff/sar5_core.toml``). Before F14 the extracted core read
 -0.19 and -0.20 LSB there: not top/ref, but clkb's unequal coupling to the comparator's two
 output nodes.

@@ -1,9 +1,11 @@
 # sar5 datasheet: 5-bit 2.4 MS/s SAR ADC hard macro on SKY130
 
-The rows' figures come from run N, `signoff run signoff/soarcode.toml` and `signoff run
-signoff/sar5_core.toml` on commit c0b6912 (2026-12-26), the circuits with the bootstrapped
-input switch drawn in the core: both configurations end `SIGNOFF PASS`, every row met and
-every planted fault caught. Runs O and P, `.ci/run` on clean clones, repeat them. Every
+The rows' figures come from run Q, `.ci/run` on a clean clone of commit a63f144 (2026-12-26),
+which runs the sign-off whole on the circuits with the bootstrapped input switch drawn in the
+core: both configurations end `SIGNOFF PASS`, every row met and every planted fault caught.
+Run N (`signoff run` of both configurations on commit c0b6912) and runs O and P (`.ci/run` of
+ecc9b48 and 8a90d69) made the same figures with the searches' earlier 11 conversions and
+blk_comp's tracking of 0.75 T; where Q's differ, both are given. Every
 figure below names the run that made it and its source: **extracted** (the drawn core's C-only
 extraction, kit cells as their SPICE netlists), **model** (model/sar5_model.sv on block runs of
 the extracted core at the same corner and seed, driven by the controller's RTL) or **RTL /
@@ -140,29 +142,29 @@ Limits are the specification's (the locked limits file); corners tt (1.8 V, 27 C
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | N |
-| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | N |
-| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | N |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples | -1 .. +1 LSB | -0.63 .. +0.39 | -0.54 .. +0.36 | -0.74 .. +0.47 | extracted | N |
-| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.048 | 0.032 | 0.063 | model | N |
-| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.056 | 0.038 | 0.056 | model | N |
-| dnl / inl at the nominal seed (printed, no row) | | 0.047 / 0.043 | 0.016 / 0.016 | 0.048 / 0.035 | model | N |
-| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal | at least 4.5 bits | 4.845 | 4.839 | 4.847 | model | N |
-| enob_stretch (gates nothing) | at least 4.8 bits | met | met | met | model | N |
-| SNDR / SFDR at 581.25 kHz, nominal (printed, no row) | | 30.93 / 41.26 dB | 30.89 / 39.10 dB | 30.94 / 42.66 dB | model | N |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | -0.006 | -0.002 | -0.006 | model and extracted | N |
-| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 39.5 uW | | | extracted, gate-level controller | N |
-| power_stretch (gates nothing) | at most 100 uW | 39.5 uW, met | | | the same | N |
-| sleep_current: sleep high, 19.2 MHz clock running, the four supplies' mean currents over 16 clocks after the park | at most 3 uA | 1.334 uA | 1.125 uA | 2.121 uA | extracted, gate-level controller | N |
-| the wake conversion after sleep (printed by the sleep bench, no row): code error | | 0 | 0 | 0 | the same | N |
-| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | +0.012 / 0.00 / 0.00 | | | extracted | N |
-| logic_bench: failed checks (of 54304) | 0 | 0 | | | RTL and model | N |
-| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | N |
-| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | N |
-| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | N |
-| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.280 / 0.209 ns | | | stock ORFS, routed extraction | N |
-| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.827 / 0.105 ns | | | the same | N |
-| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | +0.015 | -0.050 | extracted core alone | N |
+| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | Q |
+| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | Q |
+| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | Q |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples (run N: -0.63 .. +0.39, -0.54 .. +0.36, -0.74 .. +0.47) | -1 .. +1 LSB | -0.63 .. +0.40 | -0.53 .. +0.36 | -0.74 .. +0.47 | extracted | Q |
+| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.048 | 0.032 | 0.063 | model | Q |
+| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.056 | 0.039 | 0.056 | model | Q |
+| dnl / inl at the nominal seed (printed, no row) | | 0.047 / 0.043 | 0.016 / 0.016 | 0.048 / 0.035 | model | Q |
+| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal (run N: 4.845, 4.839, 4.847) | at least 4.5 bits | 4.844 | 4.839 | 4.846 | model | Q |
+| enob_stretch (gates nothing) | at least 4.8 bits | met | met | met | model | Q |
+| SNDR / SFDR at 581.25 kHz, nominal (printed, no row) | | 30.92 / 41.51 dB | 30.89 / 39.07 dB | 30.93 / 42.69 dB | model | Q |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' (run N: -0.006, -0.002, -0.006) | -0.2 .. +0.2 LSB | +0.004 | +0.004 | -0.012 | model and extracted | Q |
+| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 39.5 uW | | | extracted, gate-level controller | Q |
+| power_stretch (gates nothing) | at most 100 uW | 39.5 uW, met | | | the same | Q |
+| sleep_current: sleep high, 19.2 MHz clock running, the four supplies' mean currents over 16 clocks after the park | at most 3 uA | 1.334 uA | 1.125 uA | 2.121 uA | extracted, gate-level controller | Q |
+| the wake conversion after sleep (printed by the sleep bench, no row): code error | | 0 | 0 | 0 | the same | Q |
+| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition (run N: +0.012 / 0 / 0) | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | | | extracted | Q |
+| logic_bench: failed checks (of 54304) | 0 | 0 | | | RTL and model | Q |
+| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | Q |
+| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | Q |
+| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | Q |
+| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.280 / 0.209 ns | | | stock ORFS, routed extraction | Q |
+| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.827 / 0.105 ns | | | the same | Q |
+| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | -0.032 | -0.044 | extracted core alone | Q |
 
 The fine ramp's DNL and INL come in steps of 1/64 LSB (64 points an LSB); with the
 comparator's noise at 0.13 .. 0.33 mV rms (0.007 .. 0.017 LSB) most codes read within one
@@ -183,7 +185,13 @@ Runs:
 - P: `.ci/run` on a clean clone of commit 8a90d69 (the sleep and wake decks' readings shared;
   the sleep deck unchanged), 2026-12-26, nothing else of this work running: every figure of run
   N, both verdicts SIGNOFF PASS; 2432 s, 216.2 CPU-minutes, over the 200 of the budget
-  (runs/ci_budget.txt; doc/failures.md F39).
+  (doc/failures.md F39).
+- Q: `.ci/run` on a clean clone of commit a63f144 (the searches in 8 conversions, blk_comp's
+  tracking 0.5 T: F39), 2026-12-26, nothing else of this work running: both verdicts SIGNOFF
+  PASS, 21 of 21 rows met, the two stretch rows met, every planted fault caught (tcmp's slot
+  1792 failed checks, the s1 and s0 swap +1.008 LSB, the b3 unit enob 4.154 .. 4.158 bits, the
+  bootstrap's sampling device function_typ 7 codes, the free-running flops sleep_current 5.584
+  .. 9.188 uA, the sar5_core layout fault); 1999 s, 169.0 CPU-minutes (runs/ci_budget.txt).
 Before the bootstrapped switch (the input transmission gate; the figures of those runs are in
 this file as it stood at commit 901e2de):
 - J: `.ci/run` on a clean clone of commit f2abca8, 2026-12-26, 8 cores, empty HOME, CI=true,
@@ -209,7 +217,7 @@ this file as it stood at commit 901e2de):
 - G: `.ci/run` on a clean clone of commit 2249ac6, 2026-12-26, the landing before (no clock
   gate, noise from .noise): the figures it made are in runs/readme_figures.txt.
 
-CI (.ci/run) repeats run N on every landing.
+CI (.ci/run) repeats run Q on every landing.
 
 ## The model and its parameters
 
@@ -230,17 +238,17 @@ made afresh in every run by benches/model.py:
 | blk_itop | sar5_topsw, drawn and extracted alone | the top switch's current law I(Vtop) (R10, R11) |
 | blk_noise | sar5_comp, drawn and extracted alone | input-referred noise in the time domain (benches/blk_noise.py): seeded noise sources across the input pair's and latch devices' channels, each sized from 4kT gamma gm along the noiseless evaluation, 96 decisions at six fixed inputs, a Gaussian fitted to the fraction high; no figure unless the pair is saturated at its sampling point |
 
-The parameters at the nominal seed of each corner (run N's model runs, their command logs):
+The parameters at the nominal seed of each corner (run Q's model runs, their command logs):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | weights w4, w3, w2, w1, w0, wd (Cu) | 15.990 8.002 4.000 2.004 1.000 1.005 | 15.992 8.003 4.001 2.004 1.000 1.001 | 15.987 8.001 4.000 2.004 1.000 1.008 |
 | Cp / C | 0.0257 | 0.0231 | 0.0290 |
 | Cu (lone kit MIM, 5 x 5 um drawn) | 53.05 fF | 61.35 fF | 45.48 fF |
-| offset at Vx, first / later comparisons | -0.613 / -0.471 mV | -0.373 / -0.374 mV | -0.760 / -0.616 mV |
-| kick residue after one / four comparisons | 0.000 / 0.007 mV | 0.001 / -0.003 mV | -0.000 / 0.003 mV |
+| offset at Vx, first / later comparisons (blk_comp; run N, tracking 0.75 T: -0.613 / -0.471, -0.373 / -0.374, -0.760 / -0.616) | -0.512 / -0.513 mV | -0.370 / -0.370 mV | -0.767 / -0.624 mV |
+| kick residue after one / four comparisons | 0.001 / 0.009 mV | 0.000 / 0.005 mV | 0.000 / 0.006 mV |
 | noise, input-referred, time domain (blk_noise; +/- the fit's standard error) | 0.284 +/- 0.049 mV rms | 0.125 +/- 0.024 mV rms | 0.327 +/- 0.059 mV rms |
-| decision time at 0.05 / 0.5 LSB | 2.95 / 2.29 ns | 5.64 / 4.41 ns | 1.99 / 1.67 ns |
+| decision time at 0.05 / 0.5 LSB | 2.92 / 2.29 ns | 5.64 / 4.41 ns | 1.99 / 1.67 ns |
 | input lag tau_k, b4 at 0.6 .. 1.2 V (blk_lag, the bootstrapped switch) | 2.076 .. 2.078 ns | 2.361 .. 2.367 ns | 1.814 .. 1.814 ns |
 
 The noise bench's own figures at each corner's nominal run (blk_noise in run H, before the
@@ -256,7 +264,7 @@ bits (runs/model_noise.txt).
 
 ## Power
 
-From run N's power bench (benches/power.py running benches/power.cir's two halves at once;
+From run Q's power bench (benches/power.py running benches/power.cir's two halves at once;
 its log gives the split): the extracted core with the bootstraps, the controller as its
 synthesised sky130_fd_sc_hd netlist on transistors with its clock gate, the interface and
 clock buffers; tt, 1.8 V, 27 C, 2.4 MS/s on the 581.25 kHz sine, mean over eight conversions
@@ -292,7 +300,7 @@ four synchroniser flops. When sleep falls, c0 begins at the third rising edge; t
 conversion tracks for the usual 1.5 clocks and is right after a 0.47 V input step taken at
 its c0 (the sleep bench's wake conversion, every corner).
 
-Sleep current with clk running at 19.2 MHz (the sleep_current row; run N; extracted core
+Sleep current with clk running at 19.2 MHz (the sleep_current row; runs N and Q; extracted core
 with the bootstraps, the controller as its kit cells on transistors), the mean of each supply
 over 16 clocks from one clock after the park (the bench raises sleep in c1 of a conversion,
 4.25 clocks after reset is released at 0.25 T, and parks at 7 T):
@@ -364,7 +372,7 @@ at 0.0 or 0.1 V more than 1.98 V stood between plates and the drivers' gates at 
 
 | part | um2 | source |
 |---|---|---|
-| sar5_core (array, twelve slices, two bootstraps, top switch, comparator) | 14019 (106.7 x 131.4 um) | drawn (layout/sar5_core.tcl), signoff's sar5_core.area_um2 in run N; the plan's budget is 10000 um2 and the array alone is 8055 um2; the slices' row lost the input PMOS (14315 um2, 106.7 x 134.2 um before) and each bootstrap (30 x 17 um) sits beside the comparator |
+| sar5_core (array, twelve slices, two bootstraps, top switch, comparator) | 14019 (106.7 x 131.4 um) | drawn (layout/sar5_core.tcl), signoff's sar5_core.area_um2 in runs N and Q; the plan's budget is 10000 um2 and the array alone is 8055 um2; the slices' row lost the input PMOS (14315 um2, 106.7 x 134.2 um before) and each bootstrap (30 x 17 um) sits beside the comparator |
 | sar5_ctrl, as placed and routed by the stock flow | 4326 (die); 217 cells, 2052 um2 of cells (runs/flow.txt, the run after the park's change) | flow bench (ORFS finish report) |
 
 The macro's top level (core, controller and the kit buffers between them, placed together) is

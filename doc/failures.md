@@ -539,9 +539,15 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   run inside the two .ci/runs. What the bootstrap added: its planted fault, one staircase at tt
   (7.6 and 8.9 CPU-minutes), and blk_comp's longer tracking from the hold state (F34), the
   model runs at 59 to 61 s against 52 s in run M.
-- Fix: not taken in this part. The lever found: the searches (first, tmode, agree: 89
-  CPU-minutes in the later run) convert the bracket's two ends only to check that the
-  transition lies inside; a bisection whose last bracket touches an end could fail instead, 9
-  conversions a search instead of 11 (18 % of those 89 CPU-minutes). Not tried: it changes
-  every search and its tests. signoff/pending holds ci_cpu_budget until the sign-off's CPU is
-  under 200 CPU-minutes in a .ci/run again.
+- Fix (commit a63f144): the searches (first, tmode, agree: 89 CPU-minutes in the later run)
+  no longer convert the bracket's two ends to check that the transition lies inside; a last
+  bracket at either end of the grid fails the search instead, and seven bisection steps
+  (3 LSB / 128 = 0.0234 LSB, the midpoint within 0.0117 LSB of the transition, inside the
+  0.02 LSB of architecture section 5) replace eight: 8 conversions a search instead of 11, with
+  the known cases of tests/test_search.py (a transition 1.45 LSB off found, 1.6 and 1.7 LSB off
+  failed). blk_comp tracks from 1 ns and releases top at 0.5 T (ten plate lags at ss_cold).
+  Run Q, `.ci/run` on a clean clone of a63f144: both SIGNOFF PASS, 1999 s, 169.0 CPU-minutes
+  (runs/ci_budget.txt); first 38.0 CPU-minutes against 63.7 in run P, tmode 9.2 against 15.0.
+  Its figures differ from run N's within those resolutions: first_transition -0.63 .. +0.40 /
+  -0.53 .. +0.36 / -0.74 .. +0.47 LSB, agree +0.004 / +0.004 / -0.012 LSB, enob 4.844 / 4.839 /
+  4.846 bits, tmode_code1 0.00 LSB.
