@@ -63,14 +63,14 @@ transmission gate (runs J, L and M, recorded in the datasheet as it stood at com
 The bootstrapped input switch, outside the rows (doc/datasheet.md, Input switch and
 bootstrap; make blocks, make devices, make wake, make sine):
 
-| figure | tt / ss_cold / ff_hot | record |
-|---|---|---|
-| the switches' gate-source voltage while tracking, vin 0.6 .. 1.2 V | 1.664 .. 1.679 / 1.516 .. 1.529 / 1.793 .. 1.815 V | runs/blocks_*.txt (blk_slice) |
-| the array's effective input lag spread over 0.6 .. 1.2 V inside the extracted core (0.3 ns at ss_cold the goal; 0.87 ns at ss_cold with the transmission gate) | 0.0019 / 0.0064 / 0.0008 ns | runs/blocks_*.txt (blk_lag) |
-| the floating top plate's droop over c2 .. c7 (0.05 LSB the goal at ff_hot) | 0.0004 / 0.0003 / 0.0005 LSB | runs/blocks_*.txt (blk_droop) |
-| device voltages against design review R16 at ff_hot: breaches | 0 (settled 1.980 V at worst; gate-bulk 3.00 V only with the channel on) | runs/devices.txt |
-| the first conversion out of a park begun with every node discharged (R17): code error | 0 / 0 / 0 | runs/wake.txt |
-| a period of the sine on transistors at ss_cold: codes one off the ideal / the model differing | 14 / 5 of 128 | runs/sine_ss_cold.txt |
+| figure | tt / ss_cold / ff_hot | source | record |
+|---|---|---|---|
+| the switches' gate-source voltage while tracking, vin 0.6 .. 1.2 V | 1.664 .. 1.679 / 1.516 .. 1.529 / 1.793 .. 1.815 V | schematic (the leaf cells) | runs/blocks_*.txt (blk_slice), commit d66aab7 |
+| the array's effective input lag spread over 0.6 .. 1.2 V inside the extracted core (0.3 ns at ss_cold the goal; 0.87 ns at ss_cold with the transmission gate) | 0.0019 / 0.0064 / 0.0008 ns | extracted | runs/blocks_*.txt (blk_lag), commit d66aab7 |
+| the floating top plate's droop over c2 .. c7 (0.05 LSB the goal at ff_hot) | 0.0004 / 0.0003 / 0.0005 LSB | extracted | runs/blocks_*.txt (blk_droop), commit d66aab7 |
+| device voltages against design review R16 at ff_hot: breaches | 0 (settled 1.980 V at worst; gate-bulk 3.00 V only with the channel on) | extracted, controller through d_cosim | runs/devices.txt, commit d66aab7 |
+| the first conversion out of a park begun with every node discharged (R17): code error | 0 / 0 / 0 | extracted, gate-level controller | runs/wake.txt, commit b994f0b |
+| a period of the sine on transistors at ss_cold: codes one off the ideal / the model differing | 14 / 5 of 128 | extracted and model | runs/sine_ss_cold.txt, commit 19bbf52 |
 
 CI repeats all of it on every landing and prints it, with the five planted faults of this
 configuration (tests/faults/), each aimed at a short row (run Q's figures): the s1 and s0

@@ -80,7 +80,7 @@ comparator's clock comes from the gated clock, so its edges follow clk's by the 
 delay.
 
 The input is sampled 1.5 T after c0 starts, with the input lag of the plates (2.08 .. 2.11 ns
-at tt with the bootstrapped switch, blk_lag in runs/blocks_tt.txt) and the top plate's own tracking error behind it: on a 1 mV/ns input the
+at tt with the bootstrapped switch, blk_lag on the extracted core in runs/blocks_tt.txt of commit d66aab7) and the top plate's own tracking error behind it: on a 1 mV/ns input the
 model's sample is Vin about 3.7 ns earlier (tests/cases/model_ideal.params: the 2 ns lag and
 (C + Cp) / G = 1.74 ns behind its 1 mA/V top switch: the ramp of tests/model/tb_track.sv
 read e_top = 1.6960 mV = r C / G, 60.5 ns in; the model's step before F36 read 1.307 mV there).
@@ -119,7 +119,7 @@ pattern; make blocks, runs/blocks_*.txt of commit d66aab7), at the end of each t
 | g's rise to within 5 % after trk_in rises / fall to 0.1 V after it falls, worst over vin | 0.48 / 0.34 ns | 0.70 / 0.41 ns | 0.39 / 0.28 ns |
 | the bootstrap's charge a conversion from vdda / from vin, over 0.6 .. 1.2 V | 0.126 .. 0.131 / 0.093 .. 0.119 pC | 0.104 .. 0.109 / 0.081 .. 0.103 pC | 0.180 .. 0.183 / 0.105 .. 0.136 pC |
 
-Inside the extracted core (make blocks):
+Inside the extracted core (make blocks, runs/blocks_*.txt of commit d66aab7; source: extracted):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -280,7 +280,7 @@ no codes.
 | total | 39.49 |
 
 The bootstraps' share, from blk_slice at tt (the bits' bootstrap alone on its six slices,
-runs/blocks_tt.txt): 0.126 .. 0.131 pC a conversion from vdda, about 0.56 uW at 2.4 MS/s and
+the leaf schematics, runs/blocks_tt.txt of commit d66aab7): 0.126 .. 0.131 pC a conversion from vdda, about 0.56 uW at 2.4 MS/s and
 1.8 V for each of the two, and 0.093 .. 0.119 pC a conversion from its input (Vin for the
 bits', vrefn for the replica's: the capacitor's bottom plate is charged to the input while
 tracking and discharged to vss in hold). Before the bootstrap, run J read 37.84 uW (vdda

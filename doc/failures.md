@@ -551,3 +551,17 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   Its figures differ from run N's within those resolutions: first_transition -0.63 .. +0.40 /
   -0.53 .. +0.36 / -0.74 .. +0.47 LSB, agree +0.004 / +0.004 / -0.012 LSB, enob 4.844 / 4.839 /
   4.846 bits, tmode_code1 0.00 LSB.
+
+## F40: two block benches ran wrong on their first runs against the bootstrap
+- Seen in: `signoff run signoff/soarcode.toml` on commit 323c7c0: dnl, inl, enob and
+  model_agreement had no value ("blk_comp: a trip point more than 3 LSB from 0.6 V"); and
+  `make blocks CORNER=ss_cold` on commit d66aab7's parent: blk_slice exited on "no such vector
+  as v(vdda)", then on a rise time "out of interval" from the second conversion on.
+- Causes: blk_comp's deck moved trk_top's fall to the hold start's later time (F34), but its
+  .control section kept its own copy of t1 at 0.25 T, so every reading fell before the
+  evaluation; blk_slice saved only its measured vectors, not vdda, and looked for trk's rise
+  after the edge that it was to time.
+- Fixes: blk_comp's .param and .control carry the same t1 (commit c0b6912, later 0.5 T with
+  tracking from 1 ns, F39); blk_slice saves vdda and times each rise from 2 ns before its
+  conversion (commit d66aab7). The same runs then read every figure (runs N and Q,
+  runs/blocks_*.txt).
