@@ -3,8 +3,9 @@
 
 A signoff command bench (the power row, tt): it runs from the project's root with SIGNOFF_DIR,
 SIGNOFF_HEADER and SIGNOFF_NETLIST set; SIGNOFF_NETLIST holds sar5_core as drawn and extracted
-and the kit cells that [[bench]] power lists (every cell of src/sar5_adc_gates.spice: this
-script fails, naming it, when one is missing).
+and the kit cells that [[bench]] power lists (every cell of src/sar5_adc_gates.spice), each as
+its layout extracted (signoff/soarcode.toml lists them with parasitics = "c"): this script
+fails, naming it, when one is missing or has no junction areas or wiring.
 
 benches/power.cir is one half of the run: a warm-up conversion and four conversions of the
 581.25 kHz sine, the controller as its kit cells on transistors. This script runs it twice at
@@ -24,6 +25,7 @@ import sys
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import cost  # noqa: E402  (the run's cost line)
+import cellviews  # noqa: E402  (the kit cells as extractions)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import stimuli as stim  # noqa: E402  (log_failure)
 
@@ -43,8 +45,11 @@ def subckts(text):
 
 
 def check_cells(netlist):
-    """Every kit cell that the gate-level top instantiates is in the netlist signoff gives."""
-    have = subckts(open(netlist).read()) | subckts(open(GATES).read())
+    """Every kit cell that the gate-level top instantiates is in the netlist signoff gives, as
+    its layout extracted (tools/cellviews.py: junction areas on every MOS device and wiring
+    capacitance); returns the comment line that says so."""
+    text = open(netlist).read()
+    have = subckts(text) | subckts(open(GATES).read())
     used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", open(GATES).read().lower()))
     missing = sorted(used - have)
     if missing:
@@ -52,6 +57,12 @@ def check_cells(netlist):
                          + ": list them in [[bench]] power's cell (signoff/soarcode.toml)")
     if "sar5_core" not in have:
         raise BenchError("SIGNOFF_NETLIST holds no sar5_core")
+    gaps = cellviews.view_gaps(text, sorted(used))
+    if gaps:
+        raise BenchError("SIGNOFF_NETLIST holds kit cells that are no extraction: "
+                         + "; ".join(f"{c}: {w}" for c, w in gaps)
+                         + " (list them with parasitics = \"c\" in signoff/soarcode.toml)")
+    return f"# kit cells: the {len(used)} of {GATES} from their layouts extracted (C only)"
 
 
 def half_deck(half):
@@ -77,7 +88,7 @@ def main():
             sys.exit(f"power.py: {v} is not set (run it as a signoff bench)")
     run = os.environ["SIGNOFF_DIR"]
     try:
-        check_cells(os.environ["SIGNOFF_NETLIST"])
+        views = check_cells(os.environ["SIGNOFF_NETLIST"])
         procs = []
         for half in (0, 1):
             path = os.path.join(run, f"power_half{half}.cir")
@@ -108,6 +119,7 @@ def main():
         print("# simulated: sar5_adc gate-level on transistors (controller as kit cells, sar5_core as"
               " SIGNOFF_NETLIST gives it), tt; eight conversions of the sine as two halves of four,"
               " each after its own warm-up, run at once")
+        print(views)
         for half in (0, 1):
             print(f"# half {half} (conversions {1 + 4 * half}..{4 + 4 * half}): "
                   + ", ".join(f"{k} {figs[half][k]:.4f}" for k in FIGS))
