@@ -56,40 +56,57 @@
 // the 2nd rising edge and the rest parks at the 3rd.
 // A release inside the recovery/setup window of an edge may add one clock.
 //
-// Clock gate: every flop but the four synchroniser flops runs on gclk, the
-// output of one kit integrated clock gate (sky130_fd_sc_hd__dlclkp_1: a
-// latch transparent while clk is low, then gclk = clk & latched enable).
-// Its enable is cg_en = go | ~slp_s2: high unless the sequencer is parked
-// (go low) and the synchronised sleep (or reset) says it stays parked.
+// Clock gate: all 29 flops run on gclk, the output of one kit integrated
+// clock gate (sky130_fd_sc_hd__dlclkp_1: a latch transparent while clk is
+// low, then gclk = clk & latched enable), so that while the converter
+// sleeps clk goes no further than the gate's clock pin.  Its enable is
+// cg_en = go | ~(sleep & slp_s1 & slp_s2 & rst_s2): it is low only when
+// the sequencer is parked (go low) and nothing can change at the next edge:
+// sleep high at the pin and through both synchroniser flops, and the reset
+// synchroniser released.  Then every flop's next value is the one it holds
+// (the park's values; d, tcmp, tm and tq hold; each synchroniser flop's D
+// is 1 and so is its Q), so the gate changes no state and the sequence and
+// the start rules above are those of an ungated design.
 //  - Park: the rising edge that parks (slp_s2 high, go high before it)
 //    still passes, as does the falling edge after it (trk_top <= 1, which
 //    it already is); the latch then closes in that low half, and gclk stays
 //    low from the next rising edge on.  gclk's last edge is the falling
 //    edge after the park, the 3rd rising edge after sleep rises.
-//  - Wake: slp_s2 falls at the 2nd rising edge after sleep falls, the latch
-//    opens in the low half after it, and the 3rd rising edge passes and
-//    starts c0, as without the gate.  Reset release likewise (slp_s2 is
-//    preset by rst_n and falls with the reset synchroniser's release);
-//    rstn_i rises at an edge that the closed gate does not pass, so the
-//    gated flops' recovery counts to the next edge, a period later.
-//  - While the gate is closed every gated flop holds what the next edge
-//    would have written (the parked values; d, tcmp, tm, tq hold), so the
-//    sequence and the start rules above are those of the ungated design.
-//  - The enable is launched at clk's rising edge (slp_s2) and gclk's rising
-//    edge (go) and taken by the latch before the next rising edge: a full
+//  - Wake: sleep's fall opens the gate at once (asynchronously, through
+//    cg_en), so the 1st rising edge after it reaches the synchroniser; the
+//    sequencer's flops take that edge and the 2nd with slp_s2 still high
+//    and rewrite the park, and the 3rd starts c0, as without the gate.  A
+//    fall of sleep at a rising edge of clk may catch the gate's latch
+//    closing: that edge of gclk may then come late within the high half,
+//    be cut short or be missed.  Only slp_s1's D moves then (it is the
+//    synchroniser's first stage, made for that); every other flop's D equals
+//    its Q, so a late, short or missing edge changes no state, and the
+//    start rule's "a release inside the setup window may add one clock"
+//    covers it.
+//  - Reset: rst_n low clears rst_s2 at once and so opens the gate; gclk
+//    runs through reset (every flop is held by its asynchronous clear or
+//    preset, so it changes nothing) and through the release, which needs
+//    its edges.  With sleep high through the release, the gate closes after
+//    the 2nd rising edge, when rst_s2 rises: no conversion starts.
+//  - A pulse on sleep shorter than a clock while parked: if slp_s1 catches
+//    it, slp_s1 low keeps the gate open until the synchroniser has passed
+//    it through, as the ungated synchroniser would.
+//  - The enable is launched at gclk's rising edge (go, the synchroniser
+//    flops) and taken by the latch before the next rising edge: a full
 //    period of setup, and hold at the rising edge (the cell's own
-//    setup_rising and hold_rising arcs, timed by the flow's SDC).
+//    setup_rising and hold_rising arcs, timed by the flow's SDC).  sleep
+//    and rst_n reach it with no clock relation (their bound in the SDC).
 //  - rst_n low acts at once on every flop, gated or not (asynchronous
 //    clear and preset, with no clock).
 //  - gclk lags clk by the cell's CLK -> GCLK delay (0.2 to 0.7 ns over the
-//    kit's corners at this load), and so do the edges of every gated
-//    output and of cmp_clk.
+//    kit's corners at this load), and so do the edges of every output and
+//    of cmp_clk.
 //
 // Flops: 29 (reset sync 2, sleep sync 2, go 1, ph 3, trk_top 1, trk_in 1,
-// en 1, eoc 1, s 5, d 5, tcmp 1, tm 1, tq 5), and one integrated clock gate.
-// On clk: the four synchroniser flops; on gclk: the other 25.  trk_top is
-// the only falling-edge flop.  trk_top and the sleep synchroniser are
-// asynchronously set, all other flops are asynchronously cleared.
+// en 1, eoc 1, s 5, d 5, tcmp 1, tm 1, tq 5), all on gclk, and one
+// integrated clock gate on clk.  trk_top is the only falling-edge flop.
+// trk_top and the sleep synchroniser are asynchronously set, all other
+// flops are asynchronously cleared.
 
 module sar5_ctrl (
   input  logic       clk,      // 19.2 MHz, T = 52.08 ns
@@ -109,8 +126,9 @@ module sar5_ctrl (
 
   // Reset synchroniser.  rst_n clears both flops at once; rstn_i rises
   // after the second rising edge with rst_n high.
+  logic gclk;       // the gated clock (Clock gate, in the header)
   logic rst_s1, rst_s2;
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) {rst_s2, rst_s1} <= 2'b00;
     else        {rst_s2, rst_s1} <= {rst_s1, 1'b1};
 
@@ -121,16 +139,16 @@ module sar5_ctrl (
   // during reset and its release edges line up with the reset synchroniser:
   // a sleep held high through reset never lets a conversion start.
   logic slp_s1, slp_s2;
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) {slp_s2, slp_s1} <= 2'b11;
     else        {slp_s2, slp_s1} <= {slp_s1, sleep};
 
   logic go;   // low while parked; the first running edge starts c0
 
-  // The clock gate of every other flop (header: Clock gate).  Simulation
-  // takes the kit's own model of the cell; synthesis keeps it as the cell.
-  logic cg_en, gclk;
-  assign cg_en = go | ~slp_s2;
+  // The clock gate of every flop (header: Clock gate).  Simulation takes
+  // the kit's own model of the cell; synthesis keeps it as the cell.
+  logic cg_en;
+  assign cg_en = go | ~(sleep & slp_s1 & slp_s2 & rst_s2);
   sky130_fd_sc_hd__dlclkp_1 u_cg (.GATE(cg_en), .CLK(clk), .GCLK(gclk));
 
   // Count trailing zeros of a test code; 0 for tcode = 0 (compare 4).

@@ -26,14 +26,18 @@
 //                reset clears them at once; sleep rising between edges: two more edges of
 //                the conversion, trk_top closed at the falling edge after the 2nd, park at
 //                the 3rd; c0 at the 3rd rising edge after rst_n rises or sleep falls
-//   clock gate   the controller's flops but its synchronisers run on ctrl.gclk, the output
-//                of the kit clock gate (its own model, compiled in): in every sleep case
-//                (sleep rising in each clock c0..c7, in either half), every reset case and
-//                the reset while asleep, gclk must not move from the low half of the clock
-//                that parks (its last edge is that clock's falling edge) to the low half of
-//                the last parked clock before c0, and no gated flop may change there except
-//                by rst_n; the window must hold the clk edges that the case expects. The
-//                first conversion after the wake is checked as every other (start rule)
+//   clock gate   all the controller's flops, its synchronisers too, run on ctrl.gclk, the
+//                output of the kit clock gate (its own model, compiled in): in every sleep
+//                case (sleep rising in each clock c0..c7, in either half) and in the sleep
+//                with a reset while asleep, gclk must not move from the low half of the
+//                clock that parks (its last edge is that clock's falling edge) until sleep
+//                falls or rst_n falls, nor, after a reset released with sleep high, from the
+//                low half of the clock that the 2nd rising edge after the release starts
+//                until sleep falls; no flop (synchronisers included) may change there; each
+//                window must hold the clk edges that the case expects. In reset the gate is
+//                open (the release needs its edges): the reset cases have no window. The
+//                first conversion after the wake is checked as every other (start rule), and
+//                it needs the edges that sleep's fall lets through
 //
 // Timing as tb_model: rising clock edges at n T (absolute times, rounded to the 1 ps step),
 // rst_n released at 1.25 T, so the first conversion starts at 4 T. Every output is sampled a
@@ -241,7 +245,7 @@ module tb_logic;
   // ph, en, tm, tq and the outputs trk_top, trk_in, s, eoc, d, tcmp) while rst_n is high is a
   // failed check; at its close the bench checks that it saw no such edge or change and that
   // it held the number of clk edges that the case expects.
-  bit gate_begin = 1'b0, gate_end = 1'b0;     // open / close the window at the next low-half sample
+  bit gate_begin = 1'b0;                      // open the window at the next low-half sample
   bit gate_off   = 1'b0;
   int gate_expect = 0;                        // clk edges that the window should hold
   int gate_clk_edges = 0, gate_gclk_edges = 0, gate_changes = 0;
@@ -253,11 +257,13 @@ module tb_logic;
       check(1'b0, $sformatf("%s: the gated clock moved to %b while parked", gate_case, ctrl.gclk));
     end
   always @(clk) if (gate_off) gate_clk_edges++;
-  always @(ctrl.go or ctrl.ph or ctrl.en or ctrl.tm or ctrl.tq or trk_top or trk_in or s or eoc or d or tcmp)
+  always @(ctrl.go or ctrl.ph or ctrl.en or ctrl.tm or ctrl.tq or trk_top or trk_in or s or eoc or d or tcmp
+           or ctrl.rst_s1 or ctrl.rst_s2 or ctrl.slp_s1 or ctrl.slp_s2)
     if (gate_off && rst_n === 1'b1) begin
       gate_changes++;
-      check(1'b0, $sformatf("%s: a gated flop changed while parked (go ph en tm tq %b %b %b %b %b)",
-                            gate_case, ctrl.go, ctrl.ph, ctrl.en, ctrl.tm, ctrl.tq));
+      check(1'b0, $sformatf("%s: a gated flop changed while parked (go ph en tm tq %b %b %b %b %b, synchronisers %b%b %b%b)",
+                            gate_case, ctrl.go, ctrl.ph, ctrl.en, ctrl.tm, ctrl.tq,
+                            ctrl.rst_s1, ctrl.rst_s2, ctrl.slp_s1, ctrl.slp_s2));
     end
 
   task automatic gate_window_open();
@@ -273,6 +279,8 @@ module tb_logic;
   endtask
 
   task automatic act(input int a);
+    // sleep's fall and rst_n's fall open the gate: an open window closes just before either
+    if (gate_off && (a == ACT_SLEEP_OFF || a == ACT_RST_ON)) gate_window_close();
     case (a)
       ACT_SLEEP_ON:  sleep = 1'b1;
       ACT_SLEEP_OFF: sleep = 1'b0;
@@ -326,7 +334,6 @@ module tb_logic;
     #(TQ);
     check_half(1'b1);
     if (a != ACT_NONE && a_low) act(a);
-    if (gate_end)   begin gate_end = 1'b0;   gate_window_close(); end
     if (gate_begin) begin gate_begin = 1'b0; gate_window_open();  end
     @(posedge clk);
   endtask
@@ -455,14 +462,13 @@ module tb_logic;
     one_clock((k + 1) % 8, 1'b0, ACT_NONE, 1'b0);   // 1st edge: the conversion goes on
     one_clock((k + 2) % 8, 1'b1, ACT_NONE, 1'b0);   // 2nd: goes on, trk_top closes at its fall
     gate_case   = tag;
-    gate_expect = 8;                                // the rising edges of the next 4 clocks
+    gate_expect = low ? 3 : 4;                      // edges until sleep falls in the 3rd parked clock
     gate_begin  = 1'b1;
     one_clock(PARK, 1'b0, ACT_NONE, 1'b0);          // 3rd: parked, d and tcmp held; gate closes
     one_clock(PARK, 1'b0, ACT_NONE, 1'b0);
-    one_clock(PARK, 1'b0, ACT_SLEEP_OFF, ~low);
+    one_clock(PARK, 1'b0, ACT_SLEEP_OFF, ~low);     // the gate opens as sleep falls
     one_clock(PARK, 1'b0, ACT_NONE, 1'b0);          // 1st and 2nd edges after sleep falls
-    gate_end = 1'b1;
-    one_clock(PARK, 1'b0, ACT_NONE, 1'b0);          // the gate opens for the 3rd: c0
+    one_clock(PARK, 1'b0, ACT_NONE, 1'b0);          // the 3rd: c0
   endtask
 
   // rst_n falls in clock k (high or low half) of conversion I, after P.
@@ -474,14 +480,10 @@ module tb_logic;
     for (int ph = 0; ph < k; ph++) one_clock(ph, 1'b0, ACT_NONE, 1'b0);
     one_clock(k, 1'b0, ACT_RST_ON, low);        // everything parks at once, d and tcmp cleared
     pend_a(5, $sformatf("rst_n fell in c%0d %s", k, half_(low)), (5 * k + 2 + 13 * low) % 32);
-    gate_case   = tag;
-    gate_expect = 6;                            // the rising edges of the next 3 clocks
-    gate_begin  = 1'b1;
-    one_clock(PARK, 1'b0, ACT_NONE, 1'b0);      // the gate is closed from here on
+    one_clock(PARK, 1'b0, ACT_NONE, 1'b0);      // in reset, the gate open
     one_clock(PARK, 1'b0, ACT_RST_OFF, ~low);
     one_clock(PARK, 1'b0, ACT_NONE, 1'b0);          // 1st and 2nd edges after rst_n rises
-    gate_end = 1'b1;
-    one_clock(PARK, 1'b0, ACT_NONE, 1'b0);      // the gate opens for the 3rd: c0
+    one_clock(PARK, 1'b0, ACT_NONE, 1'b0);      // the 3rd: c0
   endtask
 
   initial begin
@@ -553,17 +555,21 @@ module tb_logic;
     one_clock(4, 1'b0, ACT_NONE, 1'b0);
     one_clock(5, 1'b1, ACT_NONE, 1'b0);
     gate_case   = "sleep, then rst_n while asleep";
-    gate_expect = 24;                           // the rising edges of the next 12 clocks
+    gate_expect = 1;                            // the rising edge of the next clock, then rst_n falls
     gate_begin  = 1'b1;
     one_clock(PARK, 1'b0, ACT_NONE, 1'b0);      // parked, 11111 and 1 held; the gate closes
-    one_clock(PARK, 1'b0, ACT_RST_ON, 1'b0);    // cleared at once
+    one_clock(PARK, 1'b0, ACT_RST_ON, 1'b0);    // cleared at once; the gate opens
     one_clock(PARK, 1'b0, ACT_NONE, 1'b0);
     one_clock(PARK, 1'b0, ACT_RST_OFF, 1'b1);   // released with sleep high
-    for (int n = 0; n < 6; n++) one_clock(PARK, 1'b0, ACT_NONE, 1'b0);
-    one_clock(PARK, 1'b0, ACT_SLEEP_OFF, 1'b0);
+    one_clock(PARK, 1'b0, ACT_NONE, 1'b0);      // 1st edge after the release
+    gate_case   = "sleep, then rst_n while asleep, released with sleep high";
+    gate_expect = 9;                            // edges until sleep falls in the 6th clock after
+    gate_begin  = 1'b1;
+    one_clock(PARK, 1'b0, ACT_NONE, 1'b0);      // 2nd: rst_s2 rises, the gate closes in its low half
+    for (int n = 0; n < 4; n++) one_clock(PARK, 1'b0, ACT_NONE, 1'b0);
+    one_clock(PARK, 1'b0, ACT_SLEEP_OFF, 1'b0); // the gate opens as sleep falls
     one_clock(PARK, 1'b0, ACT_NONE, 1'b0);
-    gate_end = 1'b1;
-    one_clock(PARK, 1'b0, ACT_NONE, 1'b0);      // the gate opens for the next edge: c0
+    one_clock(PARK, 1'b0, ACT_NONE, 1'b0);      // the 3rd edge after sleep falls: c0
     conv8();                                    // A
     one_clock(0, 1'b0, ACT_NONE, 1'b0);         // and the next c0 starts on time
 
