@@ -19,8 +19,9 @@ set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # The kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1, instantiated in the RTL) takes
-# clk and gives gclk, the clock of every flop but the four synchroniser flops. Its enable
-# GATE (go | ~slp_s2, launched at clk's rise) passes its latch while CLK is low and must be
+# clk and gives gclk, the clock of all 29 flops. Its enable GATE (go | ~(sleep & slp_s1 &
+# slp_s2 & rst_s2): the flops' part launched at gclk's rise, sleep's and rst_n's bounded below
+# with no clock relation) passes its latch while CLK is low and must be
 # stable from before CLK rises until after: the cell's Liberty has these as its own
 # setup_rising and hold_rising arcs on GATE against CLK, which OpenSTA times against the
 # rise of clk at the cell's CLK pin and reports as a "clock gating-check end-point"
@@ -147,9 +148,11 @@ set_output_delay {*}$at_clk -min 0.0 [get_ports {d[*] eoc tcmp}]
 # ---- asynchronous and static inputs from the SoC
 # rst_n clears (and presets) the four synchroniser flops at once; its release and sleep pass
 # two-flop synchronisers, and a change inside an edge's recovery or setup window costs at
-# most one clock (the start rule in the controller's header). They have no clock relation:
-# the path to the first flops keeps a bound of 5 ns (about a tenth of the period) instead,
-# and no hold or removal check applies. The zero input delay only gives each input a clock
+# most one clock (the start rule in the controller's header). sleep also reaches the clock
+# gate's enable, and rst_n through the reset synchroniser's clear (the header's Clock gate:
+# a fall there at a rising edge may cost that edge, which changes no state). They have no
+# clock relation: the paths to the first flops and to the gate keep a bound of 5 ns (about a
+# tenth of the period) instead, and no hold or removal check applies. The zero input delay only gives each input a clock
 # for the timer; set_max_delay -ignore_clock_latency replaces its requirement.
 set_input_delay 0.0 -clock clk [get_ports {rst_n sleep}]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports {rst_n sleep}]

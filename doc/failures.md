@@ -565,3 +565,25 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   tracking from 1 ns, F39); blk_slice saves vdda and times each rise from 2 ns before its
   conversion (commit d66aab7). The same runs then read every figure (runs N and Q,
   runs/blocks_*.txt).
+
+## F41: the sleep row was met only on kit cells without junction areas or wiring
+- Seen in: `signoff sim signoff/soarcode.toml sleep --corner ff_hot` with every kit cell of
+  src/sar5_adc_gates.spice listed with parasitics = "c" (its layout in the kit, extracted by
+  Magic; the configuration of commit b5f772e): 3.707 uA (vdda 0.449, vddd 3.258) against the
+  sleep_current row's 3 uA; the same bench on the kit's SPICE netlists of those cells read
+  2.121 uA. park_clocked at ff_hot on the same cells (runs/sleep_clocked.txt): vddd 3.255 uA,
+  of which the four synchroniser flops 2.03 uA, the clk pin's clkbuf_2 0.91 uA and the clock
+  gate 0.31 uA.
+- Cause: parked, clk kept switching the clock buffer, the clock gate's clock pin and the four
+  synchroniser flops at 19.2 MHz (the gate held only the other 25 flops). The kit's SPICE
+  netlists of those cells carry no junction areas and no wiring, about half the capacitance
+  of the cells as drawn; the sleep and power benches took the cells from them, and signoff
+  printed the rows as "met on the schematic".
+- Fixes: every bench takes every kit cell as its extracted layout (commit b5f772e, held to
+  the gate-level top by tests/test_kit_cells.py; power.py fails on a cell that is no
+  extraction). The synchronisers go behind the clock gate too (commit 84e0ec5): its enable
+  is go | ~(sleep & slp_s1 & slp_s2 & rst_s2), low only when every flop's next value is the
+  one it holds, and sleep's or rst_n's fall opens it at once, so parked and asleep clk goes
+  no further than the gate's clock pin. Same bench on 84e0ec5: 0.720 / 0.630 / 1.366 uA at
+  tt / ss_cold / ff_hot (runs/sleep.txt), the wake conversion right at each; park_clocked at
+  ff_hot: vddd 0.915 uA (the clkbuf_2 0.58, the gate 0.32).
