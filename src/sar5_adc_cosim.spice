@@ -15,7 +15,12 @@
 *               the comparator's buffered decision enter the controller. No band: inside a
 *               band the bridge passes 'x', and Verilog takes both 0->x and x->1 as rising
 *               edges, so a clock edge counted twice and the controller skipped a phase.
-*   d_cosim:    10 ps from a controller event to its outputs (the RTL has no delays).
+*   d_cosim:    100 ps from a controller event to its outputs (the RTL has no delays; the kit
+*               flops' own clock-to-output is about 0.3 ns at tt). When an analog step runs
+*               past an input event by more than this delay, d_cosim cuts the step back, and
+*               if ngspice then lands short of the event the controller has run ahead of the
+*               analog time ("XSPICE time is behind vtime", which voids a run): with 10 ps,
+*               one first-transition search in a sign-off run did (doc/failures.md F42).
 *   dac_bridge: 0 V / vdd levels with 100 ps edges into kit buffer inputs, which then make
 *               the real edges.
 
@@ -58,7 +63,7 @@ adac [g_tcmp g_eoc g_d4 g_d3 g_d2 g_d1 g_d0 g_cmp_clk g_s4 g_s3 g_s2 g_s1 g_s0 g
 + [l_tcmp l_eoc l_d4 l_d3 l_d2 l_d1 l_d0 l_cmp_clk l_s4 l_s3 l_s2 l_s1 l_s0 l_trk_in l_trk_top]
 + sar5_d2a
 .model sar5_a2d adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-.model sar5_ctrl_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/sar5_ctrl_cosim.vvp"] delay=10p
+.model sar5_ctrl_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/sar5_ctrl_cosim.vvp"] delay=100p
 .model sar5_d2a dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
 + t_rise=100p t_fall=100p
 .ends sar5_adc

@@ -587,3 +587,20 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   no further than the gate's clock pin. Same bench on 84e0ec5: 0.720 / 0.630 / 1.366 uA at
   tt / ss_cold / ff_hot (runs/sleep.txt), the wake conversion right at each; park_clocked at
   ff_hot: vddd 0.915 uA (the clkbuf_2 0.58, the gate 0.32).
+
+## F42: with the kit cells extracted, one first-transition search ran its controller ahead
+- Seen in: run S, `.ci/run` on a clean clone of commit 52fc223: `signoff run
+  signoff/soarcode.toml` SIGNOFF FAIL, first_transition unmeasured: at ss_cold sample 5
+  d_cosim printed "XSPICE time is behind vtime" four times (the controller 0.06 to 0.5 ps
+  ahead, each 0.47 ns after a rising clock edge, where the extracted clkbuf_2 passes the edge
+  to the controller), which voids the run (F21). Every other row met; all five planted faults
+  caught. The same deck rerun alone, with signoff's start-up file, printed it again.
+- Cause: d_cosim lets its controller's outputs appear `delay` after an input event; when the
+  analog step that holds the event runs past it by more, it cuts the step back to the event
+  plus a third of the delay, and when ngspice then lands short of the event the controller
+  has run ahead of the analog time. With 10 ps the cut back lands within 3.3 ps of the event.
+  The extracted cells moved the analog steps; at ss_cold sample 5 four steps landed short.
+- Fix: d_cosim's delay 100 ps (src/sar5_adc_cosim.spice), still under the kit flops' own
+  clock-to-output (about 0.3 ns at tt): the same ten ss_cold samples ran without the message
+  (-0.534 .. +0.356 LSB, mean -/+ 3 sigma), and so did a copy with chgtol 0.4 fC or a delay of
+  20 ps (the failing sample alone); irreversible=1 did not help.
