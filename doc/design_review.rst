@@ -127,9 +127,9 @@ covers it, and its status.
    * - R13
      - asleep, the 19.2 MHz clock still toggles every controller flop (11.9 uW at tt, the review's run); 1.31 uA on vdda at ff_hot with the clock stopped, not located
      - serious
-     - a kit clock gate ahead of every flop but the four synchronisers; the park with trk_in low (F24)
-     - a kit clock gate (sky130_fd_sc_hd__dlclkp_1) ahead of every flop but the four synchroniser flops, its enable timed in the flow; the park with trk_in low (F24); the sleep bench (benches/sleep.cir) and the locked sleep_current row (at most 3 uA at every corner, clock running, extracted core) with the first conversion after wake; park_leak (each device's and kit cell's parked current); the planted fault of the sequencer's flops on the free-running clock; runs: the sleep bench in ``signoff run signoff/soarcode.toml``; ``make park`` (runs/sleep_leakage.txt); ``make flow``, ``make logic`` (runs/flow.txt, runs/logic.txt)
-     - closed on the extracted core: sleep_current 1.331 / 1.124 / 1.928 uA at tt / ss_cold / ff_hot, the wake conversion's code right at each (runs/sleep.txt: the .ci/run of commit f2abca8; the bench's earlier timing read 1.335 / 1.126 / 1.841); vdda at ff_hot with the clock stopped 0.160 uA against 1.315 before the park's change (runs/sleep_leakage.txt); the planted fault reads 6.63 / 5.58 / 8.99 uA and is caught in every sign-off run; the flow's slack rows met at slow and fast with the gate's own checks (runs/flow.txt)
+     - a kit clock gate ahead of every flop; the park with trk_in low (F24)
+     - a kit clock gate (sky130_fd_sc_hd__dlclkp_1) ahead of all 29 flops, its enable timed in the flow; the park with trk_in low (F24); the sleep bench (benches/sleep.cir) and the locked sleep_current row (at most 3 uA at every corner, clock running, extracted core) with the first conversion after wake; park_leak (each device's and kit cell's parked current); the planted fault of the sequencer's flops on the free-running clock; runs: the sleep bench in ``signoff run signoff/soarcode.toml``; ``make park`` (runs/sleep_leakage.txt); ``make flow``, ``make logic`` (runs/flow.txt, runs/logic.txt)
+     - closed on the extracted core with every kit cell extracted: sleep_current 0.720 / 0.630 / 1.366 uA at tt / ss_cold / ff_hot, the wake conversion's code right at each (runs/sleep.txt, commit 84e0ec5; the .ci/run of be80bb6 read the same); vdda at ff_hot with the clock stopped 0.160 uA against 1.315 before the park's change (runs/sleep_leakage.txt); the planted fault is caught in every sign-off run; the flow's slack rows met at slow and fast with the gate's own checks (runs/flow.txt)
    * - R14
      - the comparator's noise figure comes from .noise at a non-physical operating point (1.96 / 3.46 / 1.58 mV rms, an upper estimate)
      - serious
@@ -177,7 +177,7 @@ covers it, and its status.
      - serious
      - the park holds trk_in low and trk_top high (rtl/sar5_ctrl.sv, Park): the bootstrap is in hold for the whole sleep, its capacitor recharged through MC1 and MC2 and its gate at vss
      - benches/wake.cir: powered up from 0 V with sleep high (each bootstrap's capacitor and gate start discharged), parked, then the first conversion at code 28's centre, every corner; the logic bench's park checks; the planted fault boot_cb_on_vss (an unboosted gate: function_typ 7 codes off at tt); runs: ``make wake`` (runs/wake.txt), the logic and staircase benches in ``signoff run``
-     - closed on the extracted core: wake_code_error 0 / 0 / 0 at tt / ss_cold / ff_hot (runs/wake.txt); sleep_current 1.334 / 1.125 / 2.121 uA with the bootstraps parked in hold (run N: signoff run on commit c0b6912, datasheet)
+     - closed on the extracted core: wake_code_error 0 / 0 / 0 at tt / ss_cold / ff_hot (runs/wake.txt, commit 84e0ec5); sleep_current 0.720 / 0.630 / 1.366 uA with the bootstraps parked in hold (the .ci/run of be80bb6)
    * - R18
      - the sleep row is judged on a controller without its clock tree
      - serious
@@ -189,7 +189,7 @@ covers it, and its status.
      - serious
      - each new row's conversions counted and the forecast kept under 200 CPU-minutes before it lands
      - runs/ci_budget.txt from the clean-clone .ci/run
-     - measured so far: with the bootstrap and its planted fault the sign-off read 187.3 and 216.2 CPU-minutes in the .ci/runs of commits ecc9b48 and 8a90d69 (the machine's speed differing by 10 to 42 % a bench); with the searches at 8 conversions and blk_comp's tracking cut (F39), 169.0 CPU-minutes and 1999 s in that of a63f144 (runs/ci_budget.txt); the macro's row is a later part
+     - measured so far: with the bootstrap and its planted fault the sign-off read 187.3 and 216.2 CPU-minutes in the .ci/runs of commits ecc9b48 and 8a90d69 (the machine's speed differing by 10 to 42 % a bench); with the searches at 8 conversions and blk_comp's tracking cut (F39), 169.0 CPU-minutes and 1999 s in that of a63f144; with every kit cell extracted (F41), 181.3 CPU-minutes and 2366 s in that of be80bb6 (runs/ci_budget.txt); the macro's row is a later part
    * - L10
      - the supply order is unstated: vrefp and vin reach p+ diffusions in n-wells on vdda
      - lesser
@@ -199,9 +199,15 @@ covers it, and its status.
    * - L11
      - a clock gate enabled from the sleep synchroniser's output swallows the park edge
      - lesser
-     - the gate's enable is go | ~slp_s2, high until the sequencer has parked (rtl/sar5_ctrl.sv)
+     - the gate's enable is go | ~(sleep & slp_s1 & slp_s2 & rst_s2), high until the sequencer has parked (rtl/sar5_ctrl.sv)
      - the logic bench: sleep and reset in every phase, the gated clock still while parked; runs: logic bench in ``signoff run`` (runs/logic.txt)
-     - closed: 0 failed of 54304 checks
+     - closed: 0 failed of 54289 checks
+   * - F41
+     - sleep_current met only on kit cells without junctions or wiring; as drawn, 3.71 uA at ff_hot
+     - serious
+     - every kit cell extracted; synchronisers behind the clock gate
+     - sleep row, every corner
+     - closed: 1.37 uA at ff_hot (.ci/run of be80bb6)
 
 R1
 --
@@ -366,13 +372,13 @@ L2 is left as the rows stand: the code-16 row compares the first comparison in b
 R13
 ---
 rtl/sar5_ctrl.sv instantiates the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1)
-with GATE = go | ~slp_s2: it passes the clock while the converter runs and for the clock in
-which it parks, and stops it while parked. The four synchroniser flops (reset and sleep) stay
-on clk; cmp_clk = en & ~gclk. The flow times the gate's enable with the cell's own setup and
-hold checks (48.40 / 2.27 ns at slow, 50.74 / 0.73 ns at fast) and every slack row stays met
-(runs/flow.txt, after the park's change). The logic bench checks in every sleep and reset case
-that the gated clock stands still while parked: 54304 checks, 0 failed, no unknown output after
-reset (runs/logic.txt).
+ahead of all 29 flops, with GATE = go | ~(sleep & slp_s1 & slp_s2 & rst_s2): it passes the
+clock while the converter runs and for the clock in which it parks, stops it while parked and
+asleep, and opens at once when sleep or rst_n falls; cmp_clk = en & ~gclk. The flow times the
+gate's enable with the cell's own setup and hold checks (3.67 / 2.11 ns at slow, 4.60 / 0.68 ns
+at fast, the setup on the path from the sleep pin) and every slack row stays met (runs/flow.txt,
+commit 84e0ec5). The logic bench checks in every sleep case that the gated clock and every flop
+stand still while parked and asleep: 54289 checks, 0 failed, no unknown output after reset.
 
 With the clock stopped, park_leak (benches/park_leak.py, a 0 V ammeter on every supply
 terminal of a copy of the netlist) found the 1.31 uA of vdda at ff_hot in the twelve slices: with
@@ -382,12 +388,13 @@ supply (F24). The controller now parks with trk_in low.
 The sleep bench raises sleep in c1 of a conversion with the clock running (the park abandons
 the SAR cycle), takes the four supplies' means over 16 clocks from one clock after the park,
 then lets sleep fall and checks the wake conversion's code after a 0.47 V input step; its
-figures are withheld unless that code is within 1 code. In the .ci/run of commit f2abca8:
-total 1.331 / 1.124 / 1.928 uA at tt / ss_cold / ff_hot (vddd 1.328 / 1.122 / 1.672: the
-clock buffer, the gate's clock pin and the synchronisers; vdda 0.003 / 0.002 / 0.256), wake
-code error 0 at each (runs/sleep.txt). The planted fault
+figures are withheld unless that code is within 1 code. Every kit cell is its layout
+extracted (C only). On commit 84e0ec5: total 0.720 / 0.630 / 1.366 uA at tt / ss_cold /
+ff_hot (vddd 0.714 / 0.627 / 0.917: the clk pin's clock buffer and the gate's clock pin;
+vdda 0.006 / 0.003 / 0.449), wake code error 0 at each (runs/sleep.txt). The planted fault
 tests/faults/ctrl_flop_on_free_clock.patch (the sequencer's register block on the
-free-running clock) leaves the parked outputs as they were and reads 6.63 / 5.58 / 8.99 uA.
+free-running clock) leaves the parked outputs as they were and reads 11.66 .. 16.09 uA (the
+.ci/run of commit be80bb6).
 
 R14
 ---

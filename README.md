@@ -28,37 +28,32 @@ short:
 
 | row | limit | figure (tt / ss_cold / ff_hot) | source | run |
 |---|---|---|---|---|
-| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | Q |
-| function_corners | at most 1 code | 0 / 0 / 0 | extracted | Q |
-| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | Q |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.63 .. +0.40 / -0.53 .. +0.36 / -0.74 .. +0.47 | extracted | Q |
-| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.048 / 0.032 / 0.063 | model | Q |
-| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.056 / 0.039 / 0.056 | model | Q |
-| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.844 / 4.839 / 4.846 | model | Q |
-| enob_stretch | at least 4.8 bits | the same: met at every corner (stretch, gates nothing) | model | Q |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | +0.004 / +0.004 / -0.012 | model, extracted | Q |
-| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 39.5 (tt) | extracted, gate-level controller | Q |
-| sleep_current: sleep high, clock running, the four supplies over 16 clocks after the park | at most 3 uA | 1.334 / 1.125 / 2.121 uA; the wake conversion right at each | extracted, gate-level controller | Q |
-| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 (tt) | extracted | Q |
-| logic_bench: failed checks of 54304 | 0 | 0 | RTL and model | Q |
-| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | Q |
-| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | Q |
-| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 4.280 / 0.209 | stock ORFS, routed | Q |
-| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.827 / 0.105 | stock ORFS, routed | Q |
+| function_typ: staircase (64 levels converted 0, 63, 1, 62, ...), worst code error | at most 1 code | 0 (tt) | extracted | T |
+| function_corners | at most 1 code | 0 / 0 / 0 | extracted | T |
+| missing_codes on the staircase | 0 | 0 / 0 / 0 | extracted | T |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma, 10 samples | -1 .. +1 LSB | -0.63 .. +0.40 / -0.53 .. +0.36 / -0.74 .. +0.47 | extracted | T |
+| dnl: worst \|DNL\|, fine ramp, worst of 10 seeds | at most 0.5 LSB | 0.062 / 0.032 / 0.063 | model | T |
+| inl: worst \|INL\|, terminal-based | at most 0.5 LSB | 0.062 / 0.039 / 0.047 | model | T |
+| enob at 581.25 kHz, -0.5 dBFS, nominal | at least 4.5 bits | 4.844 / 4.838 / 4.844 | model | T |
+| enob_stretch | at least 4.8 bits | the same: met at every corner (stretch, gates nothing) | model | T |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | +0.004 / +0.020 / +0.004 | model, extracted | T |
+| power: vdda + vddd + vrefp + vrefn, 2.4 MS/s, the sine | at most 150 uW (stretch 100) | 61.1 (tt) | extracted, gate-level controller | T |
+| sleep_current: sleep high, clock running, the four supplies over 16 clocks after the park | at most 3 uA | 0.720 / 0.630 / 1.366 uA; the wake conversion right at each | extracted, gate-level controller | T |
+| tmode_code1 / _code16 / _code31 | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 (tt) | extracted | T |
+| logic_bench: failed checks of 54289 | 0 | 0 | RTL and model | T |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 | RTL | T |
+| flow_route / flow_antenna | 0 / 0 | 0 / 0 | stock ORFS, sky130hd | T |
+| flow setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | 3.668 / 0.440 | stock ORFS, routed | T |
+| flow setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | 4.601 / 0.109 | stock ORFS, routed | T |
 
-Run Q (2026-12-26): `.ci/run` on a clean clone of commit a63f144, whose `make test` runs
+Run T (2026-12-27): `.ci/run` on a clean clone of commit be80bb6, whose `make test` runs
 `signoff run signoff/sar5_core.toml` and `signoff run signoff/soarcode.toml` whole on the
 converter with its bootstrapped input switch drawn in the core: the drawn core's C-only
-extraction with the kit's sky130_fd_sc_hd cells as their SPICE netlists, the model on block runs
-of it, the controller's RTL with its kit clock gate, and its flow. Both verdicts are `SIGNOFF
-PASS`: 21 of 21 rows met, the two stretch rows met, every planted fault caught. signoff prints
-"met on the schematic" for rows whose benches hold kit cells (they have no layout of their own
-here); sar5_core in those benches is the extraction. Run N (`signoff run` on commit c0b6912)
-and runs O and P (`.ci/run` of ecc9b48 and 8a90d69) read the same rows with the searches'
-earlier 11 conversions; their first_transition, agree, enob and tmode_code1 differ from run Q's
-within the searches' and blk_comp's resolution (doc/datasheet.md). The commits after a63f144
-change documents and records only. Before the bootstrap the same rows were met with the input
-transmission gate (runs J, L and M, recorded in the datasheet as it stood at commit 901e2de).
+extraction, every kit sky130_fd_sc_hd cell (the controller's and the interface and clock
+buffers) as its layout in the kit extracted by Magic (C only, with its junction areas and
+inner wiring), the model on block runs of it, the controller's RTL with its kit clock gate,
+and its flow. Both verdicts are `SIGNOFF PASS`: 21 of 21 rows met, the two stretch rows met,
+every planted fault caught. The commits after be80bb6 change documents and records only.
 
 The bootstrapped input switch, outside the rows (doc/datasheet.md, Input switch and
 bootstrap; make blocks, make devices, make wake, make sine):
@@ -69,31 +64,33 @@ bootstrap; make blocks, make devices, make wake, make sine):
 | the array's effective input lag spread over 0.6 .. 1.2 V inside the extracted core (0.3 ns at ss_cold the goal; 0.87 ns at ss_cold with the transmission gate) | 0.0019 / 0.0064 / 0.0008 ns | extracted | runs/blocks_*.txt (blk_lag), commit d66aab7 |
 | the floating top plate's droop over c2 .. c7 (0.05 LSB the goal at ff_hot) | 0.0004 / 0.0003 / 0.0005 LSB | extracted | runs/blocks_*.txt (blk_droop), commit d66aab7 |
 | device voltages against design review R16 at ff_hot: breaches | 0 (settled 1.980 V at worst; gate-bulk 3.00 V only with the channel on) | extracted, controller through d_cosim | runs/devices.txt, commit d66aab7 |
-| the first conversion out of a park begun with every node discharged (R17): code error | 0 / 0 / 0 | extracted, gate-level controller | runs/wake.txt, commit b994f0b |
+| the first conversion out of a park begun with every node discharged (R17): code error | 0 / 0 / 0 | extracted, gate-level controller | runs/wake.txt, commit 84e0ec5 |
 | a period of the sine on transistors at ss_cold: codes one off the ideal / the model differing | 14 / 5 of 128 | extracted and model | runs/sine_ss_cold.txt, commit 19bbf52 |
 
+The block, device and sine runs in this table (commits d66aab7 and 19bbf52) took the kit
+cells that they hold (the core's interface and clock buffers) from the kit's SPICE netlists,
+which carry no junction areas or wiring; the wake run (commit 84e0ec5) and every bench of the
+sign-off take every kit cell as its extracted layout.
+
 CI repeats all of it on every landing and prints it, with the five planted faults of this
-configuration (tests/faults/), each aimed at a short row (run Q's figures): the s1 and s0
+configuration (tests/faults/), each aimed at a short row (run T's figures): the s1 and s0
 interface buffers swapped (tmode_code1 reads +1.008 LSB: two searches at tt), one b3 unit
-drawn on the dummy (enob 4.154 .. 4.158 bits: three model runs), tcmp's slot counted from the
+drawn on the dummy (enob 4.152 .. 4.161 bits: three model runs), tcmp's slot counted from the
 wrong end (logic_bench, 1792 failed checks), the sequencer's flops left on the free-running
-clock (sleep_current 5.584 .. 9.188 uA: three sleep runs) and the bootstrap's sampling device
+clock (sleep_current 11.66 .. 16.09 uA: three sleep runs) and the bootstrap's sampling device
 drawn with its drain on vss (function_typ, 7 codes off: one staircase at tt). The sixth, in
 signoff/sar5_core.toml, moves an MSB unit to b3.
 
-What it costs (runs/ci_budget.txt, made by scripts/ci_budget.py from run Q's own run folders):
-`.ci/run` took 1999 s (33 min) on this machine's 8 cores, `make test` nearly all of it; the
-sign-off's CPU in all was 169.0 CPU-minutes (limit 200, so that a 2-core machine finishes
-within CI's 120 minutes). Runs O and P, before the searches were cut from 11 conversions to 8
-and blk_comp's tracking to 0.5 T, read 187.3 and 216.2 CPU-minutes on the same benches (2276
-and 2432 s): the machine's speed varies by 10 to 42 % a bench from run to run, and run P passed
-the budget (doc/failures.md F39). What the bootstrap added is its planted fault (one staircase
-at tt, 7.3 CPU-minutes in run Q); a search run alone costs the same on the core with the
-bootstraps as on the one before them. Before the bootstrap, runs J, L and M read 136.8 to
-165.9 CPU-minutes and 1405 to 1759 s. Every bench prints a cost line (conversions,
-transients, CPU) that the table reads.
+What it costs (runs/ci_budget.txt, made by scripts/ci_budget.py from run T's own run folders):
+`.ci/run` took 2366 s (39 min) on this machine's 8 cores, `make test` nearly all of it; the
+sign-off's CPU in all was 181.3 CPU-minutes (limit 200, so that a 2-core machine finishes
+within CI's 120 minutes). The sleep row and its planted fault are the part that grew: 17.8
+and 16.9 CPU-minutes, each run about 356 s of CPU with every kit cell extracted. The
+machine's speed varies by 10 to 42 % a bench from run to run (doc/failures.md F39), so the
+margin to 200 is thin. Every bench prints a cost line (conversions, transients, CPU) that the
+table reads.
 
-The drawn core alone, `signoff run signoff/sar5_core.toml` in run Q: `SIGNOFF PASS` (DRC,
+The drawn core alone, `signoff run signoff/sar5_core.toml` in run T: `SIGNOFF PASS` (DRC,
 LVS, extraction, the trip16 row at three corners, and its planted layout fault caught).
 
 | sar5_core | figure |
@@ -101,7 +98,7 @@ LVS, extraction, the trip16 row at three corners, and its planted layout fault c
 | DRC: KLayout deck and Magic's full rules | 0 errors |
 | LVS: Magic extraction against src/sar5_core.spice over the leaf netlists, netgen | matched |
 | trip16: first comparison (S = 10000) minus Vrefn + 16 LSB, extracted core alone | -0.038 / -0.032 / -0.044 LSB at tt / ss_cold / ff_hot (limit -0.5 .. +0.5) |
-| area (signoff's sar5_core.area_um2, run Q) | 14019 um2, 106.7 x 131.4 um (the plan's budget is 10000 um2; the array alone is 8055 um2) |
+| area (signoff's sar5_core.area_um2, run T) | 14019 um2, 106.7 x 131.4 um (the plan's budget is 10000 um2; the array alone is 8055 um2) |
 | top and ref wiring (C only; the 32 MIM units each come on top) | 120.296 fF and 120.281 fF (runs/r12_extraction.txt) |
 
 ![sar5_core](doc/sar5_core.png)
@@ -117,7 +114,7 @@ R18, R19: the macro drawn whole, a later part).
                  # on a staircase of half-LSB steps: prints code_error_max, missing_codes, nonmonotonic
     make test    # signoff run on each configuration in signoff/, with the measurement code's
                  # tests and the controller's Icarus tests beside it (their log printed after):
-                 # 33 min on this machine's 8 cores in run Q (169 CPU-minutes; about 85 min on 2
+                 # 39 min on this machine's 8 cores in run T (181 CPU-minutes; about 91 min on 2
                  # cores by that count, not run there); each signoff run's CPU goes to
                  # build/signoff/NAME.cpu
 
@@ -127,7 +124,7 @@ ss_cold or ff_hot, ten samples), `make power` (benches/power.py: the two halves 
 benches/power.cir at once), `make sleep CORNER=C` (the sleep row's bench:
 the four supplies parked with the clock running, then the wake conversion), and, outside CI,
 with their records in runs/: `make park CORNER=C` (each device's and kit cell's parked
-current, the clock stopped and running: runs/sleep_leakage.txt), `make extremes CORNER=C`
+current, the clock stopped and running: runs/sleep_leakage.txt, runs/sleep_clocked.txt), `make extremes CORNER=C`
 (conversions at the absolute-maximum input's ends, every core device's terminal voltages,
 the references' peak current and charge: runs/extremes.txt), `make devices CORNER=C`
 (every core device's gate-source, gate-drain, drain-source, gate-bulk and junction voltages

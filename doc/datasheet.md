@@ -1,18 +1,17 @@
 # sar5 datasheet: 5-bit 2.4 MS/s SAR ADC hard macro on SKY130
 
-The rows' figures come from run Q, `.ci/run` on a clean clone of commit a63f144 (2026-12-26),
-which runs the sign-off whole on the circuits with the bootstrapped input switch drawn in the
-core: both configurations end `SIGNOFF PASS`, every row met and every planted fault caught.
-Run N (`signoff run` of both configurations on commit c0b6912) and runs O and P (`.ci/run` of
-ecc9b48 and 8a90d69) made the same figures with the searches' earlier 11 conversions and
-blk_comp's tracking of 0.75 T; where Q's differ, both are given. Every
-figure below names the run that made it and its source: **extracted** (the drawn core's C-only
-extraction, kit cells as their SPICE netlists), **model** (model/sar5_model.sv on block runs of
-the extracted core at the same corner and seed, driven by the controller's RTL) or **RTL /
-flow**. Only `signoff run` ending `SIGNOFF PASS` signs a configuration off; the rows' sign-off
-is `signoff run signoff/soarcode.toml` as CI runs it. signoff prints "met on the schematic" for
-rows whose benches include kit cells, which have no layout of their own here; sar5_core in
-them is the extraction. Figures of runs before the bootstrap (J, L, M, H, G) are named as such.
+The rows' figures come from run T, `.ci/run` on a clean clone of commit be80bb6 (2026-12-27),
+which runs the sign-off whole: both configurations end `SIGNOFF PASS`, every row met and every
+planted fault caught. Every figure below names the run that made it and its source:
+**extracted** (the drawn core's C-only extraction; in run T, in the sleep and wake runs of
+commit 84e0ec5 and in the park runs of runs/sleep_clocked.txt every kit cell is its layout in
+the kit extracted by Magic, C only, with its junction areas and inner wiring; the block,
+device and extremes runs of earlier commits named beside their figures took the kit cells
+from the kit's SPICE netlists, which have neither), **model** (model/sar5_model.sv on block
+runs of the extracted core at the same corner and seed, driven by the controller's RTL) or
+**RTL / flow**. Only `signoff run` ending `SIGNOFF PASS` signs a configuration off; the rows'
+sign-off is `signoff run signoff/soarcode.toml` as CI runs it. Figures of runs before the
+bootstrap (J, L, M, H, G) are named as such.
 
 ## What it is
 
@@ -34,8 +33,8 @@ sar5 converts one baseband channel (I or Q) of an 868/915 MHz IEEE 802.15.4 BPSK
 - SAR controller: synthesisable SystemVerilog (rtl/sar5_ctrl.sv) on sky130_fd_sc_hd, with
   asynchronous reset (synchronised release), sleep and a test mode that holds the DAC at
   tcode and brings the chosen comparison out on tcmp. One kit clock gate
-  (sky130_fd_sc_hd__dlclkp_1) stops the clock of every flop but the four synchroniser flops
-  while the converter is parked.
+  (sky130_fd_sc_hd__dlclkp_1) holds the clock of all 29 flops while the converter is parked
+  and asleep, and opens at once when sleep or rst_n falls.
 - No feedback amplifier and no self-biased block: there is no stability or start-up case.
 
 ## Pins
@@ -87,16 +86,17 @@ read e_top = 1.6960 mV = r C / G, 60.5 ns in; the model's step before F36 read 1
 
 What the inputs need at their pins against clk's rising edge at the clk pin, from the routed
 controller (`make flow`, flow/sta.tcl: the SDC's drivers, loads, 5 % derate and uncertainty;
-runs/flow.txt, the run after the park's change on commit 61331cc). Setup is before the edge
-(negative: the input may come that long after it), hold after it. sleep and rst_n pass
-two-flop synchronisers, so their figures say only at which edge they are first seen.
+runs/flow.txt, commit 84e0ec5). Setup is before the edge (negative: the input may come that
+long after it), hold after it. sleep and rst_n pass two-flop synchronisers and reach the clock
+gate's enable, so their figures say only at which edge they are first seen: a change inside
+the window costs at most one clock (rtl/sar5_ctrl.sv, its header).
 
 | pin | setup / hold, slow Liberty (ss 1.60 V 100 C) | setup / hold, fast Liberty (ff 1.95 V -40 C) |
 |---|---|---|
-| tmode | 0.98 / 0.23 ns | 0.37 / 0.14 ns |
-| tcode[4:0] | 0.38 / 0.99 ns | 0.14 / 0.43 ns |
-| sleep | -0.86 / 1.51 ns | -0.17 / 0.58 ns |
-| rst_n (release: recovery / removal) | -1.11 / 2.11 ns | -0.23 / 0.75 ns |
+| tmode | 0.19 / 0.79 ns | 0.14 / 0.34 ns |
+| tcode[4:0] | 0.71 / 0.65 ns | 0.30 / 0.31 ns |
+| sleep | 1.52 / 1.04 ns | 0.62 / 0.40 ns |
+| rst_n (release: recovery / removal) | -0.75 / 1.69 ns | -0.09 / 0.59 ns |
 
 ## Input switch and bootstrap
 
@@ -130,7 +130,7 @@ Inside the extracted core (make blocks, runs/blocks_*.txt of commit d66aab7; sou
 The first conversion out of a park that began with every node discharged (benches/wake.cir:
 the supplies ramped from 0 V with sleep high, so each bootstrap's capacitor and g start at
 0 V; parked; then a conversion at code 28's centre, where an unboosted switch conducts
-least): code error 0 at tt, ss_cold and ff_hot (make wake, runs/wake.txt, commit 323c7c0).
+least): code error 0 at tt, ss_cold and ff_hot (make wake, runs/wake.txt, commit 84e0ec5).
 The planted fault tests/faults/boot_cb_on_vss.patch (the bootstrap's sampling device drawn
 with its drain on vss, so g rises only to about vdda) reads 7 codes off on the staircase at
 tt (function_typ).
@@ -142,56 +142,50 @@ Limits are the specification's (the locked limits file); corners tt (1.8 V, 27 C
 
 | row | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | Q |
-| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | Q |
-| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | Q |
-| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples (run N: -0.63 .. +0.39, -0.54 .. +0.36, -0.74 .. +0.47) | -1 .. +1 LSB | -0.63 .. +0.40 | -0.53 .. +0.36 | -0.74 .. +0.47 | extracted | Q |
-| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.048 | 0.032 | 0.063 | model | Q |
-| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.056 | 0.039 | 0.056 | model | Q |
-| dnl / inl at the nominal seed (printed, no row) | | 0.047 / 0.043 | 0.016 / 0.016 | 0.048 / 0.035 | model | Q |
-| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal (run N: 4.845, 4.839, 4.847) | at least 4.5 bits | 4.844 | 4.839 | 4.846 | model | Q |
-| enob_stretch (gates nothing) | at least 4.8 bits | met | met | met | model | Q |
-| SNDR / SFDR at 581.25 kHz, nominal (printed, no row) | | 30.92 / 41.51 dB | 30.89 / 39.07 dB | 30.93 / 42.69 dB | model | Q |
-| model_agreement: the model's 15 -> 16 transition minus the transistors' (run N: -0.006, -0.002, -0.006) | -0.2 .. +0.2 LSB | +0.004 | +0.004 | -0.012 | model and extracted | Q |
-| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 39.5 uW | | | extracted, gate-level controller | Q |
-| power_stretch (gates nothing) | at most 100 uW | 39.5 uW, met | | | the same | Q |
-| sleep_current: sleep high, 19.2 MHz clock running, the four supplies' mean currents over 16 clocks after the park | at most 3 uA | 1.334 uA | 1.125 uA | 2.121 uA | extracted, gate-level controller | Q |
-| the wake conversion after sleep (printed by the sleep bench, no row): code error | | 0 | 0 | 0 | the same | Q |
-| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition (run N: +0.012 / 0 / 0) | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | | | extracted | Q |
-| logic_bench: failed checks (of 54304) | 0 | 0 | | | RTL and model | Q |
-| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | Q |
-| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | Q |
-| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | Q |
-| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 4.280 / 0.209 ns | | | stock ORFS, routed extraction | Q |
-| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.827 / 0.105 ns | | | the same | Q |
-| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | -0.032 | -0.044 | extracted core alone | Q |
+| function_typ: staircase, 64 levels converted 0, 63, 1, 62, ..., worst code error | at most 1 code | 0 | | | extracted | T |
+| function_corners: the same | at most 1 code | 0 | 0 | 0 | extracted | T |
+| missing_codes: codes never produced on the staircase | 0 | 0 | 0 | 0 | extracted | T |
+| first_transition: 0 -> 1 minus Vrefn + 1 LSB, mean -/+ 3 sigma of 10 samples | -1 .. +1 LSB | -0.63 .. +0.40 | -0.53 .. +0.36 | -0.74 .. +0.47 | extracted | T |
+| dnl: worst \|DNL\| on the fine ramp, worst of the row's 10 seeds | at most 0.5 LSB | 0.062 | 0.032 | 0.063 | model | T |
+| inl: worst \|INL\|, terminal-based, worst of the same 10 seeds | at most 0.5 LSB | 0.062 | 0.039 | 0.047 | model | T |
+| dnl / inl at the nominal seed (printed, no row) | | 0.047 / 0.043 | 0.016 / 0.028 | 0.047 / 0.041 | model | T |
+| enob: 581.25 kHz, -0.5 dBFS, 2.4 MS/s, 4096 samples, nominal | at least 4.5 bits | 4.844 | 4.838 | 4.844 | model | T |
+| enob_stretch (gates nothing) | at least 4.8 bits | met | met | met | model | T |
+| SNDR / SFDR at 581.25 kHz, nominal (printed, no row) | | 30.92 / 41.62 dB | 30.88 / 39.27 dB | 30.92 / 42.89 dB | model | T |
+| model_agreement: the model's 15 -> 16 transition minus the transistors' | -0.2 .. +0.2 LSB | +0.004 | +0.020 | +0.004 | model and extracted | T |
+| power: vdda + vddd + vrefp + vrefn | at most 150 uW | 61.1 uW | | | extracted, gate-level controller | T |
+| power_stretch (gates nothing) | at most 100 uW | 61.1 uW, met | | | the same | T |
+| sleep_current: sleep high, 19.2 MHz clock running, the four supplies' mean currents over 16 clocks after the park | at most 3 uA | 0.720 uA | 0.630 uA | 1.366 uA | extracted, gate-level controller | T |
+| the wake conversion after sleep (printed by the sleep bench, no row): code error | | 0 | 0 | 0 | the same | T |
+| tmode_code1 / _code16 / _code31: test-mode trip minus normal-mode transition | -0.25 .. +0.25 LSB | 0.00 / 0.00 / 0.00 | | | extracted | T |
+| logic_bench: failed checks (of 54289) | 0 | 0 | | | RTL and model | T |
+| logic_reset: output bits unknown after reset, Icarus | 0 | 0 | | | RTL | T |
+| flow_route: detailed-routing DRC violations | 0 | 0 | | | stock ORFS | T |
+| flow_antenna: antenna violations after routing | 0 | 0 | | | stock ORFS | T |
+| flow_setup_slow / flow_hold_slow: worst slack, slow Liberty (ss 1.60 V 100 C), 5 % derate, routed | at least 0 ns | 3.668 / 0.440 ns | | | stock ORFS, routed extraction | T |
+| flow_setup_fast / flow_hold_fast: the same, fast Liberty (ff 1.95 V -40 C) | at least 0 ns | 4.601 / 0.109 ns | | | the same | T |
+| trip16 (signoff/sar5_core.toml): first comparison, S = 10000, minus Vrefn + 16 LSB | -0.5 .. +0.5 LSB | -0.038 | -0.032 | -0.044 | extracted core alone | T |
 
 The fine ramp's DNL and INL come in steps of 1/64 LSB (64 points an LSB); with the
-comparator's noise at 0.13 .. 0.33 mV rms (0.007 .. 0.017 LSB) most codes read within one
+comparator's noise at 0.18 .. 0.40 mV rms (0.010 .. 0.021 LSB) most codes read within one
 step of ideal (tools/lin.py, its header, on the method's own spread).
 
 Runs:
-- N: `signoff run signoff/soarcode.toml` then `signoff run signoff/sar5_core.toml` on commit
-  c0b6912 in the working tree, 2026-12-26, 8 cores shared with other runs: both SIGNOFF PASS,
-  21 of 21 rows met, the two stretch rows met; its five planted faults caught: tcmp's slot
-  counted from the wrong end (1792 failed logic checks), the s1 and s0 buffers swapped
-  (tmode_code1 +1.008 LSB), a b3 unit on the dummy (enob 4.154 .. 4.163 bits), the bootstrap's
-  sampling device on vss (function_typ 7 codes), the sequencer's flops on the free-running
-  clock (sleep_current 5.584 .. 9.188 uA); sar5_core: DRC with the KLayout deck and Magic's
-  full rules 0 errors, netgen LVS matched, its planted layout fault caught. The spec rows took
-  1333 s, the faults 700 s.
-- O: `.ci/run` on a clean clone of commit ecc9b48, 2026-12-26: every figure of run N, both
-  verdicts SIGNOFF PASS; 2276 s, 187.3 CPU-minutes of sign-off.
-- P: `.ci/run` on a clean clone of commit 8a90d69 (the sleep and wake decks' readings shared;
-  the sleep deck unchanged), 2026-12-26, nothing else of this work running: every figure of run
-  N, both verdicts SIGNOFF PASS; 2432 s, 216.2 CPU-minutes, over the 200 of the budget
-  (doc/failures.md F39).
-- Q: `.ci/run` on a clean clone of commit a63f144 (the searches in 8 conversions, blk_comp's
-  tracking 0.5 T: F39), 2026-12-26, nothing else of this work running: both verdicts SIGNOFF
-  PASS, 21 of 21 rows met, the two stretch rows met, every planted fault caught (tcmp's slot
-  1792 failed checks, the s1 and s0 swap +1.008 LSB, the b3 unit enob 4.154 .. 4.158 bits, the
-  bootstrap's sampling device function_typ 7 codes, the free-running flops sleep_current 5.584
-  .. 9.188 uA, the sar5_core layout fault); 1999 s, 169.0 CPU-minutes (runs/ci_budget.txt).
+- T: `.ci/run` on a clean clone of commit be80bb6 (every kit cell extracted, all the
+  controller's flops behind its clock gate, d_cosim's delay 100 ps: doc/failures.md F41, F42),
+  2026-12-27, nothing else of this work running: both verdicts SIGNOFF PASS, 21 of 21 rows
+  met, the two stretch rows met, every planted fault caught (tcmp's slot 1792 failed checks,
+  the s1 and s0 swap tmode_code1 +1.008 LSB, the b3 unit enob 4.152 .. 4.161 bits, the
+  bootstrap's sampling device function_typ 7 codes, the sequencer's flops on the free-running
+  clock sleep_current 11.66 .. 16.09 uA, the sar5_core layout fault); 2366 s, 181.3
+  CPU-minutes of sign-off (runs/ci_budget.txt).
+- S: `.ci/run` on a clean clone of commit 52fc223, the same but d_cosim's delay at 10 ps:
+  soarcode SIGNOFF FAIL, first_transition unmeasured at ss_cold sample 5 (F42); every other
+  row met and every planted fault caught.
+- N: `signoff run` of both configurations on commit c0b6912, 2026-12-26, and Q, `.ci/run` on a
+  clean clone of commit a63f144: both SIGNOFF PASS, with the kit cells as their SPICE netlists
+  and the synchronisers on the free-running clock; their rows are in this file as it stood at
+  commit 7abc1b6.
 Before the bootstrapped switch (the input transmission gate; the figures of those runs are in
 this file as it stood at commit 901e2de):
 - J: `.ci/run` on a clean clone of commit f2abca8, 2026-12-26, 8 cores, empty HOME, CI=true,
@@ -217,7 +211,7 @@ this file as it stood at commit 901e2de):
 - G: `.ci/run` on a clean clone of commit 2249ac6, 2026-12-26, the landing before (no clock
   gate, noise from .noise): the figures it made are in runs/readme_figures.txt.
 
-CI (.ci/run) repeats run Q on every landing.
+CI (.ci/run) repeats run T on every landing.
 
 ## The model and its parameters
 
@@ -238,23 +232,22 @@ made afresh in every run by benches/model.py:
 | blk_itop | sar5_topsw, drawn and extracted alone | the top switch's current law I(Vtop) (R10, R11) |
 | blk_noise | sar5_comp, drawn and extracted alone | input-referred noise in the time domain (benches/blk_noise.py): seeded noise sources across the input pair's and latch devices' channels, each sized from 4kT gamma gm along the noiseless evaluation, 96 decisions at six fixed inputs, a Gaussian fitted to the fraction high; no figure unless the pair is saturated at its sampling point |
 
-The parameters at the nominal seed of each corner (run Q's model runs, their command logs):
+The parameters at the nominal seed of each corner (run T's model runs, their command logs):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | weights w4, w3, w2, w1, w0, wd (Cu) | 15.990 8.002 4.000 2.004 1.000 1.005 | 15.992 8.003 4.001 2.004 1.000 1.001 | 15.987 8.001 4.000 2.004 1.000 1.008 |
 | Cp / C | 0.0257 | 0.0231 | 0.0290 |
 | Cu (lone kit MIM, 5 x 5 um drawn) | 53.05 fF | 61.35 fF | 45.48 fF |
-| offset at Vx, first / later comparisons (blk_comp; run N, tracking 0.75 T: -0.613 / -0.471, -0.373 / -0.374, -0.760 / -0.616) | -0.512 / -0.513 mV | -0.370 / -0.370 mV | -0.767 / -0.624 mV |
-| kick residue after one / four comparisons | 0.001 / 0.009 mV | 0.000 / 0.005 mV | 0.000 / 0.006 mV |
-| noise, input-referred, time domain (blk_noise; +/- the fit's standard error) | 0.284 +/- 0.049 mV rms | 0.125 +/- 0.024 mV rms | 0.327 +/- 0.059 mV rms |
-| decision time at 0.05 / 0.5 LSB | 2.92 / 2.29 ns | 5.64 / 4.41 ns | 1.99 / 1.67 ns |
+| offset at Vx, first / later comparisons (blk_comp) | -0.515 / -0.515 mV | -0.367 / -0.368 mV | -0.635 / -0.779 mV |
+| kick residue after one / four comparisons | -0.000 / 0.006 mV | 0.001 / 0.006 mV | 0.000 / -0.003 mV |
+| noise, input-referred, time domain (blk_noise; +/- the fit's standard error) | 0.315 +/- 0.057 mV rms | 0.184 +/- 0.031 mV rms | 0.398 +/- 0.081 mV rms |
+| decision time at 0.05 / 0.5 LSB | 2.92 / 2.29 ns | 5.65 / 4.42 ns | 1.99 / 1.67 ns |
 | input lag tau_k, b4 at 0.6 .. 1.2 V (blk_lag, the bootstrapped switch) | 2.076 .. 2.078 ns | 2.361 .. 2.367 ns | 1.814 .. 1.814 ns |
 
-The noise bench's own figures at each corner's nominal run (blk_noise in run H, before the
-bootstrap, the same as runs/noise.txt; run N read the same noise figures): sampling point 1.66 / 3.21 / 1.20 ns after cmp_clk's source edge, the pair's
-gm 152 / 96 / 184 uS a side there, its least vds 2.78 / 3.91 / 2.41 times vdsat (saturated),
-offset 0.89 / 0.60 / 1.15 mV (the comparator alone, inputs held). Two mismatch seeds a corner
+The noise bench's own figures at each corner's nominal run (blk_noise in run T's model runs): sampling point 1.69 / 3.24 / 1.22 ns after cmp_clk's source edge, the pair's
+gm 152 / 96 / 184 uS a side there, its least vds 2.78 / 3.91 / 2.39 times vdsat (saturated),
+offset 0.94 / 0.57 / 1.11 mV (the comparator alone, inputs held). Two mismatch seeds a corner
 move the noise within 1.6 of the fit's standard errors (runs/noise.txt). Its known case, a
 1 mV rms source added at the input of the schematic with no device noise, reads back within
 10 % (tests/test_blk_noise.py in `make test`). Left out, as its header says: the tail's and
@@ -264,29 +257,30 @@ bits (runs/model_noise.txt).
 
 ## Power
 
-From run Q's power bench (benches/power.py running benches/power.cir's two halves at once;
+From run T's power bench (benches/power.py running benches/power.cir's two halves at once;
 its log gives the split): the extracted core with the bootstraps, the controller as its
 synthesised sky130_fd_sc_hd netlist on transistors with its clock gate, the interface and
-clock buffers; tt, 1.8 V, 27 C, 2.4 MS/s on the 581.25 kHz sine, mean over eight conversions
-(two halves of four, 39.256 and 39.732 uW; limit 150 uW; stretch 100 uW). The bench checks
-no codes.
+clock buffers, every kit cell as its layout extracted (C only); tt, 1.8 V, 27 C, 2.4 MS/s on
+the 581.25 kHz sine, mean over eight conversions (two halves of four, 60.85 and 61.31 uW;
+limit 150 uW; stretch 100 uW). The bench checks no codes.
 
 | supply | uW |
 |---|---|
-| vdda (core with its two bootstraps, interface buffers) | 12.66 |
-| vddd (controller, clock buffer, output buffers) | 23.65 |
-| vrefp | 2.32 |
-| vrefn | 0.86 |
-| total | 39.49 |
+| vdda (core with its two bootstraps, interface buffers) | 12.96 |
+| vddd (controller, clock buffer, output buffers) | 44.92 |
+| vrefp | 2.33 |
+| vrefn | 0.87 |
+| total | 61.08 |
 
 The bootstraps' share, from blk_slice at tt (the bits' bootstrap alone on its six slices,
-the leaf schematics, runs/blocks_tt.txt of commit d66aab7): 0.126 .. 0.131 pC a conversion from vdda, about 0.56 uW at 2.4 MS/s and
-1.8 V for each of the two, and 0.093 .. 0.119 pC a conversion from its input (Vin for the
-bits', vrefn for the replica's: the capacitor's bottom plate is charged to the input while
-tracking and discharged to vss in hold). Before the bootstrap, run J read 37.84 uW (vdda
-10.72, vddd 23.60, vrefp 2.31, vrefn 1.22 uW); run G 35.53 uW before the clock gate. The
-controller as routed by the flow (with its clock tree) is not in this figure: the power bench
-runs the synthesised netlist before placement.
+the leaf schematics, runs/blocks_tt.txt of commit d66aab7): 0.126 .. 0.131 pC a conversion
+from vdda, about 0.56 uW at 2.4 MS/s and 1.8 V for each of the two, and 0.093 .. 0.119 pC a
+conversion from its input (Vin for the bits', vrefn for the replica's: the capacitor's bottom
+plate is charged to the input while tracking and discharged to vss in hold). vddd is most of
+the total: the controller's cells, as drawn, switch about twice the capacitance that the
+kit's SPICE netlists of them carry (doc/failures.md F41). The controller as routed by the flow
+(with its clock tree and wiring) is not in this figure: the power bench runs the synthesised
+netlist before placement.
 
 ## Sleep
 
@@ -294,31 +288,37 @@ sleep passes a two-flop synchroniser. When sleep rises between two rising edges 
 trk_top closes at the falling edge after the second rising edge and the rest parks at the
 third; a conversion under way is abandoned, and d and tcmp keep the last complete conversion's
 values. Parked, the top plate is clamped to Vrefn, the input switches are open, every bottom
-plate is at Vrefn, the comparator is in reset, and the kit clock gate holds the clock of 25 of
-the controller's 29 flops; clk still reaches the clock buffer, the gate's clock pin and the
-four synchroniser flops. When sleep falls, c0 begins at the third rising edge; the first
-conversion tracks for the usual 1.5 clocks and is right after a 0.47 V input step taken at
-its c0 (the sleep bench's wake conversion, every corner).
+plate is at Vrefn, the comparator is in reset, and the kit clock gate holds the clock of all 29
+of the controller's flops, the four synchroniser flops too: clk reaches only the clock buffer
+at the clk pin and the gate's clock pin. (The plan of record, soarcode architecture section 1,
+kept the synchronisers on clk; behind the gate they save 2 uA at ff_hot.) sleep's fall opens
+the gate at once, so the synchronisers take the first and second rising edges after it, and
+c0 begins at the third; the first conversion tracks for the usual 1.5 clocks and is right
+after a 0.47 V input step taken at its c0 (the sleep bench's wake conversion, every corner).
+clk must run when sleep falls. While the converter runs, and through a reset, the gate is open.
 
-Sleep current with clk running at 19.2 MHz (the sleep_current row; runs N and Q; extracted core
-with the bootstraps, the controller as its kit cells on transistors), the mean of each supply
-over 16 clocks from one clock after the park (the bench raises sleep in c1 of a conversion,
-4.25 clocks after reset is released at 0.25 T, and parks at 7 T):
+Sleep current with clk running at 19.2 MHz (the sleep_current row; run T; the extracted core
+with the bootstraps, the controller and the interface and clock buffers as kit cells on
+transistors, each cell's layout extracted), the mean of each supply over 16 clocks from one
+clock after the park (the bench raises sleep in c1 of a conversion, 4.25 clocks after reset
+is released at 0.25 T, and parks at 7 T):
 
 | corner | total | vdda | vddd |
 |---|---|---|---|
-| tt | 1.334 uA | 0.006 uA | 1.328 uA |
-| ss_cold | 1.125 uA | 0.003 uA | 1.122 uA |
-| ff_hot | 2.121 uA | 0.449 uA | 1.672 uA |
+| tt | 0.720 uA | 0.006 uA | 0.714 uA |
+| ss_cold | 0.630 uA | 0.003 uA | 0.627 uA |
+| ff_hot | 1.366 uA | 0.449 uA | 0.917 uA |
 
-vrefp and vrefn draw under 0.001 uA each. Nearly all of it is the clock's reach into vddd.
-At ff_hot vdda's part rose from 0.256 uA (run J, before the bootstrap) to 0.449 uA: the two
-bootstraps parked in hold. It also depends on the comparator's last decision, which its output
-latch holds while parked (before the bootstrap about 0.27 uA with it low and 0.17 uA with it
-high, runs/sleep.txt); the bench parks with it low. With clk stopped once parked, the parked
-macro's current at ff_hot read 0.177 uA before the bootstrap (park_leak, runs/sleep_leakage.txt);
-it was not run again with the bootstraps. Stopping clk while parked was simulated for the
-leakage only, not for the wake: clk must run for the synchronisers to see sleep fall.
+vrefp and vrefn draw under 0.001 uA each. vddd's part is the clock's reach: at ff_hot the clk
+pin's clkbuf_2 draws 0.58 uA and the clock gate 0.32 uA, the controller's other cells 0.02 uA
+(park_clocked, runs/sleep_clocked.txt, commit 84e0ec5). vdda's part at ff_hot is the two
+bootstraps parked in hold and the core's leakage; it also depends on the comparator's last
+decision, which its output latch holds while parked (before the bootstrap about 0.27 uA with
+it low and 0.17 uA with it high, runs/sleep.txt); the bench parks with it low. With clk
+stopped once parked, the parked macro's current at ff_hot read 0.177 uA before the bootstrap
+(park_leak, runs/sleep_leakage.txt); it was not run again with the bootstraps. The controller
+as routed by the flow, with its clock tree and wiring, is not in these figures (design review
+R18): the sleep bench runs the synthesised netlist before placement.
 
 While parked, trk_in is low: each bootstrap stays in hold, its capacitor recharged and its
 switches' gate at vss (design review R17). The first conversion out of a park that began with
@@ -372,15 +372,15 @@ at 0.0 or 0.1 V more than 1.98 V stood between plates and the drivers' gates at 
 
 | part | um2 | source |
 |---|---|---|
-| sar5_core (array, twelve slices, two bootstraps, top switch, comparator) | 14019 (106.7 x 131.4 um) | drawn (layout/sar5_core.tcl), signoff's sar5_core.area_um2 in runs N and Q; the plan's budget is 10000 um2 and the array alone is 8055 um2; the slices' row lost the input PMOS (14315 um2, 106.7 x 134.2 um before) and each bootstrap (30 x 17 um) sits beside the comparator |
-| sar5_ctrl, as placed and routed by the stock flow | 4326 (die); 217 cells, 2052 um2 of cells (runs/flow.txt, the run after the park's change) | flow bench (ORFS finish report) |
+| sar5_core (array, twelve slices, two bootstraps, top switch, comparator) | 14019 (106.7 x 131.4 um) | drawn (layout/sar5_core.tcl), signoff's sar5_core.area_um2 in runs N, Q and T; the plan's budget is 10000 um2 and the array alone is 8055 um2; the slices' row lost the input PMOS (14315 um2, 106.7 x 134.2 um before) and each bootstrap (30 x 17 um) sits beside the comparator |
+| sar5_ctrl, as placed and routed by the stock flow | 4406 (die); 212 cells, 1938 um2 of cells (runs/flow.txt, commit 84e0ec5) | flow bench (ORFS finish report) |
 
 The macro's top level (core, controller and the kit buffers between them, placed together) is
 not drawn in this release.
 
 ## Plots
 
-Made by scripts/datasheet_plots.py from the records of run N at tt: the model's nominal run
+Made by scripts/datasheet_plots.py from the records of run T at tt: the model's nominal run
 (the fine ramp, its lin.csv, and the sine's spectrum by tools/fft.py --csv) and, on the
 transfer plot, the staircase on the extracted core; the layout by scripts/layout_png.py
 (commit 3972bdc's drawing, the core with the bootstraps). Each plot names its run at its foot.

@@ -586,7 +586,13 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   one it holds, and sleep's or rst_n's fall opens it at once, so parked and asleep clk goes
   no further than the gate's clock pin. Same bench on 84e0ec5: 0.720 / 0.630 / 1.366 uA at
   tt / ss_cold / ff_hot (runs/sleep.txt), the wake conversion right at each; park_clocked at
-  ff_hot: vddd 0.915 uA (the clkbuf_2 0.58, the gate 0.32).
+  ff_hot: vddd 0.915 uA (the clkbuf_2 0.58, the gate 0.32). The extraction reaches every
+  bench that holds kit cells: in run T the model's block runs (the core's interface and clock
+  buffers extracted) read the comparator's noise 0.315 / 0.184 / 0.398 mV rms and its first /
+  later offsets -0.515 / -0.515, -0.367 / -0.368, -0.635 / -0.779 mV at tt / ss_cold /
+  ff_hot, against 0.284 / 0.125 / 0.327 mV and -0.512 / -0.513, -0.370 / -0.370, -0.767 /
+  -0.624 mV in run Q; enob moved by under 0.005 bit; the power row reads 61.08 uW against
+  39.49 (vddd 44.92 against 23.65 uW).
 
 ## F42: with the kit cells extracted, one first-transition search ran its controller ahead
 - Seen in: run S, `.ci/run` on a clean clone of commit 52fc223: `signoff run
