@@ -291,7 +291,8 @@ values. Parked, the top plate is clamped to Vrefn, the input switches are open, 
 plate is at Vrefn, the comparator is in reset, and the kit clock gate holds the clock of all 29
 of the controller's flops, the four synchroniser flops too: clk reaches only the clock buffer
 at the clk pin and the gate's clock pin. (The plan of record, soarcode architecture section 1,
-kept the synchronisers on clk; behind the gate they save 2 uA at ff_hot.) sleep's fall opens
+kept the synchronisers on clk; behind the gate they save 2.03 uA at ff_hot: park_clocked,
+extracted, runs/sleep_clocked.txt.) sleep's fall opens
 the gate at once, so the synchronisers take the first and second rising edges after it, and
 c0 begins at the third; the first conversion tracks for the usual 1.5 clocks and is right
 after a 0.47 V input step taken at its c0 (the sleep bench's wake conversion, every corner).

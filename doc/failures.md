@@ -608,5 +608,8 @@ xschem, kit models), tt, 1.8 V, 27 C, unless named otherwise.
   The extracted cells moved the analog steps; at ss_cold sample 5 four steps landed short.
 - Fix: d_cosim's delay 100 ps (src/sar5_adc_cosim.spice), still under the kit flops' own
   clock-to-output (about 0.3 ns at tt): the same ten ss_cold samples ran without the message
-  (-0.534 .. +0.356 LSB, mean -/+ 3 sigma), and so did a copy with chgtol 0.4 fC or a delay of
-  20 ps (the failing sample alone); irreversible=1 did not help.
+  (`signoff sim signoff/soarcode.toml first --corner ss_cold --samples 10` on a clone of
+  52fc223 with the delay changed, extracted: -0.534 .. +0.356 LSB, mean -/+ 3 sigma), and so
+  did the failing sample's deck rerun alone with chgtol 0.4 fC or a delay of 20 ps;
+  irreversible=1 did not help. Runs T and U (`.ci/run` of be80bb6 and 56f66fd) ran all 30
+  first-transition samples and every other search without it.
